@@ -1,0 +1,124 @@
+.subckt tdc VDD VSS ref vbp vbn p0 p1 p2 p3 p4 p5 p6 p7 s3 s2 s1 s0 s43 s42 s41 s40
++ q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
+
+* CLOCK BUFFER
+* ck carries eight sense amplifier clocks (5.5 um of gate each), eight state flop clocks (2.7 um each)
+* and 40 fF of wire. The buffer is scaled to this load so that ck keeps its delay from refb, which
+* tau_s depends on.
+xrefbp refb ref VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xrefbn refb ref VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xckp ck refb VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xckn ck refb VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+cwck ck VSS 40f
+
+* SPLIT DELAY
+* Two starved inverters on the ring's own bias, the first limited by its PMOS starve device on a rising
+* edge and the second by its NMOS one on a falling edge, as in a ring stage. Their devices have the
+* ring's types and lengths, so the delay follows the ring period over corners. They run at a third of
+* the ring stage's current with a tenth of its load, because a half-size copy of the whole stage
+* delayed by T/6 even unloaded. tau_s is trimmed by the load on rep1.
+xr1ps r1p vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=0.7 nf=4 ad=7.25 as=10.875 pd=51.16 ps=76.74
+xr1pw rep1 refb r1p VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr1nw rep1 refb r1n VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr1ns r1n vbn VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.3 nf=2 ad=0.928 as=1.856 pd=6.98 ps=13.96
+xr2ps r2p vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=0.7 nf=4 ad=7.25 as=10.875 pd=51.16 ps=76.74
+xr2pw rep2 rep1 r2p VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr2nw rep2 rep1 r2n VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr2ns r2n vbn VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.3 nf=2 ad=0.928 as=1.856 pd=6.98 ps=13.96
+xload1 VSS rep1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* split clock, scaled from xckp and xckn to one flop clock and 5 fF of wire
+xcksp cks rep2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcksn cks rep2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwcks cks VSS 5f
+
+* PHASE FLOPS
+xq0 VDD VSS ck p0 q0 sa_flop
+xq1 VDD VSS ck p1 q1 sa_flop
+xq2 VDD VSS ck p2 q2 sa_flop
+xq3 VDD VSS ck p3 q3 sa_flop
+xq4 VDD VSS ck p4 q4 sa_flop
+xq5 VDD VSS ck p5 q5 sa_flop
+xq6 VDD VSS ck p6 q6 sa_flop
+xq7 VDD VSS ck p7 q7 sa_flop
+xq8 VDD VSS cks p4 q8 sa_flop
+
+* STATE FLOPS
+* The copy of the state that the decode reads is half a cycle from its own edges at the sampling
+* instant, so a plain TSPC flop is enough here. The other copy may sample an edge and is ignored.
+xq9 VDD VSS ck s0 q9 tdc_tspc
+xq10 VDD VSS ck s1 q10 tdc_tspc
+xq11 VDD VSS ck s2 q11 tdc_tspc
+xq12 VDD VSS ck s3 q12 tdc_tspc
+xq13 VDD VSS ck s40 q13 tdc_tspc
+xq14 VDD VSS ck s41 q14 tdc_tspc
+xq15 VDD VSS ck s42 q15 tdc_tspc
+xq16 VDD VSS ck s43 q16 tdc_tspc
+
+* DUMMY FLOP INPUTS
+* p4 carries q4 and the split flop, so every other phase gets the three gates that d drives in a
+* second sa_flop. The pair device has its drain and source at VSS, as in a flop while ck is high.
+xdf0p dfb0 p0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xdf0n dfb0 p0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xdf0x VSS p0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xdf1p dfb1 p1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xdf1n dfb1 p1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xdf1x VSS p1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xdf2p dfb2 p2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xdf2n dfb2 p2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xdf2x VSS p2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xdf3p dfb3 p3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xdf3n dfb3 p3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xdf3x VSS p3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xdf5p dfb5 p5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xdf5n dfb5 p5 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xdf5x VSS p5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xdf6p dfb6 p6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xdf6n dfb6 p6 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xdf6x VSS p6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xdf7p dfb7 p7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xdf7n dfb7 p7 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xdf7x VSS p7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+* DUMMY DIVIDER INPUTS
+* One inverter of 2.5 um of gate stands for the clock input of div_tspc2 on p0 and of div_mod68 on p4.
+xdd1p dd1 p1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xdd1n dd1 p1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdd2p dd2 p2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xdd2n dd2 p2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdd3p dd3 p3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xdd3n dd3 p3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdd5p dd5 p5 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xdd5n dd5 p5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdd6p dd6 p6 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xdd6n dd6 p6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdd7p dd7 p7 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xdd7n dd7 p7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+.ends tdc
+
+.subckt tdc_tspc VDD VSS ck d q
+
+* INPUT LATCH
+* x follows the inverse of d while ck is low
+xm1 n1 d VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm2 x ck n1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm3 x d VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* PRECHARGE STAGE
+* y must fall before xm7 and xm8 pull qb down on a rising ck with y still precharged, so xm5 and
+* xm6 are twice as wide as xm7 and xm8 and the glitch on qb stays small.
+xm4 y ck VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xm5 y x z VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm6 z ck VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* OUTPUT STAGE
+* qb is held only by its own capacitance while ck is low, for at most half a reference cycle
+xm7 qb y VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm8 qb ck w VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm9 w y VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* OUTPUT BUFFER
+xm10 q qb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm11 q qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+.ends tdc_tspc

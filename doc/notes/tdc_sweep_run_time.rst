@@ -1,0 +1,19 @@
+tdc sweep run time
+==================
+
+The sweep needs 512 reference edges, one for every 1/32 position of a divider cycle at N = 16. The deck
+holds about 1600 transistors (24 flops with their dummies, eight phase buffers with the PHY's
+``clkbuf_16`` loads, the divider), and ngspice takes 6 to 10 s for each simulated nanosecond at tt. The
+whole sweep at tt took 62 minutes (``tdc_sweep``, run under a copy of the configuration with a longer
+time limit), well past the 5 minutes we aimed for.
+
+Two things shortened it without changing what is checked:
+
+- The reference period is 17/32 of a DCO cycle rather than 33/32, which halves the simulated time.
+- The time step is limited to T/100. A 24-edge trial at tt read the same words as with T/200, with the
+  crossings within 1 ps, and in the tt sweep every sample lay at least 12 ps from a bin edge. T/50
+  saved only 10 %.
+
+Fitting 5 minutes would need fewer positions or lighter phase loads, and neither checks the same thing.
+The bench needs a time limit of about two hours (the ``minutes`` key of its entry), since the default of
+30 minutes stops it.
