@@ -344,6 +344,8 @@ def transistor_deck(env, vvp, n, stop, presets):
         f"if shifted > {vdd / 2}",
         "echo tracking_from $&tshift",
         f"let tend = tshift + {MEASURE:.4e}",
+        # the tracking condition would stop the run again at once
+        "delete all",
         "stop when time = $&tend",
         "resume",
         "end",
