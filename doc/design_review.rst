@@ -38,19 +38,21 @@ Serious findings
      - serious
      - th, m and j (and the band) are latched together while the divider's ``fb`` is high, and the PWM windows
        start at the wrap.
-     - ``fine_carry`` bench, row ``carry_overshoot`` of ``signoff/plevane.toml``.
+     - ``fine_carry`` bench, row ``carry_overshoot`` of ``signoff/plevane.toml``. Covered: 0 LSB at tt, ss and ff.
    * - R4
      - The divider's count and the slot disagreed next to the lock point, so an edge in that window read a
        whole cycle stale.
      - serious
      - The lock point lies τs before p4's rise, half a cycle from the divider's clock. The TDC also captures
        ``s4`` and the decode takes the copy that is stable.
-     - ``tdc_sweep`` bench at tt, rows ``tdc_monotonic`` and ``tdc_whole_cycle``.
+     - ``tdc_sweep`` bench at tt, rows ``tdc_monotonic`` and ``tdc_whole_cycle``. Covered: no backward step,
+       skip or whole-cycle error over 512 edges.
    * - R5
      - The bias's own noise alone gives 14 to 22 ps of jitter at ss.
      - serious
      - nbias is low-passed at 10 to 20 kHz by a kit resistor and MIM capacitor, bypassed until ready.
-     - ``bias_noise`` bench, row ``bias_filter_corner``. The jitter row waits for the model.
+     - ``bias_noise`` bench, row ``bias_filter_corner``. Covered: 14.0, 11.5 and 17.5 kHz at tt, ss and ff.
+       The jitter row waits for the model.
    * - R6
      - A fine bench that settles every code on the ring takes about five CPU-hours and cannot resolve a
        tenth of an LSB.
@@ -94,14 +96,14 @@ Cases from the second reading
      - serious
      - ``dco_band_dac`` latches b5..b0 on the same ``ld`` as the fine DAC.
      - Built in both DACs. ``band_dac`` bench, row ``band_latch``: the band current holds while ``ld`` is low
-       and steps after the load. The limit on the excursion during a hop waits for the band hop and the
-       model's temperature ramp (pending ``band_hop_excursion``).
+       and steps after the load, met at tt, ss and ff. The limit on the excursion during a hop waits for the
+       band hop and the model's temperature ramp (pending ``band_hop_excursion``).
    * - C2
      - Lock asserted on a timer after the gear shift, while the tracking loop could not hold a frequency error
        that the acquisition gear had left.
      - serious
      - The gear shift loads the integrator with the mean of the applied fine value over the 16 cycles that
-       qualified it. Lock is asserted once |θ| stays within one bin for 32 tracking cycles.
+       qualified it. Lock is asserted once \|θ\| stays within one bin for 32 tracking cycles.
      - Gear shift built and tested in the logic's testbench. The lock time from the flag waits for lock
        detection and the model.
    * - C3

@@ -6,7 +6,7 @@ thermometer bit, ``dlxtp_1`` for m and j) and in the kit gates that retimed each
 In the closed-loop deck that made it the largest block, and ngspice's cost grows with the device count (its
 netlist expansion with the square of it). The loop at tt ran at about 6 s per simulated nanosecond.
 
-We rewrote the block by hand with about 440 transistors:
+We rewrote the block by hand with 476 transistors:
 
 - the code latches are transmission-gate latches on ld and its complement, each with a clocked feedback
   inverter (8 devices);

@@ -12,3 +12,8 @@ The same run measured the DCO period between 35 and 47 ns and found 1.323 ns, 6 
 the latches only at the first divider wrap, about 20 ns into the run, because the logic's outputs are not
 valid at the operating point, and the starve node then needs about 40 ns. The first stop is now at 80 ns and
 the period is taken over the 8 cycles before it.
+
+The next run at tt closed the loop at 131 ns and reached the tracking gear at 1.031 us, and then wrote its
+waveform at once instead of running a microsecond more. The stop on ``v(tracking)`` stays armed after it
+fires, so the resume that should have run to the end stopped again on the next step. The script now deletes
+its stops before it sets the last one.

@@ -10,10 +10,11 @@ preset sources and resumed, so the netlist was expanded once. Every trial then r
 The presets now come from short runs of the DCO alone (``dco_*`` decks in the loop bench's folder): the bias,
 dco_core, the eight phase buffers with their PHY loads and the divider, with static codes. Two runs at F = 128
 in bands 16 and 48 give the band by interpolation, and two runs in that band at F = 64 and 192 give the fine
-word. The two runs of each pair go side by side. At tt (schematic) the bands were 671.2 and 897.0 MHz, band 34
-gave 792.9 and 809.7 MHz, so the fine LSB is 131 kHz and the presets are band 34, F = 118.
+word. The two runs of each pair go side by side. In the CI run at tt (schematic) bands 16 and 48 ran at 671.5 and
+896.9 MHz, band 34 ran at 793.8 and 810.7 MHz at F = 64 and 192, so the fine LSB is 132 kHz and the presets
+are band 34, F = 111.
 
-The loop deck then starts from these presets and is closed at its first divider wrap after 105 ns. The TDC
+The loop deck then starts from these presets and is closed at the first suitable reference edge after 125 ns. The TDC
 is left out of the DCO runs because it loads the phase buffers' outputs and not the ring. The DCO runs use
 the loop deck's 25 ps time step, because the ring's frequency depends on it: the same band 16 run read
 671.2 MHz at 25 ps and 681.3 MHz at 50 ps.

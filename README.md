@@ -21,16 +21,48 @@ ref ─► clkbuf ─┬──────────────────�
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), simulated in ngspice on the SKY130 kit by
-the bench named beside it, in the CI run of this revision. The closed loop runs at tt alone; its other corners
-and the rows that need the DCO, fine and phases benches, the phase-domain model, the logic bench and the
-logic's flow are listed in `signoff/pending`.
+Every figure below comes from the schematic (no block is drawn yet), simulated in ngspice on the SKY130 kit
+by the bench named beside it. The closed loop runs at tt alone. Its other corners and the rows that need the
+DCO, fine and phases benches, the phase-domain model, the logic bench and the logic's flow are listed in
+`signoff/pending`.
 
-RESULTS_TABLE
+Rows of the specification and of the project's own configuration, from the CI run of `signoff run`:
+
+| row | figure | limit | corners | run |
+|---|---|---|---|---|
+| lock_tt | 5.63 ppm | ≤ 100 ppm | tt | `loop` |
+| lock_tt_wander | 17.3 ps | ≤ 100 ps | tt | `loop` |
+| power | 8.92 mW | ≤ 22 mW | tt | `loop` |
+| bias_filter_corner | 14.0, 11.5, 17.5 kHz | 10 to 20 kHz | tt, ss, ff | `bias_noise` |
+| carry_overshoot | 0, 0, 0 LSB | ≤ 0.25 LSB | tt, ss, ff | `fine_carry` |
+| tdc_monotonic | 0 steps | 0 | tt | `tdc_sweep` |
+| tdc_whole_cycle | 0 edges | 0 | tt | `tdc_sweep` |
+| band_latch | holds and loads | holds and loads | tt, ss, ff | `band_dac` |
+| divider_sequence | 0 states | 0 | tt, ss, ff | `divider` |
+
+The closed loop at tt starts from presets that the loop bench finds with four short DCO runs (band 34,
+F = 111, with a fine LSB of 132 kHz near 800 MHz). It is closed at 131 ns with 0.75 of a DCO cycle of phase
+error (the bench aims at half a cycle but leaves out the reference path's delay, see
+`doc/notes/loop_initial_phase_error.rst`), reaches the tracking gear at 1.031 µs and runs 1.02 µs more. Its
+phase error is plotted in `doc/figures/loop_lock_tt.png`, made by `benches/plot_loop.py` from that run's
+waveform.
+
+Block figures at tt from `signoff sim signoff/plevane.toml BENCH --corner tt` on this revision:
+
+| block | figure | bench |
+|---|---|---|
+| bias_bmult | 4.995 µA reference, ready after 1.06 µs, 0.16 mW | `bias` |
+| dco_band_dac | 287 µA at code 0, 5.70 µA a step, DNL 0.10 LSB | `band_dac` |
+| dco_fine_dac | 0.866 µA a unit, 0.096 µA a trim cell, window error up to 375 ps | `fine_dac` |
+| dco_ring | 513, 809 and 991 MHz at 0.28, 0.5 and 0.66 mA, 3.5 mW | `ring` |
+| phase_buf | 3.2 mW for eight buffers with their PHY loads at 809 MHz | `ring` |
+| div_tspc2, div_mod68 | no sequence error, s settles 332 ps after p0, 0.45 mW, 1.3 GHz at most | `divider` |
+| sa_flop | 148 ps clock to q, 16 ps aperture, 3.25 fF input | `sa_flop` |
+| tdc | no decode error at 14 positions, τs = 76.9 ps (T/16 is 78.1 ps) | `tdc` |
 
 ## Commands
 
-Run the closed loop on transistors at the typical corner (about two hours on one core):
+Run the closed loop on transistors at the typical corner (about 1.8 hours on one core):
 
     make loop
 
@@ -38,11 +70,17 @@ Run the tests (logic bench in Icarus, synthesis check, measurement and logic-mod
 
     make test
 
+The bring-up loops with a behavioural DCO are not part of the sign-off. `make loop-scaffold` runs the
+all-behavioural one, and `STAGE=loop_scaffold_tdc` or `STAGE=loop_scaffold_divider` puts the TDC or also the
+divider on transistors.
+
 ## Sign-off
 
 The project is judged by `signoff`, a sign-off tool that this project needs and does not contain. CI runs
 `signoff run signoff/plevane.toml` and prints `signoff/pending`, the list of rows, cells and faults not met or
-not built yet. Only a run whose last line reads SIGNOFF PASS is signed off.
+not built yet. Only a run whose last line reads SIGNOFF PASS is signed off; this revision ends in SIGNOFF OPEN, with every
+failing row on the pending list. `.ci/run` took 1 h 57 min of wall time and 179 CPU-minutes in its CI run,
+almost all of it in the closed loop.
 
 ## Layout of the repository
 
@@ -53,5 +91,5 @@ not built yet. Only a run whose last line reads SIGNOFF PASS is signed off.
 | benches/ | ngspice decks and bench scripts, with the measurement code |
 | model/ | the logic's integer arithmetic in Python |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | block interfaces, design review, design notes |
+| doc/ | datasheet, block interfaces, design review, design notes, figures |
 | tests/ | pytest tests |
