@@ -48,8 +48,8 @@ pad0..pad7    out        phases after the PHY's strobe drivers
 Measured figures
 ----------------
 
-The figures come from the CI run named in the README, on schematics. Block figures are at tt unless a
-corner is named.
+The figures come from schematics. Those marked (CI) come from the CI run named in the README, the others
+from ``signoff sim`` runs of the same revision, because ``signoff run`` skips a bench that no row uses.
 
 =============================  ==========================  ==================  ===================
 figure                         tt                          ss / ff             run
@@ -76,8 +76,9 @@ split delay τs                 76.9 ps                     96.1 / 65.6 ps      
 TDC sweep, one divider cycle   no backward step or skip    not run             ``tdc_sweep`` (CI)
 =============================  ==========================  ==================  ===================
 
-".." marks a corner that was not run for this revision. The fine DAC's trim current at ss reads low
-because the bench samples it at a fixed time and the slow comparator has not yet switched there.
+".." marks a corner that was not run for this revision. The fine DAC's trim current at ss is the bench's
+reading at a fixed time after the wrap, where the slow comparator may not yet have switched; that was not
+checked.
 
 Figures not yet measured
 ------------------------

@@ -33,6 +33,6 @@ of 1 LSB but leaves little margin, and the fine bench will judge it over all 256
 be retimed on s0 again, as the first design did, with hand-built latches in place of the kit cells.
 
 At ss (fine_dac, schematic) the worst window error grows to 760 ps, and the bench's trim current reads
-0.063 uA against 0.101 uA at tt. The trim cell's own current does not fall that far (the unit falls only
-from 0.863 to 0.808 uA); the bench takes the one-cell current at a fixed time after the wrap, and at ss the
-slow comparator has not yet turned trim B off there. Both point to the same fix as the carry step.
+0.063 uA against 0.096 uA at tt, while the unit falls only from 0.866 to 0.808 uA. The bench takes the
+one-cell current at a fixed time after the wrap, and we expect that the slow comparator has not yet turned
+trim B off there at ss; the waveform was not inspected to confirm it.

@@ -47,7 +47,9 @@ error (the bench aims at half a cycle but leaves out the reference path's delay,
 phase error is plotted in `doc/figures/loop_lock_tt.png`, made by `benches/plot_loop.py` from that run's
 waveform.
 
-Block figures at tt from `signoff sim signoff/plevane.toml BENCH --corner tt` on this revision:
+Block figures at tt on this revision. The `band_dac` and `divider` figures come from the same CI run; the
+others from `signoff sim signoff/plevane.toml BENCH --corner tt`, since `signoff run` skips a bench that no
+row uses:
 
 | block | figure | bench |
 |---|---|---|
@@ -78,8 +80,8 @@ divider on transistors.
 
 The project is judged by `signoff`, a sign-off tool that this project needs and does not contain. CI runs
 `signoff run signoff/plevane.toml` and prints `signoff/pending`, the list of rows, cells and faults not met or
-not built yet. Only a run whose last line reads SIGNOFF PASS is signed off; this revision ends in SIGNOFF OPEN, with every
-failing row on the pending list. `.ci/run` took 1 h 57 min of wall time and 179 CPU-minutes in its CI run,
+not built yet. Only a run whose last line reads SIGNOFF PASS is signed off. This revision ends in SIGNOFF
+OPEN, with every failing row on the pending list. `.ci/run` took 1 h 57 min of wall time and 179 CPU-minutes in its CI run,
 almost all of it in the closed loop.
 
 ## Layout of the repository
