@@ -181,9 +181,12 @@ def scaffold_deck(env, vvp, stop, first_edge, run_at, n, stage="behavioural"):
 # load the buffers' outputs and not the ring. The codes are static, from DC sources behind the output
 # resistance of a kit buffer.
 
-# Looser absolute tolerances than ngspice's defaults cut the run time by a fifth. They moved the DCO's
-# frequency by 0.03 %, and the 25 ps step still sets the accuracy.
+# Looser absolute tolerances than ngspice's defaults cut the run time by a fifth and moved the DCO's
+# frequency by 0.03 %. The largest time step sets both run time and accuracy: at 50 ps the loop deck takes
+# about 2 s of CPU a nanosecond against 3.2 s at 25 ps, and the ring's start-up frequency moved by about 1 %.
+# The preset runs and the loop deck use the same step, so the presets land where the loop deck runs.
 TOLERANCES = "abstol=1e-10 vntol=1e-4 chgtol=1e-13"
+STEP = "50p"
 DCO_STOP = 80e-9
 DCO_WINDOW = 36e-9
 BAND_A, BAND_B = 16, 48
@@ -236,7 +239,7 @@ def dco_deck(env, band, fine, n):
         ".save v(p0)",
         ".control",
         "set num_threads=1",
-        f"tran 25p {DCO_STOP:.4e} 0 25p",
+        f"tran {STEP} {DCO_STOP:.4e} 0 {STEP}",
         "write {name}.raw",
         ".endc",
         ".end",
@@ -294,7 +297,9 @@ def find_presets(env, folder, n, target):
 CORE_PORTS_IN = ["ref", "rst", "open"] + bus("q", 17) + bus("bandp", 6) + bus("finep", 8)
 CORE_PORTS_OUT = (bus("band", 6) + bus("th", 31) + bus("m", 4) + bus("j", 5) + bus("nsel", 2)
                   + ["dco_en", "bias_en", "tracking", "lock"] + bus("theta", 10))
-PROBES = ["ref", "xcore.p0", "xcore.p4", "xcore.fb"] + [f"xcore.s4{bit}" for bit in range(4)]
+PROBES = ["ref", "xcore.xtdc.ck", "xcore.p0", "xcore.p4", "xcore.fb"] + [f"xcore.s4{bit}" for bit in range(4)]
+# The sense-amplifier flops decide about 30 ps after their clock's mid-swing (sa_flop bench at tt).
+SAMPLING_OFFSET = 30e-12
 
 # The first stop waits for the DAC latches' first load and six starve-node time constants.
 SETTLE = 80e-9
@@ -318,8 +323,8 @@ def transistor_deck(env, vvp, n, stop, presets):
         "set num_threads=1",
         "set xtrtol=7",
         f"stop when time = {SETTLE:.4e}",
-        f"tran 25p {stop:.6e} 0 25p",
-        # place the first closed-loop reference edge half a cycle after the lock point
+        f"tran {STEP} {stop:.6e} 0 {STEP}",
+        # aim the sampling instant of the first closed-loop reference edge half a cycle after the lock point
         f"meas tran pa when v(xcore.p0)={vdd / 2} rise=1 td={SETTLE - 15e-9:.4e}",
         f"meas tran pb when v(xcore.p0)={vdd / 2} rise=9 td={SETTLE - 15e-9:.4e}",
         "let period = (pb - pa) / 8",
@@ -333,8 +338,22 @@ def transistor_deck(env, vvp, n, stop, presets):
         "let topen = tclose - 15e-9",
         f"alter @vrefsrc[pulse] = [ 0 {vdd} $&tfirst 100p 100p 9.9n 20n ]",
         f"alter @vopen[pulse] = [ {vdd} 0 $&topen 100p 100p 1 2 ]",
+        # the first edge, with the loop still open, gives the delay from the source's start to the TDC clock;
+        # the source moves earlier by that delay and the flops' sampling offset, while it is high. No name
+        # here may be d + a port name: ngspice reads that as the bridge's event vector.
+        "delete all",
+        "let tprobe = tfirst + 3e-9",
+        "stop when time = $&tprobe",
+        "resume",
+        f"let tlate = tfirst - 1e-9",
+        f"meas tran tck when v(xcore.xtdc.ck)={vdd / 2} rise=1 td=$&tlate",
+        "let refdelay = tck - tfirst",
+        f"let tsource = tfirst - refdelay - {SAMPLING_OFFSET:.4e}",
+        f"alter @vrefsrc[pulse] = [ 0 {vdd} $&tsource 100p 100p 9.9n 20n ]",
         "echo closing_edge $&tclose",
         "echo dco_period $&period",
+        "echo reference_delay $&refdelay",
+        "delete all",
         # run until the tracking gear holds, then one microsecond more
         f"stop when v(tracking) > {vdd / 2}",
         "resume",
@@ -393,11 +412,14 @@ def control_results(folder, name):
     results = {}
     for line in (folder / f"{name}.log").read_text(errors="replace").splitlines():
         fields = line.split()
-        if fields and fields[0] in ("closing_edge", "dco_period", "tracking_from"):
+        if fields and fields[0] in ("closing_edge", "dco_period", "reference_delay", "tracking_from"):
             results[fields[0]] = [float(value) for value in fields[1:]]
-    missing = {"closing_edge", "dco_period"} - set(results)
+    missing = {"closing_edge", "dco_period", "reference_delay"} - set(results)
     if missing:
         raise SimulationError(f"the control script did not report {sorted(missing)}")
+    garbled = [key for key, values in results.items() if len(values) != 1]
+    if garbled:
+        raise SimulationError(f"the control script reported more than one value for {garbled}")
     return results
 
 
@@ -512,6 +534,7 @@ def main():
         figures = loop_figures(wave, n, env["vdd"], t_end, supply="i(vdda)", hierarchy="xcore.")
         ref, theta, tracking = theta_trace(wave, env["vdd"])
         np.savetxt(folder / "theta.txt", np.column_stack([ref, theta, tracking]), fmt="%.6e %d %d")
+        print(f"reference path {results['reference_delay'][0] * 1e12:.0f} ps from source to TDC clock", file=sys.stderr)
         print(f"closing edge at {results['closing_edge'][0] * 1e9:.2f} ns, tracking from "
               f"{results['tracking_from'][0] * 1e6:.3f} us", file=sys.stderr)
 

@@ -48,35 +48,39 @@ pad0..pad7    out        phases after the PHY's strobe drivers
 Measured figures
 ----------------
 
-The figures come from schematics. Those marked (CI) come from the CI run named in the README, the others
-from ``signoff sim`` runs of the same revision, because ``signoff run`` skips a bench that no row uses.
+The figures come from schematics. Those marked (CI) come from the CI run of commit 294994d named in the
+README, whose cells and decks for those benches are unchanged since. The others come from ``signoff sim`` runs
+of this revision, because ``signoff run`` skips a bench that no row uses or because the bench changed.
 
 =============================  ==========================  ==================  ===================
 figure                         tt                          ss / ff             run
 =============================  ==========================  ==================  ===================
-lock ratio at 800 MHz          5.63 ppm                    not run             ``loop`` (CI)
-phase wander, last 1 µs        17.3 ps p-p                 not run             ``loop`` (CI)
-supply power at 800 MHz        8.92 mW                     not run             ``loop`` (CI)
-fine LSB near 800 MHz          132 kHz                     not run             ``loop`` DCO runs
-bias reference current         4.995 µA                    ..                  ``bias``
-bias ready after enable        1.06 µs                     ..                  ``bias``
+lock ratio at 800 MHz          11.8 ppm                    not run             ``loop``
+phase wander, last 1 µs        21.3 ps p-p                 not run             ``loop``
+supply power at 800 MHz        8.96 mW                     not run             ``loop``
+fine LSB near 800 MHz          114 kHz                     not run             ``loop`` DCO runs
+bias reference current         4.995 µA                    5.071 / 4.938 µA    ``bias``
+bias ready after enable        1.06 µs                     1.15 / 0.99 µs      ``bias``
 nbias filter corner            14.0 kHz                    11.5 / 17.5 kHz     ``bias_noise`` (CI)
 band DAC current at code 0     287 µA                      291 / 284 µA        ``band_dac`` (CI)
 band DAC step                  5.70 µA                     5.75 / 5.65 µA      ``band_dac`` (CI)
 fine DAC unit                  0.866 µA                    0.808 / 0.930 µA    ``fine_dac``
 fine DAC trim cell             0.096 µA                    0.063 / 0.109 µA    ``fine_dac``
 fine step across a carry       0.77 LSB                    0.25 / 1.07 LSB     ``fine_carry`` (CI)
-ring at 0.28 / 0.5 / 0.66 mA   513 / 809 / 991 MHz         ..                  ``ring``
-ring and buffer power          3.5 mW and 3.2 mW           ..                  ``ring``
+ring at 0.28 / 0.5 / 0.66 mA   513 / 809 / 991 MHz         493 / 763 / 915,    ``ring``
+                                                           561 / 899 / 1114
+                                                           MHz
+ring and buffer power          3.5 mW and 3.2 mW           3.1 and 2.8 /       ``ring``
+                                                           4.1 and 3.9 mW
 divider settling of s          332 ps                      438 / 264 ps        ``divider`` (CI)
 divider power                  0.45 mW                     0.42 / 0.49 mW      ``divider`` (CI)
 sense flop clock to q          148 ps                      200 / 116 ps        ``sa_flop``
 sense flop aperture            16 ps                       24 / 14 ps          ``sa_flop``
 split delay τs                 76.9 ps                     96.1 / 65.6 ps      ``tdc``
-TDC sweep, one divider cycle   no backward step or skip    not run             ``tdc_sweep`` (CI)
+TDC sweep, one divider cycle   no backward step or skip    not run             ``tdc_sweep``
 =============================  ==========================  ==================  ===================
 
-".." marks a corner that was not run for this revision. The fine DAC's trim current at ss is the bench's
+The fine DAC's trim current at ss is the bench's
 reading at a fixed time after the wrap, where the slow comparator may not yet have switched; that was not
 checked.
 

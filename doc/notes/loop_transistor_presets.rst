@@ -16,8 +16,9 @@ are band 34, F = 111.
 
 The loop deck then starts from these presets and is closed at the first suitable reference edge after 125 ns. The TDC
 is left out of the DCO runs because it loads the phase buffers' outputs and not the ring. The DCO runs use
-the loop deck's 25 ps time step, because the ring's frequency depends on it: the same band 16 run read
-671.2 MHz at 25 ps and 681.3 MHz at 50 ps.
+the loop deck's time step, because the ring's frequency depends on it: the same band 16 run read
+671.2 MHz at 25 ps and 681.3 MHz at 50 ps. That step was 25 ps in the first CI run and is 50 ps since
+(``ci_run_time.rst``).
 
 Scratch runs of these decks outside signoff must read signoff's ``.spiceinit`` (``SPICE_USERINIT_DIR``),
 which selects ``ngbehavior=hsa`` for the kit. Without it the band 16 run read 683 MHz instead of 671 MHz.

@@ -14,6 +14,12 @@ Two things shortened it without changing what is checked:
   crossings within 1 ps, and in the tt sweep every sample lay at least 12 ps from a bin edge. T/50
   saved only 10 %.
 
+In the CI run of the first closed loop the sweep still took 31 minutes at tt, and that run as a whole went
+past the CI's time limit. The deck now uses KLU, the looser absolute tolerances of the loop deck
+(abstol=1e-10, vntol=1e-4, chgtol=1e-13) and T/50. A trial of this deck through the bench's own script,
+outside signoff and with six other simulations on the machine, took 16 minutes and decoded the same bin as
+the 31-minute CI run at all 512 positions, matched by the reference's true position (the divider started in
+another state, so the edge numbers differ). Both runs print 0 bad steps and 0 whole-cycle errors.
+
 Fitting 5 minutes would need fewer positions or lighter phase loads, and neither checks the same thing.
-The bench needs a time limit of about two hours (the ``minutes`` key of its entry), since the default of
-30 minutes stops it.
+The bench's entry keeps a time limit of 60 minutes (its ``minutes`` key).

@@ -26,13 +26,15 @@ by the bench named beside it. The closed loop runs at tt alone. Its other corner
 DCO, fine and phases benches, the phase-domain model, the logic bench and the logic's flow are listed in
 `signoff/pending`.
 
-Rows of the specification and of the project's own configuration, from the CI run of `signoff run`:
+Rows of the specification and of the project's own configuration. The loop and TDC sweep rows come from
+`signoff sim signoff/plevane.toml BENCH --corner tt` runs of this revision; the others from the CI run of
+`signoff run` on commit 294994d, whose cells and decks for those benches this revision leaves unchanged:
 
 | row | figure | limit | corners | run |
 |---|---|---|---|---|
-| lock_tt | 5.63 ppm | ≤ 100 ppm | tt | `loop` |
-| lock_tt_wander | 17.3 ps | ≤ 100 ps | tt | `loop` |
-| power | 8.92 mW | ≤ 22 mW | tt | `loop` |
+| lock_tt | 11.8 ppm | ≤ 100 ppm | tt | `loop` |
+| lock_tt_wander | 21.3 ps | ≤ 100 ps | tt | `loop` |
+| power | 8.96 mW | ≤ 22 mW | tt | `loop` |
 | bias_filter_corner | 14.0, 11.5, 17.5 kHz | 10 to 20 kHz | tt, ss, ff | `bias_noise` |
 | carry_overshoot | 0, 0, 0 LSB | ≤ 0.25 LSB | tt, ss, ff | `fine_carry` |
 | tdc_monotonic | 0 steps | 0 | tt | `tdc_sweep` |
@@ -40,15 +42,14 @@ Rows of the specification and of the project's own configuration, from the CI ru
 | band_latch | holds and loads | holds and loads | tt, ss, ff | `band_dac` |
 | divider_sequence | 0 states | 0 | tt, ss, ff | `divider` |
 
-The closed loop at tt starts from presets that the loop bench finds with four short DCO runs (band 34,
-F = 111, with a fine LSB of 132 kHz near 800 MHz). It is closed at 131 ns with 0.75 of a DCO cycle of phase
-error (the bench aims at half a cycle but leaves out the reference path's delay, see
-`doc/notes/loop_initial_phase_error.rst`), reaches the tracking gear at 1.031 µs and runs 1.02 µs more. Its
-phase error is plotted in `doc/figures/loop_lock_tt.png`, made by `benches/plot_loop.py` from that run's
-waveform.
+The closed loop at tt starts from presets that the loop bench finds with four short DCO runs (band 35,
+F = 105, with a fine LSB of 114 kHz near 800 MHz). It is closed at 131 ns with half a DCO cycle of phase
+error (the logic reads θ = 16 in units of T/32 on the closing edge), reaches the tracking gear at 0.591 µs
+and runs 1.02 µs more. Its phase error is plotted in `doc/figures/loop_lock_tt.png`, made by
+`benches/plot_loop.py` from that run's waveform.
 
-Block figures at tt on this revision. The `band_dac` and `divider` figures come from the same CI run; the
-others from `signoff sim signoff/plevane.toml BENCH --corner tt`, since `signoff run` skips a bench that no
+Block figures at tt on this revision. The `band_dac` and `divider` figures come from the CI run on commit
+294994d; the others from `signoff sim signoff/plevane.toml BENCH --corner tt`, since `signoff run` skips a bench that no
 row uses:
 
 | block | figure | bench |
@@ -64,7 +65,8 @@ row uses:
 
 ## Commands
 
-Run the closed loop on transistors at the typical corner (about 1.8 hours on one core):
+Run the closed loop on transistors at the typical corner (about an hour on one core, with two for the
+first five minutes):
 
     make loop
 
@@ -81,8 +83,9 @@ divider on transistors.
 The project is judged by `signoff`, a sign-off tool that this project needs and does not contain. CI runs
 `signoff run signoff/plevane.toml` and prints `signoff/pending`, the list of rows, cells and faults not met or
 not built yet. Only a run whose last line reads SIGNOFF PASS is signed off. This revision ends in SIGNOFF
-OPEN, with every failing row on the pending list. `.ci/run` took 1 h 57 min of wall time and 179 CPU-minutes in its CI run,
-almost all of it in the closed loop.
+OPEN, with every failing row on the pending list. The closed loop at tt is the longest bench: an hour of one
+core in the run named above, against the 30 minutes a corner that CI aims at
+(`doc/notes/ci_run_time.rst`).
 
 ## Layout of the repository
 
