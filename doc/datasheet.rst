@@ -48,16 +48,16 @@ pad0..pad7    out        phases after the PHY's strobe drivers
 Measured figures
 ----------------
 
-The figures come from schematics. Those marked (CI) come from the CI run of commit 294994d named in the
-README, whose cells and decks for those benches are unchanged since. The others come from ``signoff sim`` runs
-of this revision, because ``signoff run`` skips a bench that no row uses or because the bench changed.
+The figures come from schematics. Those marked (CI) come from the CI run of commit eb2ee32 named in the
+README, the others from ``signoff sim`` runs of the same revision, because ``signoff run`` skips a bench that
+no row uses.
 
 =============================  ==========================  ==================  ===================
 figure                         tt                          ss / ff             run
 =============================  ==========================  ==================  ===================
-lock ratio at 800 MHz          11.8 ppm                    not run             ``loop``
-phase wander, last 1 µs        21.3 ps p-p                 not run             ``loop``
-supply power at 800 MHz        8.96 mW                     not run             ``loop``
+lock ratio at 800 MHz          11.8 ppm                    not run             ``loop`` (CI)
+phase wander, last 1 µs        21.3 ps p-p                 not run             ``loop`` (CI)
+supply power at 800 MHz        8.96 mW                     not run             ``loop`` (CI)
 fine LSB near 800 MHz          114 kHz                     not run             ``loop`` DCO runs
 bias reference current         4.995 µA                    5.071 / 4.938 µA    ``bias``
 bias ready after enable        1.06 µs                     1.15 / 0.99 µs      ``bias``
@@ -77,7 +77,7 @@ divider power                  0.45 mW                     0.42 / 0.49 mW      `
 sense flop clock to q          148 ps                      200 / 116 ps        ``sa_flop``
 sense flop aperture            16 ps                       24 / 14 ps          ``sa_flop``
 split delay τs                 76.9 ps                     96.1 / 65.6 ps      ``tdc``
-TDC sweep, one divider cycle   no backward step or skip    not run             ``tdc_sweep``
+TDC sweep, one divider cycle   no backward step or skip    not run             ``tdc_sweep`` (CI)
 =============================  ==========================  ==================  ===================
 
 The fine DAC's trim current at ss is the bench's

@@ -61,8 +61,14 @@ other runs on the machine.
 
 The preset runs at 50 ps read a fine LSB of 114 kHz in band 35 (795.3 and 809.9 MHz at F = 64 and 192),
 where the 25 ps runs of the first CI read 132 kHz in band 34 (793.8 and 810.7 MHz), and a band step of
-6.82 MHz against 7.05 MHz. The cause of the larger change in the fine step was not looked into; the loop's
-gains were not changed for it. The fine bench, which is not built yet, measures the fine step at its own
-step size.
+6.82 MHz against 7.05 MHz. The same two band 35 decks run again at 25 ps, outside signoff after the run
+above, read 802.5 and 819.1 MHz, or 130 kHz a LSB. The 50 ps step lowers the ring's frequency by 0.9 % at
+F = 64 and by 1.1 % at F = 192, so the loop deck's DCO has a fine gain about 12 % lower than the same
+circuit at 25 ps. The loop locks with it and its gains were not changed. It matters for the model, which is
+not built yet: its agreement with the transistor loop has to take the DCO's gain from runs at the loop
+deck's step, or else carry this 12 % as a known gap in the comparison.
 
-The loop at tt still takes twice the 30 minutes a corner that the plan aims at.
+The CI run of commit eb2ee32, on a clean clone with an empty HOME on this 8-core machine, took 56 min 34 s
+of wall time and 112 CPU-minutes. The loop bench took 56 minutes of it (5 for the presets), printed the same
+three figures, and the TDC sweep took 22 minutes beside it. The loop at tt still takes about twice the
+30 minutes a corner that the plan aims at.

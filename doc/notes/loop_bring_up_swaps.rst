@@ -16,7 +16,9 @@ TDC and phase buffers       ``loop_scaffold_tdc``: placed its first reference ed
                             did not finish its 2 us run within signoff's 120 minutes
 divider                     ``loop_scaffold_divider``: the same, 120 minutes without a result
 everything on transistors   ``loop``: closed at 131 ns, tracking gear from 1.031 us, 0.90 us after closing,
-                            then 5.6 ppm and 17.3 ps of wander over the last microsecond (CI run)
+                            then 5.6 ppm and 17.3 ps of wander over the last microsecond (CI run of
+                            294994d, 25 ps steps, 0.75 of a cycle at closing). With 50 ps steps and half a
+                            cycle (CI run of eb2ee32): tracking gear from 0.591 us, 11.8 ppm, 21.3 ps
 ==========================  ==============================================================================
 
 The two middle stages cost more than the whole transistor loop. Their decks keep the behavioural DCO's

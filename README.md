@@ -26,9 +26,9 @@ by the bench named beside it. The closed loop runs at tt alone. Its other corner
 DCO, fine and phases benches, the phase-domain model, the logic bench and the logic's flow are listed in
 `signoff/pending`.
 
-Rows of the specification and of the project's own configuration. The loop and TDC sweep rows come from
-`signoff sim signoff/plevane.toml BENCH --corner tt` runs of this revision; the others from the CI run of
-`signoff run` on commit 294994d, whose cells and decks for those benches this revision leaves unchanged:
+Rows of the specification and of the project's own configuration, from the CI run of `signoff run` on a
+clean clone of commit eb2ee32. An earlier `signoff sim signoff/plevane.toml loop --corner tt` run of the same
+revision printed the same loop figures:
 
 | row | figure | limit | corners | run |
 |---|---|---|---|---|
@@ -48,8 +48,8 @@ error (the logic reads θ = 16 in units of T/32 on the closing edge), reaches th
 and runs 1.02 µs more. Its phase error is plotted in `doc/figures/loop_lock_tt.png`, made by
 `benches/plot_loop.py` from that run's waveform.
 
-Block figures at tt on this revision. The `band_dac` and `divider` figures come from the CI run on commit
-294994d; the others from `signoff sim signoff/plevane.toml BENCH --corner tt`, since `signoff run` skips a bench that no
+Block figures at tt on this revision. The `band_dac` and `divider` figures come from the same CI run; the
+others from `signoff sim signoff/plevane.toml BENCH --corner tt`, since `signoff run` skips a bench that no
 row uses:
 
 | block | figure | bench |
@@ -83,8 +83,9 @@ divider on transistors.
 The project is judged by `signoff`, a sign-off tool that this project needs and does not contain. CI runs
 `signoff run signoff/plevane.toml` and prints `signoff/pending`, the list of rows, cells and faults not met or
 not built yet. Only a run whose last line reads SIGNOFF PASS is signed off. This revision ends in SIGNOFF
-OPEN, with every failing row on the pending list. The closed loop at tt is the longest bench: an hour of one
-core in the run named above, against the 30 minutes a corner that CI aims at
+OPEN, with every failing row on the pending list. On a clean clone of eb2ee32, with an empty HOME on an
+8-core machine, `.ci/run` took 56 min 34 s of wall time and 112 CPU-minutes (6652 s user, 40 s system).
+The closed loop at tt is the longest bench, at 56 minutes, against the 30 minutes a corner that CI aims at
 (`doc/notes/ci_run_time.rst`).
 
 ## Layout of the repository
