@@ -46,7 +46,7 @@ The closed loop at tt starts from presets that the loop bench finds with four sh
 F = 105, with a fine LSB of 114 kHz near 800 MHz). It is closed at 131 ns with half a DCO cycle of phase
 error (the logic reads θ = 16 in units of T/32 on the closing edge), reaches the tracking gear at 0.591 µs
 and runs 1.02 µs more. Its phase error is plotted in `doc/figures/loop_lock_tt.png`, made by
-`benches/plot_loop.py` from that run's waveform.
+`benches/plot_loop.py` from the waveform of the `signoff sim` run.
 
 Block figures at tt on this revision. The `band_dac` and `divider` figures come from the same CI run; the
 others from `signoff sim signoff/plevane.toml BENCH --corner tt`, since `signoff run` skips a bench that no
