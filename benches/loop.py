@@ -183,8 +183,9 @@ def scaffold_deck(env, vvp, stop, first_edge, run_at, n, stage="behavioural"):
 
 # Looser absolute tolerances than ngspice's defaults cut the run time by a fifth and moved the DCO's
 # frequency by 0.03 %. The largest time step sets both run time and accuracy: at 50 ps the loop deck takes
-# about 2 s of CPU a nanosecond against 3.2 s at 25 ps, and the ring's start-up frequency moved by about 1 %.
-# The preset runs and the loop deck use the same step, so the presets land where the loop deck runs.
+# about 2 s of CPU a nanosecond against 3.2 s at 25 ps, the ring's frequency moves by about 1 % and its fine
+# gain is about 12 % lower (doc/notes/ci_run_time.rst). The preset runs and the loop deck use the same step,
+# so the presets land where the loop deck runs.
 TOLERANCES = "abstol=1e-10 vntol=1e-4 chgtol=1e-13"
 STEP = "50p"
 DCO_STOP = 80e-9
@@ -345,7 +346,7 @@ def transistor_deck(env, vvp, n, stop, presets):
         "let tprobe = tfirst + 3e-9",
         "stop when time = $&tprobe",
         "resume",
-        f"let tlate = tfirst - 1e-9",
+        "let tlate = tfirst - 1e-9",
         f"meas tran tck when v(xcore.xtdc.ck)={vdd / 2} rise=1 td=$&tlate",
         "let refdelay = tck - tfirst",
         f"let tsource = tfirst - refdelay - {SAMPLING_OFFSET:.4e}",

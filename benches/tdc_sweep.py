@@ -115,7 +115,7 @@ def deck(header, netlist, cells, edges):
         ".control",
         "set num_threads=1",
         "* 50 steps a DCO cycle, with KLU and the looser absolute tolerances, decode the same bin at all 512",
-        "* positions as 100 steps with ngspice's defaults did, and take half the time",
+        "* positions as 100 steps with ngspice's defaults did (22 against 31 minutes in CI)",
         f"save {saved}",
         f"tran 0.2p {stop:.6e} 0 {PERIOD / 50:.6e}",
         f"write sweep.raw {saved}",

@@ -5,8 +5,9 @@ The first revision with a closed loop did not pass its CI: the run did not end w
 limit. On this 8-core machine the same ``.ci/run`` had taken 1 h 57 min of wall time and 179 CPU-minutes.
 Of these, the closed loop at tt took 116 minutes (7 for its four preset runs, 109 for the loop deck), the TDC
 sweep 31, the fine_carry and divider benches about 5 minutes a corner and band_dac about 2. ``signoff run``
-runs its benches in a pool of workers, one a core. Here all of them started at once; on a machine with fewer
-cores the loop, which was declared last, waits for a free worker before its two hours begin.
+runs its benches side by side; here all of them started within two minutes. On a machine with fewer cores
+the loop, which was declared last, may have waited for a free core; the order in which signoff starts its
+benches was not checked.
 
 Cause
 -----
@@ -17,8 +18,8 @@ with ``rusage all``, eight side by side on this machine, show where the time goe
 - Every step was the largest step allowed: 6033 time points in 150 ns at 25 ps, none rejected. Some ring,
   buffer or divider node is switching at every instant, so the step never grows past the limit.
 - 5.3 Newton iterations a point and 12.6 ms an iteration, four fifths of it in device evaluation
-  (load time 404 s of 532 s). The kit's transistor model gives each device internal nodes: the deck has
-  10,572 equations for 1928 transistors.
+  (load time 404 s of 532 s). The deck has 10,572 equations for 1928 transistors, about five a device,
+  which points to internal nodes in the kit's transistor model; the model cards were not read.
 
 What was tried, in the same 150 ns (frequency of p0 over its 20th to 100th rising edge):
 
@@ -48,7 +49,8 @@ Fix
   shortens the acquisition.
 - The TDC sweep uses KLU, the loop deck's absolute tolerances and a step of T/50
   (``tdc_sweep_run_time.rst``).
-- The loop and the TDC sweep are the first benches in ``signoff/plevane.toml``, so that they start first.
+- The loop and the TDC sweep are the first benches in ``signoff/plevane.toml``, so that they start first if
+  signoff starts benches in the order listed.
 
 Result
 ------
