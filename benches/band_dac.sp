@@ -1,4 +1,4 @@
-dco_band_dac code sweep and latch hold
+dco_band_dac code sweep, copy ratio and latch hold
 
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
@@ -9,21 +9,19 @@ ven enin 0 {vdd}
 xbufen enin 0 0 vdrv vdrv en sky130_fd_sc_hd__buf_2
 xbias vdd 0 en nbias ready bias_bmult
 xready ready 0 0 vdrv vdrv readyout sky130_fd_sc_hd__buf_1
-* stands for the fine DAC's current source gates on nbias, 2.4 pF
-xfine 0 nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=8 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * CODE AND LOAD INPUTS
-* The code steps from first to next at 20 ns while ld is low, and ld is high for one 800 MHz cycle
-* at 60 ns. The operating point is taken with ld high, so it loads the first code.
-.param first5=0 first4=0 first3=0 first2=0 first1=0 first0=0
-.param next5=0 next4=0 next3=0 next2=0 next1=0 next0=0
-vb5 b5in 0 pwl(0 {vdd*first5} 20n {vdd*first5} 20.06n {vdd*next5})
-vb4 b4in 0 pwl(0 {vdd*first4} 20n {vdd*first4} 20.06n {vdd*next4})
-vb3 b3in 0 pwl(0 {vdd*first3} 20n {vdd*first3} 20.06n {vdd*next3})
-vb2 b2in 0 pwl(0 {vdd*first2} 20n {vdd*first2} 20.06n {vdd*next2})
-vb1 b1in 0 pwl(0 {vdd*first1} 20n {vdd*first1} 20.06n {vdd*next1})
-vb0 b0in 0 pwl(0 {vdd*first0} 20n {vdd*first0} 20.06n {vdd*next0})
+* The sweep sets each code at the operating point, which is taken with ld high. The latch test then steps
+* the code from 63 to 64 at 20 ns while ld is low, and ld is high for one 800 MHz cycle at 60 ns.
+vb6 b6in 0 pwl(0 0 1 0)
+vb5 b5in 0 pwl(0 0 1 0)
+vb4 b4in 0 pwl(0 0 1 0)
+vb3 b3in 0 pwl(0 0 1 0)
+vb2 b2in 0 pwl(0 0 1 0)
+vb1 b1in 0 pwl(0 0 1 0)
+vb0 b0in 0 pwl(0 0 1 0)
 vld ldin 0 pwl(0 {vdd} 5n {vdd} 5.06n 0 60n 0 60.06n {vdd} 61.25n {vdd} 61.31n 0)
+xbuf6 b6in 0 0 vdrv vdrv b6 sky130_fd_sc_hd__buf_1
 xbuf5 b5in 0 0 vdrv vdrv b5 sky130_fd_sc_hd__buf_1
 xbuf4 b4in 0 0 vdrv vdrv b4 sky130_fd_sc_hd__buf_1
 xbuf3 b3in 0 0 vdrv vdrv b3 sky130_fd_sc_hd__buf_1
@@ -33,81 +31,100 @@ xbuf0 b0in 0 0 vdrv vdrv b0 sky130_fd_sc_hd__buf_1
 xbufld ldin 0 0 vdrv vdrv ld sky130_fd_sc_hd__buf_2
 
 * BLOCK
-x1 vdd 0 nbias ld b5 b4 b3 b2 b1 b0 iout dco_band_dac
+x1 vdd 0 nbias ld b6 b5 b4 b3 b2 b1 b0 iout icopy dco_band_dac
 
 * RING STARVE NODE
-* Stands for the ring's istarve diode, about 0.97 V at 0.5 mA at tt. It is at minimum length because
-* pfet_01v8 has a threshold near 0.95 V at l = 0.3 and would need several hundred um to reach 1 V there.
-xdiode iout iout vring vring sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* stands for the ring's decap and starve gates on istarve, about 20 pF
-xdecap iout vring sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* The ring's starve diode and decap at their own sizes
+xdiode iout iout vring vring sky130_fd_pr__pfet_01v8_lvt w=100 l=0.7 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdecap vring iout vring vring sky130_fd_pr__pfet_01v8_lvt w=10 l=4 m=84 mult=84 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* FINE DAC COPY INPUT
+* The fine DAC's copy diode at its own size, and the gates of its two mirrors as a capacitor to VDD
+vcopy copyin icopy 0
+xcopyd copyin copyin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 m=16 mult=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcopyg vdd copyin vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 m=6 mult=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .option method=trap
 
 .control
 * CODE SWEEP
-let currents = vector(64)
+op
+let high = v(vdd)
+set high = "$&high"
+setplot const
+destroy all
+let currents = vector(128)
+let copies = vector(128)
 let code = 0
-while code lt 64
+while code lt 128
   let rest = code
-  let bit5 = rest ge 32
-  let rest = rest - 32*bit5
-  let bit4 = rest ge 16
-  let rest = rest - 16*bit4
-  let bit3 = rest ge 8
-  let rest = rest - 8*bit3
-  let bit2 = rest ge 4
-  let rest = rest - 4*bit2
-  let bit1 = rest ge 2
-  let bit0 = rest - 2*bit1
-  alterparam first5 = $&bit5
-  alterparam first4 = $&bit4
-  alterparam first3 = $&bit3
-  alterparam first2 = $&bit2
-  alterparam first1 = $&bit1
-  alterparam first0 = $&bit0
-  alterparam next5 = $&bit5
-  alterparam next4 = $&bit4
-  alterparam next3 = $&bit3
-  alterparam next2 = $&bit2
-  alterparam next1 = $&bit1
-  alterparam next0 = $&bit0
-  reset
+  let on = rest ge 64
+  let rest = rest - 64*on
+  let level = on*$high
+  alter @vb6[pwl] = [ 0 $&level 1 $&level ]
+  let on = rest ge 32
+  let rest = rest - 32*on
+  let level = on*$high
+  alter @vb5[pwl] = [ 0 $&level 1 $&level ]
+  let on = rest ge 16
+  let rest = rest - 16*on
+  let level = on*$high
+  alter @vb4[pwl] = [ 0 $&level 1 $&level ]
+  let on = rest ge 8
+  let rest = rest - 8*on
+  let level = on*$high
+  alter @vb3[pwl] = [ 0 $&level 1 $&level ]
+  let on = rest ge 4
+  let rest = rest - 4*on
+  let level = on*$high
+  alter @vb2[pwl] = [ 0 $&level 1 $&level ]
+  let on = rest ge 2
+  let rest = rest - 2*on
+  let level = on*$high
+  alter @vb1[pwl] = [ 0 $&level 1 $&level ]
+  let on = rest ge 1
+  let rest = rest - 1*on
+  let level = on*$high
+  alter @vb0[pwl] = [ 0 $&level 1 $&level ]
   op
-  let currents[code] = -i(vring)
-  destroy
+  let band = -i(vring)
+  let copy = i(vcopy)
+  set band = "$&band"
+  set copy = "$&copy"
+  setplot const
+  destroy all
+  let currents[code] = $band
+  let copies[code] = $copy
   let code = code + 1
 end
 
-let lsb = (currents[63] - currents[0])/63
-let steps = currents[1,63] - currents[0,62]
+let lsb = (currents[127] - currents[0])/127
+let steps = currents[1,127] - currents[0,126]
 let dnl = abs(steps/lsb - 1)
+let ratio = 16*copies/currents
+let copy_error = abs(ratio - 1)
 let i_base_ua = currents[0]*1e6
 let i_step_ua = lsb*1e6
-let i_full_ua = currents[63]*1e6
-let dnl_max_lsb = vecmax(dnl)
+let i_full_ua = currents[127]*1e6
+let dnl_max_steps = vecmax(dnl)
+let copy_err_pct = 100*vecmax(copy_error)
 set i_base_ua = "$&i_base_ua"
 set i_step_ua = "$&i_step_ua"
 set i_full_ua = "$&i_full_ua"
-set dnl_max_lsb = "$&dnl_max_lsb"
+set dnl_max_steps = "$&dnl_max_steps"
+set copy_err_pct = "$&copy_err_pct"
 set lsb = "$&lsb"
 
 * LATCH HOLD
-* 31 to 32 toggles every bit. The current must hold while ld is low and rise by one step after
+* 63 to 64 toggles every bit. The current must hold while ld is low and rise by one step after
 * the ld pulse.
-alterparam first5 = 0
-alterparam first4 = 1
-alterparam first3 = 1
-alterparam first2 = 1
-alterparam first1 = 1
-alterparam first0 = 1
-alterparam next5 = 1
-alterparam next4 = 0
-alterparam next3 = 0
-alterparam next2 = 0
-alterparam next1 = 0
-alterparam next0 = 0
-reset
+alter @vb6[pwl] = [ 0 0 20n 0 20.06n $high ]
+alter @vb5[pwl] = [ 0 $high 20n $high 20.06n 0 ]
+alter @vb4[pwl] = [ 0 $high 20n $high 20.06n 0 ]
+alter @vb3[pwl] = [ 0 $high 20n $high 20.06n 0 ]
+alter @vb2[pwl] = [ 0 $high 20n $high 20.06n 0 ]
+alter @vb1[pwl] = [ 0 $high 20n $high 20.06n 0 ]
+alter @vb0[pwl] = [ 0 $high 20n $high 20.06n 0 ]
 save i(vring) v(ld) v(iout) v(nbias)
 tran 10p 150n 0 10p
 let iload = -i(vring)
@@ -122,7 +139,8 @@ let latch_ok = held and loaded
 echo "i_base_ua = $i_base_ua"
 echo "i_step_ua = $i_step_ua"
 echo "i_full_ua = $i_full_ua"
-echo "dnl_max_lsb = $dnl_max_lsb"
+echo "dnl_max_steps = $dnl_max_steps"
+echo "copy_err_pct = $copy_err_pct"
 echo "latch_ok = $&latch_ok"
 .endc
 

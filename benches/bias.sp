@@ -11,8 +11,9 @@ xbuf enin 0 0 vdrv vdrv en sky130_fd_sc_hd__buf_2
 x1 vdd 0 en nbias ready bias_bmult
 
 * LOADS
-* stands for the gates of every DAC current source on nbias, 5.4 pF (band DAC 2.9 pF, fine DAC 2.4 pF)
-xload 0 nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=9 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The band DAC's current-source gates are the only load on nbias, about 4.5 pF. This one is 6 pF, the top
+* of the range the filter is designed for, because it settles slowest.
+xload 0 nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=9.9 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xready ready 0 0 vdrv vdrv readyout sky130_fd_sc_hd__buf_1
 xref dref nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vref dref 0 0.8
@@ -21,18 +22,18 @@ vref dref 0 0.8
 .save v(vdd) v(en) v(ready) v(nbias) i(vdd) i(vref)
 
 .control
-tran 1n 3u 0 1n
+tran 1n 4u 0 1n
 
 meas tran t_en when v(en)=0.9 rise=1 > /dev/null
 meas tran t_rdy when v(ready)=0.9 rise=1 > /dev/null
-meas tran v_end find v(nbias) at=2.99u > /dev/null
-meas tran i_end find i(vref) at=2.99u > /dev/null
+meas tran v_end find v(nbias) at=3.99u > /dev/null
+meas tran i_end find i(vref) at=3.99u > /dev/null
 let t_before = t_rdy - 5n
 let t_after = t_rdy + 50n
 meas tran v_before find v(nbias) at=$&t_before > /dev/null
 meas tran v_after find v(nbias) at=$&t_after > /dev/null
 let p_vdd = -v(vdd) * i(vdd)
-meas tran p_avg avg p_vdd from=2.5u to=3u > /dev/null
+meas tran p_avg avg p_vdd from=3.5u to=4u > /dev/null
 
 * nbias starts at 0 V, so its distance from the end value always crosses 1 mV at least once
 let distance = abs(v(nbias) - v_end)

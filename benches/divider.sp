@@ -32,7 +32,7 @@ xns0 ns0 0 0 vb vb nsel0 sky130_fd_sc_hd__buf_1
 
 * DIVIDER
 xdiv2 vdd 0 p0 d2 d2b div_tspc2
-xmod vdd 0 d2 p4 nsel1 nsel0 s3 s2 s1 s0 s43 s42 s41 s40 fb div_mod68
+xmod vdd 0 d2 p4 nsel1 nsel0 s3 s2 s1 s0 s43 s42 s41 s40 fb k4 div_mod68
 
 * LOADS
 * wire between the two blocks, and a gate on the spare d2b
@@ -47,6 +47,8 @@ cs42 s42 0 15f
 cs41 s41 0 15f
 cs40 s40 0 15f
 cfb fb 0 40f
+* the fine DAC's window clock: one inverter, four flops and the wire in dco_core
+ck4 k4 0 30f
 
 .save v(p0) v(p4) v(s3) v(s2) v(s1) v(s0) v(s43) v(s42) v(s41) v(s40) v(fb) i(vdd)
 

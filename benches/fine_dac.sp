@@ -1,288 +1,332 @@
-fine_dac: dco_fine_dac at 800 MHz, N = 16
+fine_dac: dco_fine_dac cell currents, window lengths and charge per divider cycle at 800 MHz, N = 16, 14 and 12
 
-.param tper=1.25n edge=60p
+.param tper=1.25n
 .options method=trap
 
 vdd vdd 0 {vdd}
-vfine vdd vdd_dac 0
 
 * BIAS
-* The reference device at 5 uA and a MIM capacitor stand in for the filtered bias.
+* An ideal 5 uA into the reference device and a MIM capacitor stand in for the filtered bias.
 iref vdd nbias 5u
 xref nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcbias nbias 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * STARVE NODE
-* Both stand in: the PMOS diode for the ring's istarve diode (1.0 V at 0.5 mA, tt), the sink for the band DAC.
-xdiode star star vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=30 ad=21.8 as=21.8 pd=190 ps=190
-iband star 0 0.45m
-vsense star iout 0
+* The ring's starve diode and decap at their own sizes. Each DAC's current is sensed on its own.
+xdiode star star vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.7 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+xdecap vdd star vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 m=84 mult=84 ad=2.9 as=2.9 pd=20.58 ps=20.58
+vsband star iband 0
+vsfine star ifine 0
 
-* DIVIDER STATE
-* s steps 15, 0, 1, ... from t = 0, and ld is high while s = 15.
-vs0 sdrv0 0 PULSE({vdd} 0 {tper-edge/2} {edge} {edge} {1*tper-edge} {2*tper})
-vs1 sdrv1 0 PULSE({vdd} 0 {tper-edge/2} {edge} {edge} {2*tper-edge} {4*tper})
-vs2 sdrv2 0 PULSE({vdd} 0 {tper-edge/2} {edge} {edge} {4*tper-edge} {8*tper})
-vs3 sdrv3 0 PULSE({vdd} 0 {tper-edge/2} {edge} {edge} {8*tper-edge} {16*tper})
-vld lddrv 0 PULSE({vdd} 0 {tper-edge/2} {edge} {edge} {15*tper-edge} {16*tper})
-xbs0 sdrv0 0 0 vdd vdd s0 sky130_fd_sc_hd__buf_2
-xbs1 sdrv1 0 0 vdd vdd s1 sky130_fd_sc_hd__buf_2
-xbs2 sdrv2 0 0 vdd vdd s2 sky130_fd_sc_hd__buf_2
-xbs3 sdrv3 0 0 vdd vdd s3 sky130_fd_sc_hd__buf_2
-xbld lddrv 0 0 vdd vdd ld sky130_fd_sc_hd__buf_2
+* PHASES
+* One source feeds both phases through kit clock buffers, as in the divider bench. p4 takes an inverting
+* path whose delay is matched to the p0 path by the trim capacitor, so it rises half a cycle after p0.
+vclk src 0 pulse(0 {vdd} 0.5n 60p 60p {tper/2-60p} {tper})
+rsrc src srcr 50
+xp0a srcr 0 0 vdd vdd x0 sky130_fd_sc_hd__clkbuf_2
+xp0b x0 0 0 vdd vdd p0 sky130_fd_sc_hd__clkbuf_16
+xp4a srcr 0 0 vdd vdd x4 sky130_fd_sc_hd__clkinv_2
+ctrim x4 0 12f
+xp4b x4 0 0 vdd vdd p4 sky130_fd_sc_hd__clkbuf_16
+* two TDC flops, the strobe driver and 50 fF of wire on each phase
+cp0 p0 0 60f
+cp4 p4 0 60f
+
+* DIVIDER
+* N steps from 16 to 14 and then to 12, each change coming in state 8 of a cycle whose codes are all 0.
+vns1 ns1 0 pwl(0 {vdd*1} 190.884n {vdd*1} 190.944n {vdd*0})
+vns0 ns0 0 pwl(0 {vdd*0} 190.884n {vdd*0} 190.944n {vdd*1} 243.384n {vdd*1} 243.444n {vdd*0})
+xns1 ns1 0 0 vdd vdd nsel1 sky130_fd_sc_hd__buf_1
+xns0 ns0 0 0 vdd vdd nsel0 sky130_fd_sc_hd__buf_1
+xdiv2 vdd 0 p0 d2 d2b div_tspc2
+xmod vdd 0 d2 p4 nsel1 nsel0 s3 s2 s1 s0 s43 s42 s41 s40 fb k4 div_mod68
+* wire between the blocks, a gate on the spare d2b, and the TDC's flops on s and s4
+cd2 d2 0 5f
+xd2b d2b 0 0 vdd vdd d2bx sky130_fd_sc_hd__inv_1
+cs3 s3 0 10f
+cs2 s2 0 10f
+cs1 s1 0 10f
+cs0 s0 0 10f
+cs43 s43 0 10f
+cs42 s42 0 10f
+cs41 s41 0 10f
+cs40 s40 0 10f
+* the dco_core wire on ld and ck
+cfb fb 0 30f
+ck4 k4 0 20f
 
 * CODES
-* Codes are set with alter because each reset parses the netlist again (about 100 s).
-vth0 cth0 0 dc 0
-vth1 cth1 0 dc 0
-vth2 cth2 0 dc 0
-vth3 cth3 0 dc 0
-vth4 cth4 0 dc 0
-vth5 cth5 0 dc 0
-vth6 cth6 0 dc 0
-vth7 cth7 0 dc 0
-vth8 cth8 0 dc 0
-vth9 cth9 0 dc 0
-vth10 cth10 0 dc 0
-vth11 cth11 0 dc 0
-vth12 cth12 0 dc 0
-vth13 cth13 0 dc 0
-vth14 cth14 0 dc 0
-vth15 cth15 0 dc 0
-vth16 cth16 0 dc 0
-vth17 cth17 0 dc 0
-vth18 cth18 0 dc 0
-vth19 cth19 0 dc 0
-vth20 cth20 0 dc 0
-vth21 cth21 0 dc 0
-vth22 cth22 0 dc 0
-vth23 cth23 0 dc 0
-vth24 cth24 0 dc 0
-vth25 cth25 0 dc 0
-vth26 cth26 0 dc 0
-vth27 cth27 0 dc 0
-vth28 cth28 0 dc 0
-vth29 cth29 0 dc 0
-vth30 cth30 0 dc 0
-vm0 cm0 0 dc 0
-vm1 cm1 0 dc 0
-vm2 cm2 0 dc 0
-vm3 cm3 0 dc 0
-vj0 cj0 0 dc 0
-vj1 cj1 0 dc 0
-vj2 cj2 0 dc 0
-vj3 cj3 0 dc 0
-vj4 cj4 0 dc 0
-xbth0 cth0 0 0 vdd vdd th0 sky130_fd_sc_hd__buf_1
-xbth1 cth1 0 0 vdd vdd th1 sky130_fd_sc_hd__buf_1
-xbth2 cth2 0 0 vdd vdd th2 sky130_fd_sc_hd__buf_1
-xbth3 cth3 0 0 vdd vdd th3 sky130_fd_sc_hd__buf_1
-xbth4 cth4 0 0 vdd vdd th4 sky130_fd_sc_hd__buf_1
-xbth5 cth5 0 0 vdd vdd th5 sky130_fd_sc_hd__buf_1
-xbth6 cth6 0 0 vdd vdd th6 sky130_fd_sc_hd__buf_1
-xbth7 cth7 0 0 vdd vdd th7 sky130_fd_sc_hd__buf_1
-xbth8 cth8 0 0 vdd vdd th8 sky130_fd_sc_hd__buf_1
-xbth9 cth9 0 0 vdd vdd th9 sky130_fd_sc_hd__buf_1
-xbth10 cth10 0 0 vdd vdd th10 sky130_fd_sc_hd__buf_1
-xbth11 cth11 0 0 vdd vdd th11 sky130_fd_sc_hd__buf_1
-xbth12 cth12 0 0 vdd vdd th12 sky130_fd_sc_hd__buf_1
-xbth13 cth13 0 0 vdd vdd th13 sky130_fd_sc_hd__buf_1
-xbth14 cth14 0 0 vdd vdd th14 sky130_fd_sc_hd__buf_1
-xbth15 cth15 0 0 vdd vdd th15 sky130_fd_sc_hd__buf_1
-xbth16 cth16 0 0 vdd vdd th16 sky130_fd_sc_hd__buf_1
-xbth17 cth17 0 0 vdd vdd th17 sky130_fd_sc_hd__buf_1
-xbth18 cth18 0 0 vdd vdd th18 sky130_fd_sc_hd__buf_1
-xbth19 cth19 0 0 vdd vdd th19 sky130_fd_sc_hd__buf_1
-xbth20 cth20 0 0 vdd vdd th20 sky130_fd_sc_hd__buf_1
-xbth21 cth21 0 0 vdd vdd th21 sky130_fd_sc_hd__buf_1
-xbth22 cth22 0 0 vdd vdd th22 sky130_fd_sc_hd__buf_1
-xbth23 cth23 0 0 vdd vdd th23 sky130_fd_sc_hd__buf_1
-xbth24 cth24 0 0 vdd vdd th24 sky130_fd_sc_hd__buf_1
-xbth25 cth25 0 0 vdd vdd th25 sky130_fd_sc_hd__buf_1
-xbth26 cth26 0 0 vdd vdd th26 sky130_fd_sc_hd__buf_1
-xbth27 cth27 0 0 vdd vdd th27 sky130_fd_sc_hd__buf_1
-xbth28 cth28 0 0 vdd vdd th28 sky130_fd_sc_hd__buf_1
-xbth29 cth29 0 0 vdd vdd th29 sky130_fd_sc_hd__buf_1
-xbth30 cth30 0 0 vdd vdd th30 sky130_fd_sc_hd__buf_1
+* Band 40, and m, j and u set for each divider cycle in state 8 of the cycle before. th0 loads with
+* cycle 1 and stays on.
+* Bits that never change share one kit buffer for each level.
+vhigh chigh 0 {vdd}
+xbhigh chigh 0 0 vdd vdd high sky130_fd_sc_hd__buf_2
+xblow 0 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
+vm0 cm0 0 pwl(0 {vdd*0} 208.384n {vdd*0} 208.444n {vdd*1} 225.884n {vdd*1} 225.944n {vdd*0} 243.384n {vdd*0} 243.444n {vdd*1})
 xbm0 cm0 0 0 vdd vdd m0 sky130_fd_sc_hd__buf_1
+vm1 cm1 0 pwl(0 {vdd*0} 50.884n {vdd*0} 50.944n {vdd*1} 130.884n {vdd*1} 130.944n {vdd*0} 208.384n {vdd*0} 208.444n {vdd*1} 225.884n {vdd*1} 225.944n {vdd*0} 243.384n {vdd*0} 243.444n {vdd*1} 258.384n {vdd*1} 258.444n {vdd*0})
 xbm1 cm1 0 0 vdd vdd m1 sky130_fd_sc_hd__buf_1
+vm2 cm2 0 pwl(0 {vdd*1} 30.884n {vdd*1} 30.944n {vdd*0} 70.884n {vdd*0} 70.944n {vdd*1} 90.884n {vdd*1} 90.944n {vdd*0} 110.884n {vdd*0} 110.944n {vdd*1} 150.884n {vdd*1} 150.944n {vdd*0} 190.884n {vdd*0} 190.944n {vdd*1} 208.384n {vdd*1} 208.444n {vdd*0})
 xbm2 cm2 0 0 vdd vdd m2 sky130_fd_sc_hd__buf_1
+vm3 cm3 0 pwl(0 {vdd*0} 90.884n {vdd*0} 90.944n {vdd*1} 170.884n {vdd*1} 170.944n {vdd*0} 190.884n {vdd*0} 190.944n {vdd*1} 225.884n {vdd*1} 225.944n {vdd*0} 243.384n {vdd*0} 243.444n {vdd*1})
 xbm3 cm3 0 0 vdd vdd m3 sky130_fd_sc_hd__buf_1
+vj0 cj0 0 pwl(0 {vdd*0} 50.884n {vdd*0} 50.944n {vdd*1} 170.884n {vdd*1} 170.944n {vdd*0} 190.884n {vdd*0} 190.944n {vdd*1} 208.384n {vdd*1} 208.444n {vdd*0} 243.384n {vdd*0} 243.444n {vdd*1} 258.384n {vdd*1} 258.444n {vdd*0})
 xbj0 cj0 0 0 vdd vdd j0 sky130_fd_sc_hd__buf_1
+vj1 cj1 0 pwl(0 {vdd*0} 50.884n {vdd*0} 50.944n {vdd*1} 150.884n {vdd*1} 150.944n {vdd*0} 190.884n {vdd*0} 190.944n {vdd*1} 225.884n {vdd*1} 225.944n {vdd*0} 243.384n {vdd*0} 243.444n {vdd*1})
 xbj1 cj1 0 0 vdd vdd j1 sky130_fd_sc_hd__buf_1
+vj2 cj2 0 pwl(0 {vdd*0} 70.884n {vdd*0} 70.944n {vdd*1} 110.884n {vdd*1} 110.944n {vdd*0} 130.884n {vdd*0} 130.944n {vdd*1} 170.884n {vdd*1} 170.944n {vdd*0} 243.384n {vdd*0} 243.444n {vdd*1})
 xbj2 cj2 0 0 vdd vdd j2 sky130_fd_sc_hd__buf_1
+vj3 cj3 0 pwl(0 {vdd*0} 50.884n {vdd*0} 50.944n {vdd*1} 90.884n {vdd*1} 90.944n {vdd*0} 190.884n {vdd*0} 190.944n {vdd*1} 225.884n {vdd*1} 225.944n {vdd*0})
 xbj3 cj3 0 0 vdd vdd j3 sky130_fd_sc_hd__buf_1
+vj4 cj4 0 pwl(0 {vdd*0} 30.884n {vdd*0} 30.944n {vdd*1} 90.884n {vdd*1} 90.944n {vdd*0} 110.884n {vdd*0} 110.944n {vdd*1} 150.884n {vdd*1} 150.944n {vdd*0} 190.884n {vdd*0} 190.944n {vdd*1} 225.884n {vdd*1} 225.944n {vdd*0} 243.384n {vdd*0} 243.444n {vdd*1})
 xbj4 cj4 0 0 vdd vdd j4 sky130_fd_sc_hd__buf_1
+vu0 cu0 0 pwl(0 {vdd*0} 70.884n {vdd*0} 70.944n {vdd*1} 170.884n {vdd*1} 170.944n {vdd*0} 190.884n {vdd*0} 190.944n {vdd*1} 208.384n {vdd*1} 208.444n {vdd*0} 243.384n {vdd*0} 243.444n {vdd*1} 258.384n {vdd*1} 258.444n {vdd*0})
+xbu0 cu0 0 0 vdd vdd u0 sky130_fd_sc_hd__buf_1
+vu1 cu1 0 pwl(0 {vdd*0} 110.884n {vdd*0} 110.944n {vdd*1} 170.884n {vdd*1} 170.944n {vdd*0} 208.384n {vdd*0} 208.444n {vdd*1} 225.884n {vdd*1} 225.944n {vdd*0} 243.384n {vdd*0} 243.444n {vdd*1} 258.384n {vdd*1} 258.444n {vdd*0})
+xbu1 cu1 0 0 vdd vdd u1 sky130_fd_sc_hd__buf_1
+vu2 cu2 0 pwl(0 {vdd*0} 30.884n {vdd*0} 30.944n {vdd*1} 50.884n {vdd*1} 50.944n {vdd*0} 70.884n {vdd*0} 70.944n {vdd*1} 90.884n {vdd*1} 90.944n {vdd*0} 110.884n {vdd*0} 110.944n {vdd*1} 130.884n {vdd*1} 130.944n {vdd*0} 190.884n {vdd*0} 190.944n {vdd*1} 225.884n {vdd*1} 225.944n {vdd*0} 258.384n {vdd*0} 258.444n {vdd*1})
+xbu2 cu2 0 0 vdd vdd u2 sky130_fd_sc_hd__buf_1
+vu3 cu3 0 pwl(0 {vdd*0} 30.884n {vdd*0} 30.944n {vdd*1} 50.884n {vdd*1} 50.944n {vdd*0} 130.884n {vdd*0} 130.944n {vdd*1} 150.884n {vdd*1} 150.944n {vdd*0} 190.884n {vdd*0} 190.944n {vdd*1} 225.884n {vdd*1} 225.944n {vdd*0} 243.384n {vdd*0} 243.444n {vdd*1})
+xbu3 cu3 0 0 vdd vdd u3 sky130_fd_sc_hd__buf_1
+vu4 cu4 0 pwl(0 {vdd*0} 50.884n {vdd*0} 50.944n {vdd*1} 70.884n {vdd*1} 70.944n {vdd*0})
+xbu4 cu4 0 0 vdd vdd u4 sky130_fd_sc_hd__buf_1
+vth0 cth0 0 pwl(0 0 30.884n 0 30.944n {vdd})
+xbth0 cth0 0 0 vdd vdd th0 sky130_fd_sc_hd__buf_1
 
-* DAC
-xdac vdd_dac 0 nbias ld th30 th29 th28 th27 th26 th25 th24 th23 th22 th21 th20 th19 th18 th17 th16 th15 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 m3 m2 m1 m0 j4 j3 j2 j1 j0 s3 s2 s1 s0 iout dco_fine_dac
+* BLOCKS
+xband vdd 0 nbias fb low high low high low low low iband icopy dco_band_dac
+xfine vdd 0 icopy fb k4 low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low th0
++ m3 m2 m1 m0 j4 j3 j2 j1 j0 u4 u3 u2 u1 u0 s43 s42 s41 s40 ifine dco_fine_dac
+cicopy icopy 0 10f
+
+* START
+* fb is held high while the operating point is solved, so both DACs' latches take the first codes, and
+* s4 is guessed in state 15 with s already in state 0. The first load follows at about 19 ns.
+.ic v(fb)=1.8
+.nodeset v(s43)=1.8 v(s42)=1.8 v(s41)=1.8 v(s40)=1.8 v(s3)=0 v(s2)=0 v(s1)=0 v(s0)=0
 
 .control
 option klu
-save i(vsense) i(vfine) vdd xdac.pon xdac.poff xdac.aon xdac.aoff xdac.bon xdac.boff
+save i(vsfine) i(vsband) v(k4) v(fb) v(vdd) v(xfine.pon) v(xfine.aon) v(xfine.bon) v(xfine.qon) v(xfine.nsw)
+tran 25p 278.4n 0 50p
+meas tran vsup avg v(vdd) from=1n to=2n > /dev/null
+meas tran vsw avg v(xfine.nsw) from=1n to=2n > /dev/null
+let vh = vsup/2
+let vhs = vsw/2
 let state = 1.25e-9
-let period = 16*state
-let from = 1.5*state
-let to = from + period
-let fall_after = 1.75*state
-let rise_after = 16.75*state
+let failures = 0
 
-* ZERO, UNIT AND TRIM CELL
-* Each code starts from its operating point with the latches open. The window state is unknown until the
-* first wrap, so the charge is integrated from half a state after it, which still spans one whole period.
-* With j = 31 trim B is off in state 15 and A is on throughout, so one trim cell is the current at the end
-* of state 14 less that at the end of state 15.
-tran 6.25p 22.5n 0 6.25p
-meas tran charge integ i(vsense) from=$&from to=$&to > /dev/null
-set q_zero = "$&charge"
-let high = v(vdd)[0]
-set high = "$&high"
+* CYCLE PLAN
+* Cycle c starts at the rising edge edge[c] of k4, where state 0 begins, and holds size[c] states. Its
+* windows last pwm[c], trima[c], trimb[c] and quarter[c] states from state 0. Cycle 0 holds the PWM unit
+* alone and cycle 1 the trims and the quarter cell, with ends 6 states apart. The cycles that are not
+* judged carry the changes of N. The four windows share one circuit, so between them they are timed at
+* every count from 1 to 16, and each cell's charge is judged at several counts.
+compose edge values 16 32 48 64 80 96 112 128 144 158 172 186 198 210 222
+compose size values 16 16 16 16 16 16 16 16 14 14 14 12 12 12
+compose pwm values 4 0 2 6 10 14 12 8 0 12 11 0 11 9
+compose trima values 0 8 14 16 4 10 12 3 0 14 13 0 12 11
+compose trimb values 0 8 13 15 3 9 11 2 0 13 13 0 11 11
+compose quarter values 0 12 16 5 1 7 11 3 0 13 14 0 11 12
+compose judged values 0 0 1 1 1 1 1 1 0 1 1 0 1 1
+let cycles = length(size)
+let thermo = cycles - 1
 
-foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
-  alter vth$bit dc=$high
-end
-tran 6.25p 22.5n 0 6.25p
-meas tran charge integ i(vsense) from=$&from to=$&to > /dev/null
-set q_units = "$&charge"
-
-foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
-  alter vth$bit dc=0
-end
-foreach bit 0 1 2 3 4
-  alter vj$bit dc=$high
-end
-tran 6.25p 22.5n 0 6.25p
-meas tran charge integ i(vsense) from=$&from to=$&to > /dev/null
-set q_trims = "$&charge"
-meas tran both avg i(vsense) from=19.8n to=20n > /dev/null
-meas tran one avg i(vsense) from=21.05n to=21.25n > /dev/null
-let lsb = both - one
-set lsb = "$&lsb"
-
-let unit = ($q_units - $q_zero)/(31*period)
-set unit = "$&unit"
-echo "charge per divider cycle in C: zero $q_zero, t 31 $q_units, j 31 $q_trims"
-
-* WINDOW LENGTHS
-* Each window is timed where its switch gates cross, as the period less the gap from its first falling
-* crossing after the wrap to its rising crossing at the next wrap.
-set worst = 0
-foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alter vth$bit dc=$high
-end
-alter vm3 dc=$high
-foreach bit 0 1 2 3
-  alter vj$bit dc=0
-end
-tran 6.25p 22.5n 0 6.25p
-meas tran charge integ i(vsense) from=$&from to=$&to > /dev/null
-echo "charge per divider cycle in C: t 16 m 8 j 16 $&charge"
-meas tran supply integ i(vfine) from=$&from to=$&to > /dev/null
-let power = v(vdd)[0]*(charge + supply)/period
-set power = "$&power"
-let cross = v(xdac.pon) - v(xdac.poff)
-meas tran gap trig cross val=0 fall=1 td=$&fall_after targ cross val=0 rise=1 td=$&rise_after > /dev/null
-let error = period - gap - 8*state
-echo "window pwm, 8 states: error $&error s"
-if abs(error) > $worst
-  let worst = abs(error)
-  set worst = "$&worst"
-end
-let cross = v(xdac.aon) - v(xdac.aoff)
-meas tran gap trig cross val=0 fall=1 td=$&fall_after targ cross val=0 rise=1 td=$&rise_after > /dev/null
-let error = period - gap - 8*state
-echo "window trim A, 8 states: error $&error s"
-if abs(error) > $worst
-  let worst = abs(error)
-  set worst = "$&worst"
-end
-let cross = v(xdac.bon) - v(xdac.boff)
-meas tran gap trig cross val=0 fall=1 td=$&fall_after targ cross val=0 rise=1 td=$&rise_after > /dev/null
-let error = period - gap - 8*state
-echo "window trim B, 8 states: error $&error s"
-if abs(error) > $worst
-  let worst = abs(error)
-  set worst = "$&worst"
+* CYCLE STARTS
+* ld must rise in the state before each start, or the plan and the divider disagree.
+let start = vector(cycles + 1)
+let c = 0
+while c le cycles
+  let e = edge[c]
+  let tb = -1
+  let tf = -1
+  meas tran tb when v(k4)=$&vh rise=$&e > /dev/null
+  let ta = tb - state
+  meas tran tf when v(fb)=$&vh rise=1 td=$&ta > /dev/null
+  if (tb lt 0) | (tf lt ta) | (tf gt tb)
+    echo "error: ld does not rise in the state before k4 edge $&e"
+    let failures = failures + 1
+  end
+  let start[c] = tb
+  let c = c + 1
 end
 
-foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alter vth$bit dc=0
-end
-foreach bit 0 1 2
-  alter vm$bit dc=$high
-end
-alter vj1 dc=$high
-alter vj4 dc=0
-tran 6.25p 22.5n 0 6.25p
-meas tran charge integ i(vsense) from=$&from to=$&to > /dev/null
-echo "charge per divider cycle in C: t 0 m 15 j 2 $&charge"
-let cross = v(xdac.pon) - v(xdac.poff)
-meas tran gap trig cross val=0 fall=1 td=$&fall_after targ cross val=0 rise=1 td=$&rise_after > /dev/null
-let error = period - gap - 15*state
-echo "window pwm, 15 states: error $&error s"
-if abs(error) > $worst
-  let worst = abs(error)
-  set worst = "$&worst"
-end
-let cross = v(xdac.aon) - v(xdac.aoff)
-meas tran gap trig cross val=0 fall=1 td=$&fall_after targ cross val=0 rise=1 td=$&rise_after > /dev/null
-let error = period - gap - 1*state
-echo "window trim A, 1 states: error $&error s"
-if abs(error) > $worst
-  let worst = abs(error)
-  set worst = "$&worst"
-end
-let cross = v(xdac.bon) - v(xdac.boff)
-meas tran gap trig cross val=0 fall=1 td=$&fall_after targ cross val=0 rise=1 td=$&rise_after > /dev/null
-let error = period - gap - 1*state
-echo "window trim B, 1 states: error $&error s"
-if abs(error) > $worst
-  let worst = abs(error)
-  set worst = "$&worst"
-end
+if failures eq 0
+  * CHARGE PER CYCLE AND PER STATE
+  let charge = vector(cycles)
+  let c = 0
+  while c lt cycles
+    let a = start[c]
+    let b = start[c + 1]
+    meas tran q integ i(vsfine) from=$&a to=$&b > /dev/null
+    let charge[c] = q
+    let c = c + 1
+  end
+  let perstate = vector(32)
+  let c = 0
+  while c lt 2
+    let s = 0
+    while s lt 16
+      let a = start[c] + s*state
+      let b = a + state
+      meas tran q integ i(vsfine) from=$&a to=$&b > /dev/null
+      let perstate[16*c + s] = q
+      let s = s + 1
+    end
+    let c = c + 1
+  end
+  let a = start[0]
+  let b = start[1]
+  meas tran iband avg i(vsband) from=$&a to=$&b > /dev/null
 
-foreach bit 1 2 3
-  alter vm$bit dc=0
-end
-foreach bit 2 3 4
-  alter vj$bit dc=$high
-end
-tran 6.25p 22.5n 0 6.25p
-meas tran charge integ i(vsense) from=$&from to=$&to > /dev/null
-echo "charge per divider cycle in C: t 0 m 1 j 30 $&charge"
-let cross = v(xdac.pon) - v(xdac.poff)
-meas tran gap trig cross val=0 fall=1 td=$&fall_after targ cross val=0 rise=1 td=$&rise_after > /dev/null
-let error = period - gap - 1*state
-echo "window pwm, 1 states: error $&error s"
-if abs(error) > $worst
-  let worst = abs(error)
-  set worst = "$&worst"
-end
-let cross = v(xdac.aon) - v(xdac.aoff)
-meas tran gap trig cross val=0 fall=1 td=$&fall_after targ cross val=0 rise=1 td=$&rise_after > /dev/null
-let error = period - gap - 15*state
-echo "window trim A, 15 states: error $&error s"
-if abs(error) > $worst
-  let worst = abs(error)
-  set worst = "$&worst"
-end
-let cross = v(xdac.bon) - v(xdac.boff)
-meas tran gap trig cross val=0 fall=1 td=$&fall_after targ cross val=0 rise=1 td=$&rise_after > /dev/null
-let error = period - gap - 15*state
-echo "window trim B, 15 states: error $&error s"
-if abs(error) > $worst
-  let worst = abs(error)
-  set worst = "$&worst"
-end
+  * CELLS
+  * Every cell is read as the step between steady states with and without it, so a cell that is on
+  * where its window is off reads negative. Cycle 0 holds the PWM unit alone, with the thermometer off,
+  * and cycle 1 holds th0, the trims (count 8) and the quarter cell (count 12). th0 turns on in the last
+  * state of cycle 0, and every window is off in states 8 to 14 of cycle 0 and 13 and 14 of cycle 1. The
+  * trim and quarter cells take about two states to settle after they turn on.
+  let idle = mean(perstate[8, 14])
+  let qpwm = mean(perstate[1, 2]) - idle
+  let qunit = mean(perstate[29, 30]) - idle
+  let qquarter = mean(perstate[25, 26]) - mean(perstate[29, 30])
+  let qtrims = mean(perstate[20, 22]) - mean(perstate[25, 26])
+  let pwm_states = mean(perstate[0, 14])*15/qunit
 
-let i_unit_ua = $unit*1e6
-let i_lsb_ua = $lsb*1e6
-let window_err_ps = $worst*1e12
-let dac_power_mw = $power*1e3
-echo "i_unit_ua = $&i_unit_ua"
-echo "i_lsb_ua = $&i_lsb_ua"
-echo "window_err_ps = $&window_err_ps"
-echo "dac_power_mw = $&dac_power_mw"
+  * PREDICTED CHARGE
+  * Each window should deliver exactly its count of its cell's states. One LSB is an eighth of a
+  * thermometer unit over the cycle.
+  let worst_charge = 0
+  let c = 1
+  while c lt cycles
+    if judged[c]
+      let n = size[c]
+      let predicted = n*qunit + qpwm*pwm[c] + 0.5*qtrims*(trima[c] + trimb[c]) + qquarter*quarter[c]
+      let lsb = qunit*n/8
+      let error = (charge[c] - predicted)/lsb
+      let measured = charge[c]
+      echo "cycle $&c, N = $&n: charge $&measured C, counted $&predicted C, $&error LSB apart"
+      if abs(error) gt worst_charge
+        let worst_charge = abs(error)
+      end
+    end
+    let c = c + 1
+  end
+
+  * WINDOW LENGTHS
+  * Each window that turns on at the start of a cycle is timed on its switch gate at half its swing. A
+  * window of a whole cycle runs on through the next cycle's count. A window that is not where the plan
+  * puts it is counted as missed.
+  let worst_window = 0
+  let windows = 0
+  let missed = 0
+  let c = 1
+  while c lt cycles - 1
+    let from = start[c]
+    let count = pwm[c]
+    if (count gt 0) & (pwm[c - 1] lt size[c - 1])
+      let length = count + (count ge size[c])*pwm[c + 1]
+      let tr = -1
+      let tf = -1
+      meas tran tr when v(xfine.pon)=$&vh rise=1 td=$&from > /dev/null
+      meas tran tf when v(xfine.pon)=$&vh fall=1 td=$&tr > /dev/null
+      if (tr lt from) | (tr gt from + state) | (tf lt tr)
+        let missed = missed + 1
+      else
+        let error = abs(tf - tr - length*state)
+        let windows = windows + 1
+        if error gt 0.5*state
+          let missed = missed + 1
+        else
+          if error gt worst_window
+            let worst_window = error
+          end
+        end
+      end
+    end
+    let count = trima[c]
+    if (count gt 0) & (trima[c - 1] lt size[c - 1])
+      let length = count + (count ge size[c])*trima[c + 1]
+      let tr = -1
+      let tf = -1
+      meas tran tr when v(xfine.aon)=$&vhs rise=1 td=$&from > /dev/null
+      meas tran tf when v(xfine.aon)=$&vhs fall=1 td=$&tr > /dev/null
+      if (tr lt from) | (tr gt from + state) | (tf lt tr)
+        let missed = missed + 1
+      else
+        let error = abs(tf - tr - length*state)
+        let windows = windows + 1
+        if error gt 0.5*state
+          let missed = missed + 1
+        else
+          if error gt worst_window
+            let worst_window = error
+          end
+        end
+      end
+    end
+    let count = trimb[c]
+    if (count gt 0) & (trimb[c - 1] lt size[c - 1])
+      let length = count + (count ge size[c])*trimb[c + 1]
+      let tr = -1
+      let tf = -1
+      meas tran tr when v(xfine.bon)=$&vhs rise=1 td=$&from > /dev/null
+      meas tran tf when v(xfine.bon)=$&vhs fall=1 td=$&tr > /dev/null
+      if (tr lt from) | (tr gt from + state) | (tf lt tr)
+        let missed = missed + 1
+      else
+        let error = abs(tf - tr - length*state)
+        let windows = windows + 1
+        if error gt 0.5*state
+          let missed = missed + 1
+        else
+          if error gt worst_window
+            let worst_window = error
+          end
+        end
+      end
+    end
+    let count = quarter[c]
+    if (count gt 0) & (quarter[c - 1] lt size[c - 1])
+      let length = count + (count ge size[c])*quarter[c + 1]
+      let tr = -1
+      let tf = -1
+      meas tran tr when v(xfine.qon)=$&vhs rise=1 td=$&from > /dev/null
+      meas tran tf when v(xfine.qon)=$&vhs fall=1 td=$&tr > /dev/null
+      if (tr lt from) | (tr gt from + state) | (tf lt tr)
+        let missed = missed + 1
+      else
+        let error = abs(tf - tr - length*state)
+        let windows = windows + 1
+        if error gt 0.5*state
+          let missed = missed + 1
+        else
+          if error gt worst_window
+            let worst_window = error
+          end
+        end
+      end
+    end
+    let c = c + 1
+  end
+
+  let i_band_ua = iband*1e6
+  let i_unit_pct = 100*qunit/state/iband
+  let i_pwm_pct = 100*qpwm/state/iband
+  let i_trim_pct = 50*qtrims/state/iband
+  let i_quarter_pct = 100*qquarter/state/iband
+  let charge_err_lsb = worst_charge
+  let window_err_ps = worst_window*1e12
+  echo "$&windows windows timed"
+  echo "i_band_ua = $&i_band_ua"
+  echo "i_unit_pct = $&i_unit_pct"
+  echo "i_pwm_pct = $&i_pwm_pct"
+  echo "i_trim_pct = $&i_trim_pct"
+  echo "i_quarter_pct = $&i_quarter_pct"
+  echo "pwm_window_states = $&pwm_states"
+  echo "window_misses = $&missed"
+  echo "window_err_ps = $&window_err_ps"
+  echo "charge_err_lsb = $&charge_err_lsb"
+end
 .endc
 
 .end

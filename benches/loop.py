@@ -16,11 +16,10 @@ ROOT = Path(__file__).resolve().parent.parent
 F_REF = 50e6
 T_REF = 1 / F_REF
 NSEL_OF_N = {12: 0, 14: 1, 16: 2}
-# A band step is about 51 fine LSB (5.6 uA against 0.11 uA).
-BAND_STEP_LSB = 51
 
 # Acquisition at about 3 MHz and a tracking gear that pulls in a few trim counts within tens of cycles.
-GAINS = dict(KP_M=13, KP_E=6, KI_M=1, KI_E=5, P=4, KIT_M=1, KIT_E=11)
+GAINS = dict(GAIN0=0x68AD, GAIN1=0x8810)
+LOGIC_SOURCES = sorted(str(path.relative_to(ROOT)) for path in (ROOT / "rtl").glob("*.sv"))
 
 
 class SimulationError(RuntimeError):
@@ -190,7 +189,8 @@ TOLERANCES = "abstol=1e-10 vntol=1e-4 chgtol=1e-13"
 STEP = "50p"
 DCO_STOP = 80e-9
 DCO_WINDOW = 36e-9
-BAND_A, BAND_B = 16, 48
+BAND_A, BAND_B = 32, 96
+BAND_TOP = 127
 FINE_A, FINE_B = 64, 192
 DRIVER_OHMS = 2e3
 
@@ -199,22 +199,23 @@ def fine_codes(fine, n):
     """The DAC codes that the logic puts out for fine word F with no fraction and no step."""
     units, k = fine >> 3, fine & 7
     m = (k * n + 4) >> 3
-    return units, m, 8 + k * n - 8 * m
+    return units, m, 8 + k * n - 8 * m, n // 2
 
 
 def dco_levels(band, fine, n):
-    units, m, j = fine_codes(fine, n)
-    levels = {f"b_i{bit}": band >> bit & 1 for bit in range(6)}
+    units, m, j, u = fine_codes(fine, n)
+    levels = {f"b_i{bit}": band >> bit & 1 for bit in range(7)}
     levels.update({f"th_i{index}": int(index < units) for index in range(31)})
     levels.update({f"m_i{bit}": m >> bit & 1 for bit in range(4)})
     levels.update({f"j_i{bit}": j >> bit & 1 for bit in range(5)})
+    levels.update({f"u_i{bit}": u >> bit & 1 for bit in range(5)})
     levels.update(nsel1_i=NSEL_OF_N[n] >> 1 & 1, nsel0_i=NSEL_OF_N[n] & 1, dco_en_i=1, bias_en_i=1)
     return levels
 
 
 def dco_deck(env, band, fine, n):
     vdd = env["vdd"]
-    codes = " ".join(bus("b_i", 6) + bus("th_i", 31) + bus("m_i", 4) + bus("j_i", 5))
+    codes = " ".join(bus("b_i", 7) + bus("th_i", 31) + bus("m_i", 4) + bus("j_i", 5) + bus("u_i", 5))
     lines = [
         "plevane DCO preset run",
         f".include {env['header']}",
@@ -227,7 +228,7 @@ def dco_deck(env, band, fine, n):
         lines += [f"v{node} {node}_s 0 {vdd if level else 0}", f"r{node} {node}_s {node} {DRIVER_OHMS:g}"]
     lines += [
         "xbias vdd 0 bias_en_i nbias ready bias_bmult",
-        f"xdco vdd 0 dco_en_i nbias fb {codes} s43 s42 s41 s40 istarve vbn "
+        f"xdco vdd 0 dco_en_i nbias fb k4 {codes} s43 s42 s41 s40 istarve vbn "
         + " ".join(f"r{i}" for i in range(8)) + " dco_core",
     ]
     for i in range(8):
@@ -235,7 +236,7 @@ def dco_deck(env, band, fine, n):
                   f"xphy{i} p{i} 0 0 vdd vdd pad{i} sky130_fd_sc_hd__clkbuf_16"]
     lines += [
         "xdiv2 vdd 0 p0 d2 d2b div_tspc2",
-        "xdiv vdd 0 d2 p4 nsel1_i nsel0_i s3 s2 s1 s0 s43 s42 s41 s40 fb div_mod68",
+        "xdiv vdd 0 d2 p4 nsel1_i nsel0_i s3 s2 s1 s0 s43 s42 s41 s40 fb k4 div_mod68",
         f".ic v(r0)=0 v(r4)={vdd}",
         ".save v(p0)",
         ".control",
@@ -275,7 +276,7 @@ def find_presets(env, folder, n, target):
     per_band = (f_b - f_a) / (BAND_B - BAND_A)
     if per_band <= 0:
         raise SimulationError(f"the DCO does not speed up with the band code ({f_a:.4g} Hz, {f_b:.4g} Hz)")
-    band = int(np.clip(np.floor(BAND_A + (target - f_a) / per_band + 0.5), 0, 63))
+    band = int(np.clip(np.floor(BAND_A + (target - f_a) / per_band + 0.5), 0, BAND_TOP))
     trials = [(band, 128)]
     for _ in range(3):
         f_low, f_high = dco_frequencies(env, folder, [(band, FINE_A), (band, FINE_B)], n)
@@ -286,7 +287,7 @@ def find_presets(env, folder, n, target):
         trials.append((band, fine))
         if 16 <= fine <= 239:
             return dict(band=band, fine=fine, per_band=per_band, per_lsb=per_lsb, f_low=f_low, f_high=f_high)
-        band = int(np.clip(band + (1 if fine > 239 else -1), 0, 63))
+        band = int(np.clip(band + (1 if fine > 239 else -1), 0, BAND_TOP))
     raise SimulationError(f"no band puts 800 MHz inside the fine range after the trials {trials}")
 
 
@@ -295,8 +296,8 @@ def find_presets(env, folder, n, target):
 # from the presets, places the first closed-loop reference edge and runs the loop: the control script
 # stops the transient, measures, alters the reference source and resumes.
 
-CORE_PORTS_IN = ["ref", "rst", "open"] + bus("q", 17) + bus("bandp", 6) + bus("finep", 8)
-CORE_PORTS_OUT = (bus("band", 6) + bus("th", 31) + bus("m", 4) + bus("j", 5) + bus("nsel", 2)
+CORE_PORTS_IN = ["ref", "rst", "open"] + bus("q", 17) + bus("bandp", 7) + bus("finep", 8)
+CORE_PORTS_OUT = (bus("band", 7) + bus("th", 31) + bus("m", 4) + bus("j", 5) + bus("u", 5) + bus("nsel", 2)
                   + ["dco_en", "bias_en", "tracking", "lock"] + bus("theta", 10))
 PROBES = ["ref", "xcore.xtdc.ck", "xcore.p0", "xcore.p4", "xcore.fb"] + [f"xcore.s4{bit}" for bit in range(4)]
 # The sense-amplifier flops decide about 30 ps after their clock's mid-swing (sa_flop bench at tt).
@@ -311,14 +312,14 @@ def transistor_deck(env, vvp, n, stop, presets):
     vdd = env["vdd"]
     digital_in = [f"d{name}" for name in CORE_PORTS_IN]
     digital_out = [f"d{name}" for name in CORE_PORTS_OUT]
-    core = (["vdda", "0", "refin", "ref", "ready"] + bus("q", 17) + bus("band", 6) + bus("th", 31) + bus("m", 4)
-            + bus("j", 5) + ["nsel1", "nsel0", "dco_en", "bias_en"] + [f"pad{i}" for i in range(8)])
+    core = (["vdda", "0", "refin", "ref", "ready"] + bus("q", 17) + bus("band", 7) + bus("th", 31) + bus("m", 4)
+            + bus("j", 5) + bus("u", 5) + ["nsel1", "nsel0", "dco_en", "bias_en"] + [f"pad{i}" for i in range(8)])
     probes = " ".join(f"v({name})" for name in PROBES + ["tracking", "lock"] + bus("theta", 10)) + " i(vdda)"
     # The logic's outputs reach the analog side only after the first time step, so the enables are preset
     # at the operating point as if the logic had been running, and one ring node pair is kicked.
     kick = " ".join(f"v(xcore.r{i})={0 if i < 4 else vdd}" for i in (0, 4))
     kick += f" v(xcore.bias_en_i)={vdd} v(xcore.dco_en_i)={vdd}"
-    sources = [f"vbandp{bit} bandp{bit} 0 dc {vdd if presets['band'] >> bit & 1 else 0}" for bit in range(6)]
+    sources = [f"vbandp{bit} bandp{bit} 0 dc {vdd if presets['band'] >> bit & 1 else 0}" for bit in range(7)]
     sources += [f"vfinep{bit} finep{bit} 0 dc {vdd if presets['fine'] >> bit & 1 else 0}" for bit in range(8)]
     control = [
         "set num_threads=1",
@@ -405,7 +406,7 @@ def transistor_deck(env, vvp, n, stop, presets):
 
 def logic_build(folder, name, n):
     parameters = dict(GAINS, NSEL=NSEL_OF_N[n])
-    sources = ["rtl/tdc_decode.sv", "rtl/loop_filter.sv", "rtl/fine_map.sv", "rtl/plevane_ctrl.sv", "benches/loop_top.sv"]
+    sources = LOGIC_SOURCES + ["benches/loop_top.sv"]
     return build_logic(folder, name, "loop_top", sources, parameters)
 
 
@@ -504,8 +505,7 @@ def main():
         parameters = dict(GAINS, NSEL=NSEL_OF_N[n], BAND=36, FINE=145,
                           BEHAV_TDC=behavioural_tdc, BEHAV_DIV=behavioural_divider)
         vvp = build_logic(folder, "scaffold", "scaffold_top",
-                          ["rtl/tdc_decode.sv", "rtl/loop_filter.sv", "rtl/fine_map.sv", "rtl/plevane_ctrl.sv",
-                           "benches/loop_top.sv", "benches/scaffold/scaffold_blocks.sv",
+                          LOGIC_SOURCES + ["benches/loop_top.sv", "benches/scaffold/scaffold_blocks.sv",
                            "benches/scaffold/scaffold_top.sv"], parameters)
         closing = 110e-9
         pre = run_spice(folder, "prerun", scaffold_deck(env, vvp, 150e-9, 20e-9, 1.0, n, args.scaffold))

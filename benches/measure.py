@@ -98,6 +98,8 @@ def edges(t, v, level, rising=True):
 
 def mean_frequency(edge_times, cycles):
     edge_times = np.asarray(edge_times, dtype=float)
+    if np.isnan(edge_times).any():
+        raise ValueError("edge times contain NaN")
     if cycles < 1 or int(cycles) != cycles:
         raise ValueError("cycles must be a positive integer")
     cycles = int(cycles)
@@ -154,6 +156,10 @@ def supply_power(t, v, i, t_start, t_stop):
         raise ValueError("time, voltage and current must be of equal length")
     if t.size < 2:
         raise ValueError("at least two samples are needed")
+    if np.isnan(t).any() or np.isnan(v).any() or np.isnan(i).any():
+        raise ValueError("time, voltage or current contains NaN")
+    if math.isnan(t_start) or math.isnan(t_stop):
+        raise ValueError("the window is NaN")
 
     # The last ngspice time point can fall an ulp short of tstop, so window ends
     # within a part per billion of the waveform ends are pulled onto them.

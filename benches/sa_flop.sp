@@ -11,10 +11,10 @@ cck ck 0 30f ; clock wire
 
 * VERNIER DATA
 * d1 toggles once a clock cycle with a half period of 1.001 ns, so its edge walks 1 ps later against
-* the clock every cycle, from about -5 ps at cycle 0 to +85 ps at cycle 89. Rising and falling edges
+* the clock every cycle, from about -35 ps at cycle 0 to +84 ps at cycle 119. Rising and falling edges
 * alternate, each direction in 2 ps steps. The falling edges leave the source 21 ps early to make up
-* for the buffer's slower fall.
-vd1 dsrc1 0 PULSE(0 {vdd} 4.0n 50p 50p 0.930n 2.002n)
+* for the buffer's slower fall. At ss, -40 C a walk that started at -5 ps began inside the window.
+vd1 dsrc1 0 PULSE(0 {vdd} 3.97n 50p 50p 0.930n 2.002n)
 xdb1 dsrc1 0 0 vdd vdd d1 sky130_fd_sc_hd__clkbuf_16
 cd1 d1 0 40f ; phase wire and its other loads
 x1 vdd 0 ck d1 q1 sa_flop
@@ -49,7 +49,7 @@ cq4 q4 0 20f
 
 .control
 save v(ck) v(d1) v(q1) v(x1.op) v(x1.on) v(q2) v(x2.op) v(x2.on) v(d3) v(q3) i(vd4) v(vdd)
-tran 0.2p 95n 0 5p
+tran 0.2p 125n 0 5p
 linearize v(ck) v(d1) v(q1) v(x1.op) v(x1.on) v(q2) v(x2.op) v(x2.on) v(d3) v(q3) i(vd4) v(vdd)
 let dt = time[1] - time[0]
 let vh = v(vdd)[0]/2
@@ -57,7 +57,7 @@ let dif1 = abs(v(x1.op) - v(x1.on))
 let dif2 = abs(v(x2.op) - v(x2.on))
 
 * CLOCK EDGES
-let ncycle = 90
+let ncycle = 120
 let tck = vector(ncycle)
 let n = 0
 while n < ncycle

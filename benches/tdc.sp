@@ -6,17 +6,21 @@ vdd vdd 0 {vdd}
 
 * STARVE BIAS
 * Stands for the ring's starve node: the dco_ring diode, NMOS mirror and decaps at their own sizes,
-* with the DAC's 0.5 mA at 800 MHz (tt) as an ideal sink.
-ibias vbp 0 0.5m
+* with the DAC current for 800 MHz at tt as an ideal sink. ibias can be moved to another corner's
+* 800 MHz current with --at.
+.param ibias=0.485m
+ibias vbp 0 {ibias}
 xdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.7 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
-xdecapp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 m=48 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdecapp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 m=84 mult=84 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmirror vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.7 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
-xdioden vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xdecapn 0 vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=3 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdioden vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xdecapn 0 vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=3 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * PHASES
-* Ring-like 100 ps edges at 800 MHz, T/8 apart, through a kit buffer and phase_buf. Every phase carries
-* the PHY's clkbuf_16 and 50 fF of wire besides the TDC and the divider.
+* Ring-like 100 ps edges at 800 MHz, T/8 apart and at 50 % duty, straight into phase_buf. Every phase
+* carries the PHY's clkbuf_16 and 50 fF of wire besides the TDC and the divider. With a kit buffer
+* between the source and phase_buf, six of the fourteen edges at ff, 125 C and 1.71 V read the wrong
+* level, every one of them 1/32 of a cycle before a falling edge.
 vp0 ps0 0 PULSE(0 {vdd} 2.0n 100p 100p 525p 1.25n)
 vp1 ps1 0 PULSE(0 {vdd} 2.15625n 100p 100p 525p 1.25n)
 vp2 ps2 0 PULSE(0 {vdd} 2.3125n 100p 100p 525p 1.25n)
@@ -25,22 +29,14 @@ vp4 ps4 0 PULSE(0 {vdd} 2.625n 100p 100p 525p 1.25n)
 vp5 ps5 0 PULSE(0 {vdd} 2.78125n 100p 100p 525p 1.25n)
 vp6 ps6 0 PULSE(0 {vdd} 2.9375n 100p 100p 525p 1.25n)
 vp7 ps7 0 PULSE(0 {vdd} 3.09375n 100p 100p 525p 1.25n)
-xpk0 ps0 0 0 vdd vdd pk0 sky130_fd_sc_hd__clkbuf_2
-xpk1 ps1 0 0 vdd vdd pk1 sky130_fd_sc_hd__clkbuf_2
-xpk2 ps2 0 0 vdd vdd pk2 sky130_fd_sc_hd__clkbuf_2
-xpk3 ps3 0 0 vdd vdd pk3 sky130_fd_sc_hd__clkbuf_2
-xpk4 ps4 0 0 vdd vdd pk4 sky130_fd_sc_hd__clkbuf_2
-xpk5 ps5 0 0 vdd vdd pk5 sky130_fd_sc_hd__clkbuf_2
-xpk6 ps6 0 0 vdd vdd pk6 sky130_fd_sc_hd__clkbuf_2
-xpk7 ps7 0 0 vdd vdd pk7 sky130_fd_sc_hd__clkbuf_2
-xpb0 vdd 0 pk0 p0 phase_buf
-xpb1 vdd 0 pk1 p1 phase_buf
-xpb2 vdd 0 pk2 p2 phase_buf
-xpb3 vdd 0 pk3 p3 phase_buf
-xpb4 vdd 0 pk4 p4 phase_buf
-xpb5 vdd 0 pk5 p5 phase_buf
-xpb6 vdd 0 pk6 p6 phase_buf
-xpb7 vdd 0 pk7 p7 phase_buf
+xpb0 vdd 0 ps0 p0 phase_buf
+xpb1 vdd 0 ps1 p1 phase_buf
+xpb2 vdd 0 ps2 p2 phase_buf
+xpb3 vdd 0 ps3 p3 phase_buf
+xpb4 vdd 0 ps4 p4 phase_buf
+xpb5 vdd 0 ps5 p5 phase_buf
+xpb6 vdd 0 ps6 p6 phase_buf
+xpb7 vdd 0 ps7 p7 phase_buf
 xphy0 p0 0 0 vdd vdd phy0 sky130_fd_sc_hd__clkbuf_16
 xphy1 p1 0 0 vdd vdd phy1 sky130_fd_sc_hd__clkbuf_16
 xphy2 p2 0 0 vdd vdd phy2 sky130_fd_sc_hd__clkbuf_16
@@ -61,7 +57,7 @@ cwp7 p7 0 50f
 * DIVIDER
 * N = 16 (nsel = 2)
 xdiv2 vdd 0 p0 d2 d2b div_tspc2
-xdiv68 vdd 0 d2 p4 vdd 0 s3 s2 s1 s0 s43 s42 s41 s40 fb div_mod68
+xdiv68 vdd 0 d2 p4 vdd 0 s3 s2 s1 s0 s43 s42 s41 s40 fb k4 div_mod68
 cfb fb 0 40f ; DAC latch enables
 
 * REFERENCE
@@ -156,6 +152,12 @@ let i1 = floor(2.0n/dt)
 let i2 = floor(2.6n/dt)
 let p0_first = dt*i1 + dt*length(v(p0)[i1,i2])*mean(v(p0)[i1,i2] lt vh)
 
+* DUTY CYCLE OF P0
+* over eight whole cycles from the first rising edge
+let i1 = floor(p0_first/dt)
+let i2 = i1 + floor(8*period/dt)
+let p0_duty_pct = 100*mean(v(p0)[i1,i2] gt vh)
+
 * EDGES
 * The clock windows open 150 ps after each reference edge leaves its source, when the split clock of
 * the edge before has fallen at every corner. Only the bits that the decode reads are compared: the
@@ -228,7 +230,7 @@ while n < nedge
   let n = n + 1
 end
 let tau_s_ps = 1e12*tau_sum/nedge
-print errors tau_s_ps
+print errors tau_s_ps p0_duty_pct
 .endc
 
 .end

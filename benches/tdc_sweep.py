@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import os
 import subprocess
 import sys
@@ -21,12 +22,17 @@ POSITIONS = UNITS * N
 # visit every 1/32 position of the divider cycle once. This is the same check as a slow reference
 # walking in 1/32 steps because every flop precharges between edges and carries nothing over, and
 # half a DCO cycle still leaves the flops their full resolution and precharge time at ss.
-STEP = PERIOD * 17 / UNITS
+STRIDE = 17
 EDGES = POSITIONS
+# At ss the first reference edges after the start decoded one bin back while the divider and the flops
+# came out of their operating point, so the edges before the sweep's 512 are run and left out.
+WARMUP = 8
 FIRST_EDGE = 3.5e-9
 SAMPLING_OFFSET = 30e-12           # sampling point after the flop clock, from the sa_flop bench at tt
 READ_DELAY = 0.6e-9                # q is read this long after the flop clock, before the next edge
 STATE_READ = 0.85 * PERIOD         # the divider state is read this long after p0 rises
+# Starve current that runs the ring at 800 MHz, from the ring bench's idac_800_ma (schematic)
+STARVE_CURRENT = {"tt": 0.485e-3, "ss": 0.552e-3, "ff": 0.416e-3}
 KIT_CELLS = ["sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__clkbuf_16",
              "sky130_fd_sc_hd__inv_1"]
 
@@ -58,8 +64,9 @@ def kit_cells(folder):
     return path
 
 
-def deck(header, netlist, cells, edges):
-    stop = FIRST_EDGE + (edges - 1) * STEP + 1.4e-9
+def deck(header, netlist, cells, edges, starve_current, stride=STRIDE):
+    step = PERIOD * stride / UNITS
+    stop = FIRST_EDGE + (edges - 1) * step + 1.4e-9
     phases = []
     for index in range(8):
         delay = 2e-9 + index * PERIOD / 8
@@ -87,24 +94,24 @@ def deck(header, netlist, cells, edges):
         "vdd vdd 0 {vdd}",
         "",
         "* STARVE BIAS",
-        "* stands for the ring's starve node, as in benches/tdc.sp",
-        "ibias vbp 0 0.5m",
+        "* stands for the ring's starve node at the current that runs the ring at 800 MHz, as in benches/tdc.sp",
+        f"ibias vbp 0 {starve_current * 1e3:.4f}m",
         "xdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.7 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48",
-        "xdecapp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 m=48 ad=2.9 as=2.9 pd=20.58 ps=20.58",
+        "xdecapp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 m=84 mult=84 ad=2.9 as=2.9 pd=20.58 ps=20.58",
         "xmirror vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.7 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74",
-        "xdioden vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58",
-        "xdecapn 0 vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=3 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58",
+        "xdioden vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16",
+        "xdecapn 0 vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=3 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58",
         "",
         "* PHASES",
         *phases,
         "",
         "* DIVIDER",
         "xdiv2 vdd 0 p0 d2 d2b div_tspc2",
-        f"xdiv68 vdd 0 d2 p4 {nsel} s3 s2 s1 s0 s43 s42 s41 s40 fb div_mod68",
+        f"xdiv68 vdd 0 d2 p4 {nsel} s3 s2 s1 s0 s43 s42 s41 s40 fb k4 div_mod68",
         "cfb fb 0 40f",
         "",
         "* REFERENCE",
-        f"vref refsrc 0 PULSE(0 {{vdd}} {FIRST_EDGE - 50e-12:.6e} 100p 100p {STEP / 2 - 100e-12:.6e} {STEP:.6e})",
+        f"vref refsrc 0 PULSE(0 {{vdd}} {FIRST_EDGE - 50e-12:.6e} 100p 100p {step / 2 - 100e-12:.6e} {step:.6e})",
         "rref refsrc refin 50",
         "xrefk refin 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_4",
         "",
@@ -149,15 +156,15 @@ def level(wave, name, time, half):
     return float(np.interp(time, wave["time"], wave[name])) > half
 
 
-def samples(wave, edges):
+def samples(wave, edges, warmup=0):
     t = wave["time"]
     half = wave["v(vdd)"][0] / 2
     clock = measure.edges(t, wave["v(xtdc.ck)"], half)
     split = measure.edges(t, wave["v(xtdc.cks)"], half)
     p0 = measure.edges(t, wave["v(p0)"], half)
-    if clock.size < edges:
-        raise SimulationError(f"{clock.size} flop clock edges, {edges} expected")
-    clock = clock[:edges]
+    if clock.size < warmup + edges:
+        raise SimulationError(f"{clock.size} flop clock edges, {warmup + edges} expected")
+    clock = clock[warmup:warmup + edges]
     if p0.size < 2:
         raise SimulationError("p0 does not run")
 
@@ -211,8 +218,13 @@ def bad_steps(theta_true, theta_decoded, n):
         sequence = [index[theta_decoded[k]] for k in order]
     except KeyError as value:
         raise ValueError(f"decoded theta {value} is not a bin centre") from None
-    steps = np.diff(sequence + sequence[:1]) % len(ranks)
-    return int(np.count_nonzero(steps > 1))
+    turn = len(ranks)
+    steps = (np.diff(sequence + sequence[:1]) + turn // 2) % turn - turn // 2
+    # Once round the divider cycle the signed steps must add up to one turn of the bins. A TDC stuck on one
+    # code adds up to nothing, so it fails here rather than reading as free of bad steps.
+    if steps.sum() != turn:
+        raise ValueError(f"the decoded phase turns {steps.sum()} bins in a divider cycle of {turn}")
+    return int(np.count_nonzero((steps < 0) | (steps > 1)))
 
 
 def whole_cycle_errors(theta_true, theta_decoded):
@@ -223,6 +235,12 @@ def whole_cycle_errors(theta_true, theta_decoded):
 # MAIN
 
 def main(edges=EDGES):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--stride", type=int, default=STRIDE,
+                        help="positions of 1/32 cycle between reference edges, coprime with 512")
+    stride = parser.parse_args().stride
+    if stride < 1 or np.gcd(stride, POSITIONS) != 1:
+        raise SimulationError(f"a stride of {stride} does not visit every position")
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
@@ -230,8 +248,12 @@ def main(edges=EDGES):
     except KeyError as missing:
         raise SimulationError(f"{missing} is not set; run through signoff") from None
 
-    wave = simulate(folder, deck(header, netlist, kit_cells(folder), edges))
-    words, theta_true, tau = samples(wave, edges)
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if corner not in STARVE_CURRENT:
+        raise SimulationError(f"no starve current for corner {corner!r}")
+    wave = simulate(folder, deck(header, netlist, kit_cells(folder), WARMUP + edges, STARVE_CURRENT[corner],
+                                 stride))
+    words, theta_true, tau = samples(wave, edges, WARMUP)
     theta_decoded = np.array([decode_theta(int(word), N) for word in words])
     with open(folder / "sweep.txt", "w") as table:
         table.write("edge word theta_true theta_decoded\n")

@@ -9,59 +9,89 @@ xm5 nraw enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * long pull-down, so its leakage through the filter resistor stays in the microvolts at 125 C
 xm6 nbias enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* BETA MULTIPLIER CORE
-* K = 4 and 20 uA a branch. gm(xm7) = 2(1 - 1/sqrt(K))/R = 1/R, so about 8.6 kOhm at an overdrive
-* of about 0.4 V. The length of xr1 trims the reference device to 5 uA at tt.
-xm7 ng ng VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm8 pg ng ns VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* The kit's xhigh_po has a voltage-dependent body, and with it the operating point can settle with ns
-* at megavolts and the core off. high_po is a plain resistor and has no such solution.
-xr1 ns VSS VSS sky130_fd_pr__res_high_po_1p41 l=35.94
-* PMOS unit w=1 l=2 carries 2.5 uA at an overdrive of about 0.35 V
-xm9 ng pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm10 pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PTAT CORE
+* Beta multiplier in weak inversion, 4 uA a branch at 27 C, so ns = n VT ln 8 (72 mV at 27 C). L = 2 keeps
+* the flicker of xm7 near that of the previous core, and the core still starts in about 0.2 us.
+xm7 ng ng VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm8 pg ng ns VSS sky130_fd_pr__nfet_01v8 w=40 l=2 m=8 mult=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xr1 ns VSS VSS sky130_fd_pr__res_high_po_1p41 l=75
+* PMOS unit w=2 l=2 at 1 uA, shared with the output chain
+xm9 ng pg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm10 pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * START-UP
-* st is pulled up while the core is off and pulls pg to VSS until ng turns xm12 on. Injecting from pg
-* into ng instead can hold both nodes together in subthreshold at ss and -40 C.
+* st stays high until nraw is within about 0.2 V of its final value, because xm12 is a reference device
+* that must sink the 0.7 uA of xm11. Meanwhile xm16 charges the filter capacitor.
 xm11 st enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm12 st ng VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm12 st nraw VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm13 st enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm14 pg st VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm14 stb st VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm15 stb st VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm16 nraw stb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* sc pulls pg down until ng reaches about 0.5 V
+xm17 sc enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm18 sc ng VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm19 sc enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm20 scb sc VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm21 scb sc VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm22 pg sc VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* OUTPUT DIODE
-* ten reference devices at 5 uA each, fed by 20 PMOS units (2.5 x the core branch)
-xm15 nraw pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm16 nraw nraw VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* OUTPUT STAGE
+* nraw = (1 + R2/R3) Vgs(xm25) + R2 (I(xm26) + I(xm27)). The first term follows the reference device's
+* threshold over process and falls with temperature, R2 I(xm26) is a PTAT resistor ratio, and R2 I(xm27)
+* rises with the resistor corner to cancel the fall of Vgs(xm25) when the chain current falls.
+xm23 cd pg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 m=60 mult=60 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Open while sc is high, because pg dips well below its final value during the kick. It closes with pg
+* still about 0.2 V low, so nraw overshoots by about 0.2 V and recovers in 0.4 us.
+xm24 nraw sc cd VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr2 nraw sg VSS sky130_fd_pr__res_high_po_1p41 l=76.4
+xr3 sg VSS VSS sky130_fd_pr__res_high_po_1p41 l=484
+* W = 0.5 um (not 1 um) gives a threshold shift over process that, times 1 + R2/R3, matches the shift of
+* the reference device at 5 uA. Keep W inside the model bin 0.42 to 0.55 um, because the shift jumps at
+* 0.55 um.
+xm25 nraw sg VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=257 mult=257 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 0.93 of the core current, twice
+xm26 sg ng VSS VSS sky130_fd_pr__nfet_01v8 w=37.2 l=2 m=2 mult=2 ad=10.788 as=10.788 pd=74.98 ps=74.98
+* Sense device at the reference device's bias (5.6 uA). This is positive feedback with a loop gain of about
+* 0.4, and xm28 caps its current near 2.3 times its own, because without the cap nraw could hold at 1.3 to
+* 1.4 V with xm27 in strong inversion (ff, -40 C, high R and C).
+xm27 sg nraw sx VSS sky130_fd_pr__nfet_01v8 w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xm28 sx ng VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
 * FILTER
-* 0.99 MOhm and 6 pF with 5.4 pF of DAC gates (band 2.9 pF, fine 2.4 pF) put the corner near 14 kHz.
-* The MIM keeps the corner between 10 and 20 kHz for a load 1 pF either side of that.
-xr2 nraw nbias VSS sky130_fd_pr__res_xhigh_po_0p35 l=134.2
-xc1 nbias VSS sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6
-* Bypass until ready. Near 1 V both halves are weak (18 kOhm um at tt, 10 to 15 kOhm um at the
-* corners), so each is 8 um wide for about 2 kOhm against the 11 pF.
-xm17 nraw readyb nbias VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm18 nraw ready nbias VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 0.61 MOhm and 14 pF with 3.5 to 6 pF of band DAC gates keep the corner in 10.4 to 19.2 kHz over the
+* corners and crossings. The two MIM layers are stacked on one footprint.
+xr4 nraw nbias VSS sky130_fd_pr__res_xhigh_po_0p35 l=83.5
+xc1 nbias VSS sky130_fd_pr__cap_mim_m3_1 w=59 l=59
+xc2 nbias VSS sky130_fd_pr__cap_mim_m3_2 w=59 l=59
+* Bypass until ready. The PMOS is lvt because near 1 V a regular 8/0.15 pair measured 32 kOhm at ss,
+* -40 C and 1.71 V, and the bypass then released nbias unsettled.
+xm29 nraw readyb nbias VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm30 nraw ready nbias VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * READY TIMER
-* one PMOS unit (2.5 uA) charges 2.2 pF past the Schmitt trigger's upper threshold in about 1 us
-xm19 tc pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc2 tc VSS sky130_fd_pr__cap_mim_m3_1 w=33 l=33
-xm20 tc enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* tc is held at VDD until both start-up detectors release, then a reference device discharges 4.4 pF to
+* the Schmitt trigger's lower threshold in about 0.8 us. Its current is the bias current itself, so the
+* delay does not follow temperature or the resistor corner.
+xm31 tc en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm32 tc stb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm33 tc scb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc3 tc VSS sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+xc4 tc VSS sky130_fd_pr__cap_mim_m3_2 w=33 l=33
+xm34 tc nraw VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SCHMITT TRIGGER
-xm21 sp tc VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm22 sch tc sp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm23 sp sch VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm24 sch tc sn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm25 sn tc VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm26 sn sch VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm35 hp tc VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm36 sch tc hp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm37 hp sch VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm38 sch tc hn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm39 hn tc VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm40 hn sch VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * OUTPUTS
-xm27 ready sch VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm28 ready sch VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm29 readyb ready VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm30 readyb ready VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm41 readyb sch VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm42 readyb sch VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm43 ready readyb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm44 ready readyb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .ends bias_bmult

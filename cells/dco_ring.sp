@@ -1,24 +1,26 @@
 .subckt dco_ring_stage VDD VSS istarve vbn ina inb outa outb
 * STARVE PAIR
-* 0.78 mA peak on the P side at 0.5 mA into istarve (1.56 times the diode). The N side is sized 7 %
-* stronger (3.33 times the vbn diode) to even the rise and fall slopes at the ring nodes.
-xps vp istarve VDD VDD sky130_fd_pr__pfet_01v8_lvt w=156 l=0.7 nf=12 ad=22.62 as=26.39 pd=159.48 ps=186.06
-xns vn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* P side at 1.76 times the diode and N side at 3.43 times the vbn diode, which puts 800 MHz near 0.5 mA
+* into istarve at tt with the phase buffers on every node. The N device is 1 um long because its
+* flicker noise sets the ring's noise and its mismatch the spread of the stage delays.
+xps vp istarve VDD VDD sky130_fd_pr__pfet_01v8_lvt w=176 l=0.7 nf=16 ad=25.52 as=28.71 pd=180.6 ps=203.2
+xns vn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
 
 * MAIN INVERTERS
-* With a full input swing these carry 4 (P) to 8 (N) times the starve current, so the starve pair sets
-* the delay. P/N of 1.5 puts the crossing of outa and outb at VDD/2 and the ring's duty cycle at 50 %.
-xpa outa ina vp VDD sky130_fd_pr__pfet_01v8 w=22.5 l=0.15 nf=4 ad=3.263 as=4.894 pd=23.66 ps=35.49
-xna outa ina vn VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
-xpb outb inb vp VDD sky130_fd_pr__pfet_01v8 w=22.5 l=0.15 nf=4 ad=3.263 as=4.894 pd=23.66 ps=35.49
-xnb outb inb vn VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
+* Narrower than the first sizing to make room for the phase buffers' gates. With a full input swing
+* they still carry several times the starve current, so the starve pair sets the delay.
+xpa outa ina vp VDD sky130_fd_pr__pfet_01v8 w=17 l=0.15 nf=4 ad=2.465 as=3.697 pd=18.16 ps=27.24
+xna outa ina vn VSS sky130_fd_pr__nfet_01v8 w=9.6 l=0.15 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
+xpb outb inb vp VDD sky130_fd_pr__pfet_01v8 w=17 l=0.15 nf=4 ad=2.465 as=3.697 pd=18.16 ps=27.24
+xnb outb inb vn VSS sky130_fd_pr__nfet_01v8 w=9.6 l=0.15 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
 
 * CROSS COUPLE
-* half the main inverter, enough to hold outa and outb complementary and weak enough to be flipped
-xpxa outa outb vp VDD sky130_fd_pr__pfet_01v8 w=11.25 l=0.15 nf=2 ad=1.631 as=3.263 pd=11.83 ps=23.66
-xnxa outa outb vn VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=2 ad=1.088 as=2.175 pd=8.08 ps=16.16
-xpxb outb outa vp VDD sky130_fd_pr__pfet_01v8 w=11.25 l=0.15 nf=2 ad=1.631 as=3.263 pd=11.83 ps=23.66
-xnxb outb outa vn VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=2 ad=1.088 as=2.175 pd=8.08 ps=16.16
+* Half the main inverter. At a third the ring can settle with both outputs of every stage equal
+* (r0, r2, r4, r6 low and the rest high), so it must not be made weaker.
+xpxa outa outb vp VDD sky130_fd_pr__pfet_01v8 w=8.5 l=0.15 nf=2 ad=1.232 as=2.465 pd=9.08 ps=18.16
+xnxa outa outb vn VSS sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76
+xpxb outb outa vp VDD sky130_fd_pr__pfet_01v8 w=8.5 l=0.15 nf=2 ad=1.232 as=2.465 pd=9.08 ps=18.16
+xnxb outb outa vn VSS sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76
 .ends
 
 .subckt dco_ring VDD VSS en istarve vbn r0 r1 r2 r3 r4 r5 r6 r7
@@ -35,20 +37,22 @@ xholdp hold late VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xholdn hold late VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * STARVE DIODE AND DECAP
-* Vsg 0.79 V at 0.5 mA (tt), so istarve sits near 1 V and stays above 0.85 V at 0.75 mA and ss
+* istarve sits at 1.0 V with 0.5 mA at tt, and at 0.63 V with 1.1 mA at ss -40 C, above the 0.6 V
+* that the DACs need
 xdiode istarve istarve VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.7 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
-* 25 pF gate to VDD. With the starve gates this is about 29 pF against 1/gm of 0.28 kohm, so the
-* starve node's pole sits near 8 ns at 0.5 mA and stays within 5 to 20 ns over the band range.
-xdecapp VDD istarve VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 m=75 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* holds istarve within 70 mV of VDD against 0.75 mA of DAC current while en is low
+* 28 pF gate to VDD, which with the starve gates puts the starve node's pole between 5.5 ns (ff, 1.1 mA)
+* and 14 ns (ss, 0.25 mA)
+xdecapp VDD istarve VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 m=84 mult=84 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* holds istarve within 115 mV of VDD against 1.1 mA of DAC current while en is low
 xoffp istarve en VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * NMOS BIAS
 * half the diode current, same L as the diode so the ratio holds over corners
 xmirror vbn istarve VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=0.7 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
-xdioden vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* same L as the N starve devices, for the same reasons
+xdioden vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 * 1 pF keeps the vbn pole under 1 ns, well clear of the istarve pole
-xdecapn VSS vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=3 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdecapn VSS vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=3 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xoffn vbn enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * RING

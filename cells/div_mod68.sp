@@ -102,7 +102,7 @@ xm3 b selb y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 xm4 b sel y VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends div_mod68_mux
 
-.subckt div_mod68 VDD VSS ck ck4 nsel1 nsel0 s3 s2 s1 s0 s43 s42 s41 s40 fb
+.subckt div_mod68 VDD VSS ck ck4 nsel1 nsel0 s3 s2 s1 s0 s43 s42 s41 s40 fb k4
 
 * D2 DISTRIBUTION
 * The counter advances on the falling edge of d2. Its flops take cp = d2n and cn = ck itself, which
@@ -123,10 +123,14 @@ xk4in ck4 k4n VDD VSS div_mod68_inv wn=0.84 wp=1.68
 xk4cp k4n cp4 VDD VSS div_mod68_inv wn=2.0 wp=4.0
 xk4x k4n k4p VDD VSS div_mod68_inv wn=0.84 wp=1.68
 xk4cn k4p cn4 VDD VSS div_mod68_inv wn=2.0 wp=4.0
+* k4 clocks the fine DAC's window flops. It leaves k4n beside cp4, so the window flops see their
+* clock about when the s4 flops do and take the state before it changes.
+xk4ck k4n k4 VDD VSS div_mod68_inv wn=1.26 wp=2.52
 
 * wire estimates
 cwcp4 cp4 VSS 5f
 cwcn4 cn4 VSS 5f
+cwk4 k4 VSS 5f
 
 * MODULUS DECODE
 * The last count L = N/2 - 1 is 5, 6 or 7, so L1 = nsel1 | nsel0 and L0 = nsel1 | !nsel0.

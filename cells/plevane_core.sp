@@ -1,7 +1,7 @@
 .subckt plevane_core VDD VSS refin ref ready q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
-+ band5 band4 band3 band2 band1 band0 th30 th29 th28 th27 th26 th25 th24 th23 th22 th21 th20 th19
++ band6 band5 band4 band3 band2 band1 band0 th30 th29 th28 th27 th26 th25 th24 th23 th22 th21 th20 th19
 + th18 th17 th16 th15 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 m3 m2 m1 m0 j4 j3 j2 j1 j0
-+ nsel1 nsel0 dco_en bias_en pad0 pad1 pad2 pad3 pad4 pad5 pad6 pad7
++ u4 u3 u2 u1 u0 nsel1 nsel0 dco_en bias_en pad0 pad1 pad2 pad3 pad4 pad5 pad6 pad7
 
 * REFERENCE INPUT
 xrefbuf refin VSS VSS VDD VDD ref sky130_fd_sc_hd__clkbuf_4
@@ -9,6 +9,7 @@ xrefbuf refin VSS VSS VDD VDD ref sky130_fd_sc_hd__clkbuf_4
 * LOGIC TO BLOCKS
 * Each output of the logic reaches its block through a kit buffer, as the synthesised logic's own
 * output cells would.
+xdrv_band6 band6 VSS VSS VDD VDD b_i6 sky130_fd_sc_hd__buf_1
 xdrv_band5 band5 VSS VSS VDD VDD b_i5 sky130_fd_sc_hd__buf_1
 xdrv_band4 band4 VSS VSS VDD VDD b_i4 sky130_fd_sc_hd__buf_1
 xdrv_band3 band3 VSS VSS VDD VDD b_i3 sky130_fd_sc_hd__buf_1
@@ -55,6 +56,11 @@ xdrv_j3 j3 VSS VSS VDD VDD j_i3 sky130_fd_sc_hd__buf_1
 xdrv_j2 j2 VSS VSS VDD VDD j_i2 sky130_fd_sc_hd__buf_1
 xdrv_j1 j1 VSS VSS VDD VDD j_i1 sky130_fd_sc_hd__buf_1
 xdrv_j0 j0 VSS VSS VDD VDD j_i0 sky130_fd_sc_hd__buf_1
+xdrv_u4 u4 VSS VSS VDD VDD u_i4 sky130_fd_sc_hd__buf_1
+xdrv_u3 u3 VSS VSS VDD VDD u_i3 sky130_fd_sc_hd__buf_1
+xdrv_u2 u2 VSS VSS VDD VDD u_i2 sky130_fd_sc_hd__buf_1
+xdrv_u1 u1 VSS VSS VDD VDD u_i1 sky130_fd_sc_hd__buf_1
+xdrv_u0 u0 VSS VSS VDD VDD u_i0 sky130_fd_sc_hd__buf_1
 xdrv_nsel1 nsel1 VSS VSS VDD VDD nsel1_i sky130_fd_sc_hd__buf_1
 xdrv_nsel0 nsel0 VSS VSS VDD VDD nsel0_i sky130_fd_sc_hd__buf_1
 xdrv_dco_en dco_en VSS VSS VDD VDD dco_en_i sky130_fd_sc_hd__buf_1
@@ -62,8 +68,9 @@ xdrv_bias_en bias_en VSS VSS VDD VDD bias_en_i sky130_fd_sc_hd__buf_1
 
 * BIAS AND DCO
 xbias VDD VSS bias_en_i nbias ready bias_bmult
-xdco VDD VSS dco_en_i nbias fb b_i5 b_i4 b_i3 b_i2 b_i1 b_i0 th_i30 th_i29 th_i28 th_i27 th_i26 th_i25 th_i24 th_i23 th_i22 th_i21 th_i20 th_i19 th_i18 th_i17 th_i16 th_i15 th_i14 th_i13 th_i12 th_i11 th_i10 th_i9 th_i8 th_i7 th_i6 th_i5 th_i4 th_i3 th_i2 th_i1 th_i0
-+ m_i3 m_i2 m_i1 m_i0 j_i4 j_i3 j_i2 j_i1 j_i0 s43 s42 s41 s40 istarve vbn r0 r1 r2 r3 r4 r5 r6 r7 dco_core
+xdco VDD VSS dco_en_i nbias fb k4 b_i6 b_i5 b_i4 b_i3 b_i2 b_i1 b_i0 th_i30 th_i29 th_i28 th_i27 th_i26 th_i25 th_i24 th_i23 th_i22 th_i21 th_i20 th_i19 th_i18 th_i17 th_i16 th_i15 th_i14 th_i13 th_i12 th_i11 th_i10 th_i9 th_i8 th_i7 th_i6 th_i5 th_i4 th_i3 th_i2 th_i1 th_i0
++ m_i3 m_i2 m_i1 m_i0 j_i4 j_i3 j_i2 j_i1 j_i0 u_i4 u_i3 u_i2 u_i1 u_i0 s43 s42 s41 s40 istarve vbn
++ r0 r1 r2 r3 r4 r5 r6 r7 dco_core
 
 * PHASES
 * Every phase carries the same load: the PHY's strobe driver behind 50 fF, and the TDC's two flop
@@ -103,7 +110,7 @@ xphy7 p7 VSS VSS VDD VDD pad7 sky130_fd_sc_hd__clkbuf_16
 
 * DIVIDER
 xdiv2 VDD VSS p0 d2 d2b div_tspc2
-xdiv VDD VSS d2 p4 nsel1_i nsel0_i s3 s2 s1 s0 s43 s42 s41 s40 fb div_mod68
+xdiv VDD VSS d2 p4 nsel1_i nsel0_i s3 s2 s1 s0 s43 s42 s41 s40 fb k4 div_mod68
 
 * TDC
 xtdc VDD VSS ref istarve vbn p0 p1 p2 p3 p4 p5 p6 p7 s3 s2 s1 s0 s43 s42 s41 s40

@@ -13,19 +13,19 @@ cwck ck VSS 40f
 
 * SPLIT DELAY
 * Two starved inverters on the ring's own bias, the first limited by its PMOS starve device on a rising
-* edge and the second by its NMOS one on a falling edge, as in a ring stage. Their devices have the
-* ring's types and lengths, so the delay follows the ring period over corners. They run at a third of
-* the ring stage's current with a tenth of its load, because a half-size copy of the whole stage
+* edge and the second by its NMOS one on a falling edge, as in a ring stage. Their starve devices have
+* the ring's types and lengths and 0.32 of a ring stage's widths, so the delay follows the ring period
+* over corners. They drive far less than a ring node's load, because a half-size copy of the whole stage
 * delayed by T/6 even unloaded. tau_s is trimmed by the load on rep1.
-xr1ps r1p vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=0.7 nf=4 ad=7.25 as=10.875 pd=51.16 ps=76.74
+xr1ps r1p vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=56 l=0.7 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
 xr1pw rep1 refb r1p VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xr1nw rep1 refb r1n VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr1ns r1n vbn VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.3 nf=2 ad=0.928 as=1.856 pd=6.98 ps=13.96
-xr2ps r2p vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=0.7 nf=4 ad=7.25 as=10.875 pd=51.16 ps=76.74
+xr1ns r1n vbn VSS VSS sky130_fd_pr__nfet_01v8 w=15.4 l=1 nf=2 ad=2.233 as=4.466 pd=15.98 ps=31.96
+xr2ps r2p vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=56 l=0.7 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
 xr2pw rep2 rep1 r2p VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xr2nw rep2 rep1 r2n VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr2ns r2n vbn VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.3 nf=2 ad=0.928 as=1.856 pd=6.98 ps=13.96
-xload1 VSS rep1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xr2ns r2n vbn VSS VSS sky130_fd_pr__nfet_01v8 w=15.4 l=1 nf=2 ad=2.233 as=4.466 pd=15.98 ps=31.96
+xload1 VSS rep1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.9 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * split clock, scaled from xckp and xckn to one flop clock and 5 fF of wire
 xcksp cks rep2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcksn cks rep2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

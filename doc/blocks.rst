@@ -12,19 +12,20 @@ Digital inputs are full-swing CMOS levels from kit standard cells.
 Ports
 -----
 
-=============  ======================================================================  =====================================
-block          ports                                                                   notes
-=============  ======================================================================  =====================================
-bias_bmult     VDD VSS en nbias ready                                                  nbias is RC filtered after ready
-dco_band_dac   VDD VSS nbias ld b5..b0 iout                                            sinks current from iout
-dco_fine_dac   VDD VSS nbias ld th30..th0 m3..m0 j4..j0 s3..s0 iout                    s is the divider's s4 in the loop
-dco_ring       VDD VSS en istarve vbn r0..r7                                           istarve is the PMOS starve node
-phase_buf      VDD VSS a y                                                             non-inverting
-div_tspc2      VDD VSS ck d2 d2b                                                       ck is p0
-div_mod68      VDD VSS ck ck4 nsel1 nsel0 s3..s0 s43..s40 fb                           ck is d2, ck4 is p4
-sa_flop        VDD VSS ck d q                                                          samples d on the rising edge of ck
-tdc            VDD VSS ref vbp vbn p0..p7 s3..s0 s43..s40 q16..q0                      vbp and vbn come from the ring
-=============  ======================================================================  =====================================
+==============  ========================================================================================  ============================================
+block           ports                                                                                     notes
+==============  ========================================================================================  ============================================
+bias_bmult      VDD VSS en nbias ready                                                                    nbias is RC filtered after ready
+dco_band_dac    VDD VSS nbias ld b6..b0 iout icopy                                                        sinks I_band from iout, I_band/16 from icopy
+dco_fine_dac    VDD VSS icopy ld ck th30..th0 m3..m0 j4..j0 u4..u0 s3..s0 iout                            every cell mirrored from icopy
+dco_ring        VDD VSS en istarve vbn r0..r7                                                             istarve is the PMOS starve node
+dco_core        VDD VSS en nbias ld ck b6..b0 th30..th0 m3..m0 j4..j0 u4..u0 s3..s0 istarve vbn r0..r7    the ring with both DACs
+phase_buf       VDD VSS a y                                                                               non-inverting
+div_tspc2       VDD VSS ck d2 d2b                                                                         ck is p0
+div_mod68       VDD VSS ck ck4 nsel1 nsel0 s3..s0 s43..s40 fb k4                                          ck is d2, ck4 is p4
+sa_flop         VDD VSS ck d q                                                                            samples d on the rising edge of ck
+tdc             VDD VSS ref vbp vbn p0..p7 s3..s0 s43..s40 q16..q0                                        vbp and vbn come from the ring
+==============  ========================================================================================  ============================================
 
 We changed three things from the plan's port list, and the reasons are below.
 
@@ -64,12 +65,18 @@ DAC loading and windows
 
 - Both DACs are transparent while ``ld`` is high and hold while it is low. The logic changes its outputs just
   after a reference edge, which in lock lies in state N/2, far from the load.
-- The fine word F = 8t + k turns on t of the 31 thermometer units (``th``). The PWM unit is on while
-  ``s4 < m``, where the logic sets m = round_half_up(kN/8). Its windows never include state N-1, so the
-  thermometer's change during the load joins the windows without a gap or an overlap.
-- There are two trim cells of one LSB each. Cell A is on while ``s4 < (j+1)/2`` and cell B while
-  ``s4 < j/2``, with integer division, so the trim adds j/N LSB on average for j from 0 to 2N. Two cells are
+- The fine word F = 8t + k turns on t of the 31 thermometer units (``th``). The PWM unit is on for the first
+  m states of each divider cycle, where the logic sets m = round_half_up(kN/8). Its windows never include
+  state N-1, so the thermometer's change during the load joins the windows without a gap or an overlap.
+- There are two trim cells of one LSB each. Cell A is on for the first (j+1)/2 states and cell B for the
+  first j/2, with integer division, so the trim adds j/N LSB on average for j from 0 to 2N. Two cells are
   needed because the rounding of m at N = 12 and 14 leaves gaps of up to 16/N LSB between adjacent codes.
+- The proportional cell is a quarter LSB and is on for the first u states, so it adds u/(4N) LSB.
+- Every window is a flop clocked by the divider's ``k4``, which runs beside the clock of the ``s4`` flops.
+  A window therefore lasts exactly its count of DCO cycles at every corner, whatever the delay of the
+  comparison that sets it.
+- Every fine cell is mirrored from ``icopy``, the band DAC's copy of its selected current, so the fine LSB is
+  a fixed share of the band current (0.254 % a unit) and follows the ring's gain from band to band.
 
 Phase detector
 --------------

@@ -3,14 +3,20 @@ Plevane datasheet
 
 Plevane is an eight-phase all-digital PLL for SKY130. It multiplies a 50 MHz reference by 12, 14 or 16 to
 600, 700 or 800 MHz and gives eight phases 45° apart. The DCO is a four-stage pseudo-differential ring
-starved by a 6-bit band DAC and an 8-bit fine DAC. The fine DAC's upper five bits switch a thermometer of
+starved by a seven-bit band DAC and an eight-bit fine DAC. The band DAC also sinks a sixteenth of its
+selected current through a copy branch, and every fine cell is mirrored from that copy, so the fine LSB is a
+fixed share of the band current at any corner. The fine DAC's upper five bits switch a thermometer of 31
 unit cells, and its lower three bits set k, for which one more unit is on for the first round(kN/8) DCO
-cycles of each reference cycle. Two trim cells of one LSB add j/N LSB on average and carry the tracking
-loop's small steps.
+cycles of each reference cycle. Two trim cells of one LSB add j/N LSB on average for the integrator's
+fraction, and a quarter-LSB cell carries the tracking gear's proportional step. Every window is a flop on
+the divider's clock.
 
-This revision is the first closed loop. Every analog block is a schematic, the logic acts during the run
-with its gains and presets set by overrides, and the band search, gain trim, loss of lock and register block
-are not built yet.
+The logic calibrates the loop from reset: it waits for the bias, searches the band at N = 16, sets the
+ratio, trims the loop gain from two slopes, acquires phase with a PI gear and tracks with a bang-bang gear
+that hops bands as the temperature drifts. Its registers and sequence are in ``doc/logic.rst``.
+
+This revision is a schematic design. No block is drawn yet, and the closed loop at the slow and fast
+corners, its two-run form and the logic's flow are not built.
 
 Operating conditions
 --------------------
@@ -35,58 +41,127 @@ refin         in         reference from the pad
 ref           out        buffered reference, the logic's clock
 ready         out        bias ready
 q16..q0       out        TDC word (phases, split flop, s and s4)
-band5..band0  in         band code
+band6..band0  in         band code
 th30..th0     in         fine thermometer
 m3..m0        in         PWM window length in states
 j4..j0        in         trim word
+u4..u0        in         quarter-cell window length in states
 nsel1..nsel0  in         ratio select (0: N = 12, 1: 14, 2: 16)
 dco_en        in         ring enable
 bias_en       in         bias enable
 pad0..pad7    out        phases after the PHY's strobe drivers
 ============  =========  ==============================================================
 
-Measured figures
-----------------
+Performance
+-----------
 
-The figures come from schematics. Those marked (CI) come from the CI run of commit eb2ee32 named in the
-README, the others from ``signoff sim`` runs of the same revision, because ``signoff run`` skips a bench that
-no row uses.
+The specification's rows and the project's own, each at its corners. "Schematic" figures come from ngspice
+runs of the cells on the SKY130 kit, "model" figures from ``model/plevane.py`` fitted to the transistor runs
+of the blocks at that corner. Jitter and the noise plots are estimates from simulated sensitivities and
+device noise. Every run is ``signoff sim signoff/plevane.toml BENCH --corner C`` on this revision unless
+another command is named.
 
-=============================  ==========================  ==================  ===================
-figure                         tt                          ss / ff             run
-=============================  ==========================  ==================  ===================
-lock ratio at 800 MHz          11.8 ppm                    not run             ``loop`` (CI)
-phase wander, last 1 µs        21.3 ps p-p                 not run             ``loop`` (CI)
-supply power at 800 MHz        8.96 mW                     not run             ``loop`` (CI)
-fine LSB near 800 MHz          114 kHz                     not run             ``loop`` DCO runs
-bias reference current         4.995 µA                    5.071 / 4.938 µA    ``bias``
-bias ready after enable        1.06 µs                     1.15 / 0.99 µs      ``bias``
-nbias filter corner            14.0 kHz                    11.5 / 17.5 kHz     ``bias_noise`` (CI)
-band DAC current at code 0     287 µA                      291 / 284 µA        ``band_dac`` (CI)
-band DAC step                  5.70 µA                     5.75 / 5.65 µA      ``band_dac`` (CI)
-fine DAC unit                  0.866 µA                    0.808 / 0.930 µA    ``fine_dac``
-fine DAC trim cell             0.096 µA                    0.063 / 0.109 µA    ``fine_dac``
-fine step across a carry       0.77 LSB                    0.25 / 1.07 LSB     ``fine_carry`` (CI)
-ring at 0.28 / 0.5 / 0.66 mA   513 / 809 / 991 MHz         493 / 763 / 915,    ``ring``
-                                                           561 / 899 / 1114
-                                                           MHz
-ring and buffer power          3.5 mW and 3.2 mW           3.1 and 2.8 /       ``ring``
-                                                           4.1 and 3.9 mW
-divider settling of s          332 ps                      438 / 264 ps        ``divider`` (CI)
-divider power                  0.45 mW                     0.42 / 0.49 mW      ``divider`` (CI)
-sense flop clock to q          148 ps                      200 / 116 ps        ``sa_flop``
-sense flop aperture            16 ps                       24 / 14 ps          ``sa_flop``
-split delay τs                 76.9 ps                     96.1 / 65.6 ps      ``tdc``
-TDC sweep, one divider cycle   no backward step or skip    not run             ``tdc_sweep`` (CI)
-=============================  ==========================  ==================  ===================
+======================  ===============  =======================  =======================  =======================  ========================
+row                     limit            tt                       ss                       ff                       source, bench
+======================  ===============  =======================  =======================  =======================  ========================
+dco_bottom              ≤ 600 MHz        453 MHz                  438 MHz                  not run                  schematic, ``dco``
+dco_top                 ≥ 800 MHz        1268 MHz                 1038 MHz                 not run                  schematic, ``dco``
+band_overlap            ≥ 3 %            4.22 %                   3.19 %                   not run                  schematic, ``dco``
+fine_step               ≤ 250 kHz        171 kHz (one sample)     122 kHz (no mismatch)    not run                  schematic, ``fine``
+fine_monotonic          ≥ 0 LSB          0.926 LSB                0.973 LSB                not run                  schematic, ``fine``
+fine_dnl                ≤ 1 LSB          0.101 LSB                0.030 LSB                not run                  schematic, ``fine``
+phase_spacing           ≤ 10 ps          3.48 ps (five samples)   3.16 ps (two samples)    not run                  schematic, ``phases``
+duty_low                ≥ 48 %           49.35 %                  50.08 %                  not run                  schematic, ``phases``
+duty_high               ≤ 52 %           50.08 %                  50.69 %                  not run                  schematic, ``phases``
+jitter (at ss)          ≤ 15 ps                                   8.06 to 9.94 ps                                   model, ``model``
+lock_time               ≤ 10 µs          7.60 to 8.34 µs          7.64 to 8.40 µs          7.52 to 8.80 µs          model, ``model``
+bandwidth               0.7 to 1.4 MHz   5.10 to 5.17 MHz         5.23 to 5.32 MHz         5.04 to 5.09 MHz         model, ``model``
+peaking                 ≤ 1.5 dB         0.92 to 1.40 dB          1.20 to 1.64 dB          2.27 to 2.69 dB          model, ``model``
+logic_bench             0 failures       0                                                                          RTL and model, ``logic``
+logic_calfail           ≥ 1 case         4                                                                          RTL and model, ``logic``
+logic_reset             0 bits           0                                                                          Icarus, ``logic``
+bias_current            4.25 to 5.75 µA  4.97 to 5.17 µA          4.87 to 5.15 µA          5.00 to 5.22 µA          schematic, ``bias``
+bias_ready              ≤ 1.5 µs         1.19 µs                  1.40 µs                  1.01 µs                  schematic, ``bias``
+bias_filter_corner      10 to 20 kHz     12.9 to 14.8 kHz         10.4 to 11.8 kHz         16.5 to 19.1 kHz         schematic, ``bias_noise``
+carry_overshoot         ≤ 0.25 LSB       0 LSB                    0 LSB                    0 LSB                    schematic, ``fine_carry``
+tdc_monotonic           0 steps          0                        0                        0                        schematic, ``tdc_sweep``
+tdc_whole_cycle         0 edges          0                        0                        0                        schematic, ``tdc_sweep``
+band_hop_excursion      ≤ 62 ps          50.3 ps                                                                    RTL and model, ``logic``
+======================  ===============  =======================  =======================  =======================  ========================
 
-The fine DAC's trim current at ss is the bench's
-reading at a fixed time after the wrap, where the slow comparator may not yet have switched; that was not
-checked.
+The ``dco``, ``fine`` and ``phases`` benches and the TDC sweep at ss and ff ran once with ``signoff sim``
+outside CI (``doc/dco_benches.rst`` and ``doc/tdc_sweep.rst``). The bias rows hold at -40 and 125 °C and at
+1.71 and 1.89 V on each corner. The model's figures cover N = 12, 14 and 16. The closed loop on transistors
+at tt is recorded in ``doc/loop_tt.rst``.
+
+Model figures for each ratio
+----------------------------
+
+From the model bench at each corner (``model``, model on schematic block runs, logic as committed). Lock
+time counts from reset, with the bias's start-up at that corner.
+
+=============  =======================  =======================  =======================
+figure         tt, N = 12 / 14 / 16     ss                       ff
+=============  =======================  =======================  =======================
+lock time      8.10 / 7.60 / 8.34 µs    8.20 / 8.40 / 7.64 µs    7.52 / 8.80 / 8.40 µs
+jitter         13.1 / 12.0 / 11.3 ps    9.94 / 8.78 / 8.06 ps    17.6 / 16.3 / 15.3 ps
+bandwidth      5.11 / 5.17 / 5.10 MHz   5.32 / 5.23 / 5.30 MHz   5.06 / 5.09 / 5.04 MHz
+peaking        0.92 / 1.40 / 1.24 dB    1.20 / 1.33 / 1.64 dB    2.69 / 2.61 / 2.27 dB
+=============  =======================  =======================  =======================
+
+Jitter is rms, integrated from 10 kHz to 25 MHz. The specification states it at ss. The bandwidth lies near
+5 MHz at every corner, outside the 0.7 to 1.4 MHz of the row: the bias's and the vbn diode's flicker need a
+tracking gain that high to hold lock (``doc/notes/logic_tracking_gear_noise.rst``), and a lower-noise bias
+filter and vbn branch are proposed in ``doc/notes/model_supply_noise_budget.rst``.
+
+.. image:: figures/model_tuning_tt.png
+
+.. image:: figures/model_lock_tt_n16.png
+
+.. image:: figures/model_noise_ss.png
+
+The tuning curves show every band of the model's table at tt from F = 0 to 255, the lock plot the band,
+integrator and phase error from reset at N = 16, and the noise plot each source group's phase noise at ss
+behind the linear loop at 1.0 MHz. ``doc/figures/model_plots.py`` draws them, and the other corners, from a
+model bench run.
+
+Block figures
+-------------
+
+Schematic, at the sign-off corners.
+
+==============================  ==========================  ==========================  ==========================
+figure                          tt                          ss                          ff
+==============================  ==========================  ==========================  ==========================
+bias reference current          4.908 µA                    4.873 µA                    5.198 µA
+bias ready after enable         1.13 µs                     1.40 µs                     0.82 µs
+bias power                      0.127 mW                    0.130 mW                    0.131 mW
+band DAC current at code 0      230.7 µA                    228.5 µA                    244.2 µA
+band DAC step                   6.530 µA                    6.442 µA                    6.920 µA
+band DAC full scale             1060 µA                     1047 µA                     1123 µA
+band DAC DNL                    0.009 step                  0.020 step                  0.008 step
+copy branch error               1.10 %                      2.47 %                      1.36 %
+fine unit, share of I_band      0.2508 %                    0.2473 %                    0.2539 %
+trim cell, share of I_band      0.0300 %                    0.0292 %                    0.0311 %
+fine window error, largest      60 ps                       82 ps                       69 ps
+fine step across a carry        1.015 LSB                   1.020 LSB                   1.018 LSB
+ring at 0.28 / 0.5 / 0.66 mA    529 / 819 / 982 MHz         513 / 761 / 875 MHz         588 / 921 / 1129 MHz
+starve current for 800 MHz      0.485 mA                    0.552 mA                    0.416 mA
+ring and buffer power           3.52 and 3.69 mW            3.29 and 3.41 mW            3.73 and 4.16 mW
+divider settling of s           332 ps                      438 ps                      263 ps
+divider power                   0.56 mW                     0.52 mW                     0.61 mW
+sense flop clock to q           148 ps                      200 ps                      116 ps
+sense flop aperture             16 ps                       24 ps                       14 ps
+split delay τs                  78.4 ps                     99.4 ps                     64.8 ps
+==============================  ==========================  ==========================  ==========================
+
+Benches: ``bias``, ``band_dac``, ``fine_dac``, ``fine_carry``, ``ring`` (ideal starve current, every phase
+loaded as in the core), ``divider``, ``sa_flop`` and ``tdc``. The bias figures are at each corner's own
+temperature and supply, and ss runs at 125 °C and ff at -40 °C.
 
 Figures not yet measured
 ------------------------
 
-Band coverage and overlap, fine step and DNL over all codes, phase spacing and duty cycle, jitter, lock
-time, bandwidth and peaking, and lock at the slow and fast corners are not measured yet. They stand in
-``signoff/pending`` with the part each one waits for.
+The closed loop on transistors at ss and ff, model agreement, the reference spur, the logic's routed timing
+and every figure of an extracted layout are not measured yet. They stand in ``signoff/pending`` with their
+reasons.

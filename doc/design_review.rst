@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reviewers who saw only the requirements and the plan. They
 worked concrete cases through it and reported the faults they could show. A second reading of the plan added
-cases C1 to C4. This table keeps each finding, its fix and the test or run that covers it. A finding whose
-part is not built yet names the part it waits for, and its cell or row stands in ``signoff/pending``.
+cases C1 to C4, and a review of the first closed loop added F1 to F19 and a list of minor cases. This table
+keeps each finding, its fix and the test or run that covers it. A finding whose part is not built or not met
+yet says so, and its row or item stands in ``signoff/pending``.
 
 Serious findings
 ----------------
@@ -24,59 +25,67 @@ Serious findings
      - serious
      - Two trim cells give 1/N-LSB steps. The integrator's fraction and the proportional ±p drive j, and p is
        set from the bang-bang gain measured in lock.
-     - Trim cells built (``dco_fine_dac``) and driven by the logic (``fine_map``). Bandwidth and peaking rows
-       wait for the model.
+     - Trim cells and a quarter-LSB proportional cell built (``dco_fine_dac``) and driven by the logic. The
+       model bench prints bandwidth and peaking from demodulated tones. Not met: with the measured bias and
+       vbn noise the tracking gear holds lock only at p of 46 to 52, and the loop sits near 5 MHz (see F17).
    * - R2
      - At N = 12 the band search aliases and locks at 1.2 GHz with lock asserted.
      - serious
      - The search runs at N = 16 for every N, the end band is checked at F = 0 or 255, and K is checked for the
        requested N.
-     - Waits for the band search and gain trim in the logic, and for the logic bench.
+     - Built in ``plevane_ctrl``. The logic bench locks at N = 12, 14 and 16 at tt, ss and ff from reset, and
+       the cases with the band table scaled by 1.25 and 1.33 at N = 12 lock in the right band.
    * - R3
      - th changed at the reference edge and m at the next wrap, so F = 103 to 104 gave one period 7 LSB too
        high.
      - serious
      - th, m and j (and the band) are latched together while the divider's ``fb`` is high, and the PWM windows
        start at the wrap.
-     - ``fine_carry`` bench, row ``carry_overshoot`` of ``signoff/plevane.toml``. Covered: 0 LSB at tt, ss and ff.
+     - ``fine_carry`` bench, row ``carry_overshoot``: 0 LSB at tt, ss, ff and the six crossings
+       (``doc/crossings.rst``). The model bench prints the jitter with the lock code on a carry.
    * - R4
      - The divider's count and the slot disagreed next to the lock point, so an edge in that window read a
        whole cycle stale.
      - serious
      - The lock point lies τs before p4's rise, half a cycle from the divider's clock. The TDC also captures
        ``s4`` and the decode takes the copy that is stable.
-     - ``tdc_sweep`` bench at tt, rows ``tdc_monotonic`` and ``tdc_whole_cycle``. Covered: no backward step,
-       skip or whole-cycle error over 512 edges.
+     - ``tdc_sweep`` bench, rows ``tdc_monotonic`` and ``tdc_whole_cycle`` at tt in CI, and runs at ss and ff
+       recorded in ``doc/tdc_sweep.rst``: no backward step, skip or whole-cycle error over 512 edges.
    * - R5
      - The bias's own noise alone gives 14 to 22 ps of jitter at ss.
      - serious
      - nbias is low-passed at 10 to 20 kHz by a kit resistor and MIM capacitor, bypassed until ready.
-     - ``bias_noise`` bench, row ``bias_filter_corner``. Covered: 14.0, 11.5 and 17.5 kHz at tt, ss and ff.
-       The jitter row waits for the model.
+     - ``bias_noise`` bench, row ``bias_filter_corner`` at every corner and crossing. The model's jitter row at
+       ss is met (8.1 to 9.9 ps), and the planted bypass fault leaves the model unable to lock at ss. The
+       bias's flicker above the filter's corner still gives some ten times its budget in a 1 MHz loop
+       (``doc/notes/model_supply_noise_budget.rst``).
    * - R6
      - A fine bench that settles every code on the ring takes about five CPU-hours and cannot resolve a
        tenth of an LSB.
      - serious
      - DNL and monotonicity come from the charge of the fine DAC per divider cycle, and the LSB from the ring at
        F = 0 and 255.
-     - Waits for the ``fine`` bench.
+     - The ``fine`` bench is built this way (``doc/dco_benches.rst``). It runs outside CI, because a sample
+       takes some 17 CPU-minutes against the 3 budgeted.
    * - R7
      - A band hop after lock with a 1 MHz error in the step gave 440 to 1270 ps of excursion and loss of lock.
      - serious
      - Each hop runs the acquisition gear for 32 cycles, and each boundary's step is learned.
-     - Waits for the band hop in the logic and the model's temperature ramp.
+     - Built in ``plevane_ctrl``. The logic bench's temperature ramps from 125 to -40 °C hop four bands at
+       each corner with no loss of lock, and its largest excursion of p0 is the row ``band_hop_excursion``.
    * - R8
      - The planted fault "PWM gate one cycle long" moves DNL by 0.5 LSB only.
      - serious
      - Plant the comparison inverted or d2 dropped, which moves DNL by 1.5 LSB or more.
-     - Waits for the ``fine`` bench and the fault entries.
+     - ``tests/faults/pwm_compare_inverted.patch`` swaps the PWM unit's switch gates. Its fault entry waits for
+       the ``fine`` bench in CI (``doc/notes/dco_fine_dac_pwm_fault.rst`` has its effect on ``fine_dac``).
    * - R9
      - The gain trim missed by -23 to +17 %, and three cycles of latency gave 1.47 dB of peaking.
      - serious
      - 4-bit mantissas, steps of ±64 LSB with 4 settling and 32 measuring cycles, and gains designed for one
        cycle plus W/N of latency.
-     - The latency is built (``plevane_ctrl`` reads the TDC one cycle later and the DACs load at ``fb``). The
-       trim waits for the logic and the model.
+     - Built. The logic bench's cases with a loop gain outside half to twice end in cal_fail, and the
+       model locks from reset at every corner and ratio within 7.5 to 8.8 µs.
 
 Cases from the second reading
 -----------------------------
@@ -96,33 +105,213 @@ Cases from the second reading
      - serious
      - ``dco_band_dac`` latches b5..b0 on the same ``ld`` as the fine DAC.
      - Built in both DACs. ``band_dac`` bench, row ``band_latch``: the band current holds while ``ld`` is low
-       and steps after the load, met at tt, ss and ff. The limit on the excursion during a hop waits for the
-       band hop and the model's temperature ramp (pending ``band_hop_excursion``).
+       and steps after the load, met at tt, ss, ff and the six crossings. The logic bench's temperature ramp
+       prints the largest excursion of p0 during hops, row ``band_hop_excursion`` (at most 62 ps).
    * - C2
      - Lock asserted on a timer after the gear shift, while the tracking loop could not hold a frequency error
        that the acquisition gear had left.
      - serious
      - The gear shift loads the integrator with the mean of the applied fine value over the 16 cycles that
        qualified it. Lock is asserted once \|θ\| stays within one bin for 32 tracking cycles.
-     - Gear shift built and tested in the logic's testbench. The lock time from the flag waits for lock
-       detection and the model.
+     - Built. The model's lock time counts to the lock flag (row ``lock_time``), and the logic bench checks
+       that lock never drops through a gear change or a hop.
    * - C3
      - The rounding of m at N = 14 and 12 reverses or doubles the tracking step where the integrator sits on
        certain codes.
      - serious
      - Two trim cells and a fixed offset of 8 counts. j = 8 + N·frac + (N·k − 8m) ± p, and ±p never carries
        into F.
-     - ``fine_map`` in the logic, tested for every k at each N. Bandwidth at these codes waits for the model
-       (pending ``trim_boundary_bandwidth``).
+     - ``fine_map`` in the logic, tested for every k at each N. The model bench prints the bandwidth and
+       peaking with the lock code at F = 137 at N = 12 and 14 (``bw_boundary_n12_mhz`` and the N = 14 figure).
+       Like every bandwidth of this revision they lie near 5 MHz (F17).
    * - C4
      - No bench measures the trim cell that sets the tracking bandwidth, so half its charge would go unseen.
      - moderate
      - Measure the trim cell's charge for every j at each N and give it to the model.
-     - ``fine_dac`` prints the trim cell's current (``i_lsb_ua``) and the charge of trim windows at j = 2,
-       16 and 30. The sweep over j and its use in the model wait for the model (pending ``trim_charge_sweep``).
+     - The model bench measures each cell's current and takes the trim charge per count from it
+       (``trim_charge_lsb``, 0.925 to 1.005 LSB at the three corners), and the model uses it. The ``fine``
+       bench times every trim window used at N = 12, 14 and 16.
 
-Minor findings
---------------
+Cases from the review of the first loop
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - Full scale at ss reached about 932 MHz, so an extracted ring would miss 800 MHz.
+     - serious
+     - A seven-bit band DAC of 231 µA plus 6.5 µA a code at tt (``doc/dco_frequency_plan.rst``), 1.06 mA at full
+       scale.
+     - ``dco`` bench, row ``dco_top``: 1268 MHz at tt and 1038 MHz at ss, ff not run (outside CI,
+       ``doc/dco_benches.rst``). The ring reaches 1.07 GHz at 1.1 mA at ss -40 °C
+       (``doc/notes/ring_second_pass.rst``), so 1.2 GHz there is out of the ring's reach.
+   * - F2
+     - The beta multiplier's current moved from 2.96 to 6.94 µA between the crossings.
+     - serious
+     - ``bias_bmult`` is a shunt-regulated PTAT core held within ±15 %.
+     - Rows ``bias_current`` and ``bias_ready`` at -40 and 125 °C and 1.71 and 1.89 V on every corner:
+       4.87 to 5.23 µA and ready within 1.40 µs. The six crossings are in ``doc/crossings.rst``.
+   * - F3
+     - Band overlap fell to 2.6 % at ss with a fine unit fixed in µA.
+     - serious
+     - Seven band bits and fine cells mirrored from the band DAC's copy of its current.
+     - ``dco`` bench, row ``band_overlap``: 4.22 % at tt and 3.19 % at ss, ff not run. The ss figure
+       clears the limit by 0.19 points, short of the 3.6 % designed for.
+   * - F4
+     - phase_buf's first NMOS set the phase spacing, 8.69 ps in one sample against 10 ps.
+     - serious
+     - A first stage of 8/20 µm with the ring rebalanced for its load (``doc/notes/ring_second_pass.rst``).
+     - ``phases`` bench under mismatch: 3.48 ps at worst over five samples at tt and 3.16 ps over two
+       at ss, ff not run. It runs outside CI (F13).
+   * - F5
+     - Flicker of the vbn diode and of short N starve devices.
+     - serious
+     - The vbn diode is 14/1 µm and the N starve devices 48/1 µm, and the model takes the vbn diode's .noise.
+     - The model's jitter row at ss is met (8.1 to 9.9 ps). The vbn diode is still the largest source in a
+       1 MHz loop (8 to 10 ps at ss), and a branch four times wider is proposed in
+       ``doc/notes/model_supply_noise_budget.rst``.
+   * - F6
+     - Comparator windows ran long at ss, and the carry F = 103 to 104 stepped 0.25 LSB.
+     - serious
+     - Every window is a flop clocked by the divider's ``k4``.
+     - ``fine_carry`` steps 1.015 to 1.020 LSB at every corner and crossing. The ``fine`` bench times every m
+       and j used at N = 12, 14 and 16, outside CI, with every window within 67 ps of its
+       count at tt (``doc/dco_benches.rst``).
+   * - F7
+     - Arrays written with m and no mult drew one mismatch sample.
+     - serious
+     - mult = m on every array.
+     - ``tests/test_cells.py`` reads every cell.
+   * - F8
+     - The logic missed setup at ss_100C_1v60 by 10 to 30 ns.
+     - serious
+     - A table lookup of the slot, theta as 32 c + r, shift-add products, a carry-save acquisition product and
+       the tracking words of both signs formed ahead and chosen by theta's sign, with no added latency
+       (``doc/notes/logic_setup_path.rst``).
+     - ``make -C tb timing`` (yosys and OpenSTA, ss_100C_1v60, 5 % derate, 20 ns): 5.02 ns of slack from q,
+       4.95 ns on every path.
+   * - F9
+     - Acquisition could swing for thousands of cycles with no flag.
+     - serious
+     - A time-out of 200 cycles that sets cal_fail.
+     - The logic bench's band-gap case ends in cal_fail with lock never asserted (``calfail_flagged``).
+   * - F10
+     - Every hop cleared lock for 64 cycles.
+     - serious
+     - Lock is cleared only by loss of lock, a restart or cal_fail, and a hop loads the integrator with the
+       learned step.
+     - The logic bench's temperature ramps at tt, ss and ff hop four bands each with lock held.
+   * - F11
+     - Reserved ratios were mapped, and the first words after a ratio change carried the old modulus.
+     - serious
+     - The sequencer alone drives the ratio and discards two words after a change. A bad write is refused
+       with PSLVERR and a sticky flag.
+     - The logic bench's refused writes and its nsel write while locked.
+   * - F12
+     - The one-sided gain trim measured the search's residue.
+     - serious
+     - A two-sided trim, K from the difference of the two slopes, mantissas normalised to 8..15.
+     - The logic bench's cases with the band table scaled and with the loop gain outside half to twice. A
+       rounding of the gain quotient that wrapped to zero was found by the model bench and fixed
+       (``doc/notes/model_gain_rounding.rst``), and the logic bench keeps the case ``gain_rounding_n12``.
+   * - F13
+     - The transistor loop at tt took 56 minutes, and the planned benches built by brute force would need
+       some 3,500 CPU-minutes.
+     - serious
+     - The two-run form of the loop, a budget for each bench, and the whole loop as a make target.
+     - Not met. The whole loop with this revision's cells takes about two hours at tt and now runs from
+       ``make loop`` outside CI (``doc/loop_tt.rst``). The two-run form is not built, and the ``dco``,
+       ``fine`` and ``phases`` benches run at two to six times their budgets (``doc/dco_benches.rst``).
+   * - F14
+     - carry_overshoot read 0 when the step never reached the DAC, bad_steps read 0 for a stuck TDC, and the
+       TDC rows' reason named runs that were not made.
+     - serious
+     - No figure from a missing input, steps that must add up, true reasons.
+     - ``fine_carry`` prints nothing unless both steps of the carry are 1 ± 0.5 LSB. ``bad_steps`` requires the
+       signed steps to add up to one turn (``tests/test_tdc_sweep.py``). The ss and ff sweeps are run and
+       recorded (``doc/tdc_sweep.rst``).
+   * - F15
+     - A transistor step run in tracking cannot show model agreement.
+     - serious
+     - The transistor run starts in the acquisition gear, and the model takes its frequency at the presets
+       from a run at the same step.
+     - Not built. Row ``model_agreement`` stands in ``signoff/pending``.
+   * - F16
+     - A white reference probe could not resolve bandwidth or peaking.
+     - serious
+     - Reference tones, demodulated from the output phase.
+     - The model bench's eleven tones of 1.5 ps from 0.1 to 7 MHz (``doc/model.rst``). Each tone's gain still
+       scatters by about 0.3 dB.
+   * - F17
+     - Whole trim counts of p could not hold the bandwidth.
+     - serious
+     - A quarter-LSB proportional cell and p in steps of 1/(4N) LSB.
+     - Built in ``dco_fine_dac`` and the logic. Not met: the measured bias and vbn noise needs p of 46 to 52
+       to hold lock, which puts the loop near 5 MHz, so the bandwidth and peaking rows stand in
+       ``signoff/pending`` (``doc/notes/logic_tracking_gear_noise.rst``).
+   * - F18
+     - A fine unit fixed in µA failed band overlap after extraction.
+     - serious
+     - Every fine cell is mirrored from the band DAC's copy of its selected current, 0.254 % of it a unit.
+     - ``doc/notes/dco_fine_dac_copy_mirror.rst`` (0.236 to 0.252 % over the band codes), and the ``dco`` and
+       ``fine`` benches. The extracted layout comes later.
+   * - F19
+     - Lock at the acquisition time-out could come at 10.5 µs.
+     - serious
+     - The integrator starts at the trim's code, the time-out is 200 cycles, and the model's lock time counts
+       from the bias's start-up.
+     - Row ``lock_time``: 7.5 to 8.8 µs in the model at every corner and ratio.
+
+Minor cases of the first loop
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - finding
+     - fix
+     - covered by
+   * - The loop deck's 50 ps step gives a fine gain 12 % low.
+     - The two-run form's transistor run uses 50 points a cycle.
+     - Not built with the two-run form. The model bench measures at 50 steps a cycle.
+   * - The logic's vectors never drove open_loop or a reset mid-run.
+     - Vectors with both, and the open-loop path registered as in the model.
+     - ``tests/test_logic.py`` compares RTL and model cycle by cycle with resets and open loop.
+   * - "4 bins" of loss of lock had no value.
+     - \|θ\| > 8 (T/4) for 8 cycles.
+     - ``doc/logic.rst`` and the logic bench's phase-jump case.
+   * - The gain overrides were 27 bits.
+     - Two registers, GAIN0 and GAIN1.
+     - ``rtl/plevane_regs.sv``.
+   * - The flow had only the typical Liberty, and rst_n and ready entered unsynchronised.
+     - Two-flop synchronizers, and the kit's slow and fast Liberty.
+     - Synchronizers built and checked by the reset test (``reset_unknowns``). The flow comes later.
+   * - Most checks of the logic bench retyped the fine map's formula.
+     - Check the applied word independently.
+     - The logic bench checks lock, flags and excursions around the model's plant.
+   * - The loop's control script read nine edges at N = 12 and used tt values at every corner.
+     - Four edges, gains scaled by the measured LSB, the offset from the flop bench at the corner.
+     - Not built. The control script still refuses any corner but tt.
+   * - loop_figures, unwrap_period, place_reference and find_presets had no tests, and NaN passed through.
+     - Known-answer tests, and a NaN input fails.
+     - ``tests/test_loop_bench.py`` and ``tests/test_measure.py``.
+   * - The trim cell ran 11 % under an eighth of a unit.
+     - The model takes the measured charge per count, and the fine bench covers the largest j.
+     - The model bench's ``trim_charge_lsb``, and the ``fine`` bench's window timing.
+   * - τs was 96.5 ps at ss.
+     - The TDC sweep at ss and ff, and τs in the model.
+     - ``doc/tdc_sweep.rst`` (τs/T 0.079 at ss), and the model bench's TDC run.
+
+Minor findings of the plan
+--------------------------
 
 .. list-table::
    :header-rows: 1
@@ -134,37 +323,40 @@ Minor findings
    * - A fixed enable wait equal to the bias's settling flips the first search step at N = 14 when the bias is
        8 % low.
      - Wait for the bias's ready, then check that the target is reachable.
-     - ``bias_bmult`` makes ready. The logic-bench case waits for the sequencer.
+     - ``bias_bmult`` makes ready and the sequencer waits for it. The logic bench's slow-ready case locks.
    * - cal_fail judged at F = 128 failed a target that F = 255 of band 63 reaches.
      - Check the end band at F = 0 or 255.
-     - Waits for the band search.
+     - Built. The logic bench's target beyond the last band ends in cal_fail with lock never asserted.
    * - A change of nsel while running steps θ by whole cycles.
      - A write to nsel restarts the sequence.
-     - Waits for the register block.
+     - Built. The logic bench writes nsel while locked and locks again at the new ratio.
    * - τs from an inverter line spans 0.65 to 1.8 times T/16 over corners.
      - A half-size replica stage on the starve bias.
-     - ``tdc_sweep`` prints τs/T.
+     - ``tdc_sweep`` prints τs/T at each corner (``doc/tdc_sweep.rst``), and the model takes τs from its own
+       TDC run.
    * - A slot is the difference of two buffered edges, and the split flop loaded p0 alone.
      - Budget 1.5 ps a slot from the ring and 1 ps a buffer, and equal flop and divider loads on every phase.
-     - ``tdc`` holds the dummies. The phase spacing row waits for the ``phases`` bench.
+     - ``tdc`` holds the dummies. The ``phases`` bench measures the loaded phases with mismatch
+       (``doc/dco_benches.rst``), outside CI.
    * - The duty budget left out the ring's own N/P mismatch.
      - A target σ of 3.5 ps.
-     - Waits for the ``phases`` bench.
+     - The ``phases`` bench gives the duty cycle of all eight phases under five mismatch samples, outside CI.
    * - At 200 kHz nominal the LSB passes 250 kHz above a corner factor of 1.25.
      - Centre the LSB at 175 kHz and hold the factor to 0.67 to 1.4.
-     - Waits for the ``fine`` and ``dco`` benches.
+     - The fine cells follow the band current (F18), so the LSB no longer moves with the ring's gain. The
+       ``fine`` bench gives the step (``doc/dco_benches.rst``).
    * - 63 steps of 10 MHz plus the fine range end near 1126 MHz.
      - Bands of 9 MHz, 450 to 1060 MHz at tt.
-     - Waits for the ``dco`` bench.
+     - Replaced by the seven-bit band DAC of F1 and F3. The ``dco`` bench gives the coverage in CI.
    * - An 8-cycle window covers half a divider cycle at k = 4.
      - Measure one whole divider cycle.
-     - Waits for the ``phases`` bench.
+     - The ``phases`` bench measures one whole divider cycle at 200 steps a DCO cycle.
    * - A bang-bang loop is slew-limited above σθ, so a large probe gives a false bandwidth.
      - Probe with 0.3 ps of white reference noise.
-     - Waits for the model.
+     - Replaced by demodulated reference tones (F16).
    * - The CI budget summed to 196.5 CPU-minutes.
      - Recomputed as 190.
      - CI time reported with each landing.
    * - A τs fault moves only the lock point in bang-bang lock, so no model row would move.
      - Replaced by the bias-filter bypass fault.
-     - Waits for the fault entries.
+     - ``tests/faults/bias_filter_bypass.patch``, a fault entry on the jitter row.

@@ -3,18 +3,27 @@ RTL     := $(sort $(wildcard $(RTL_DIR)/*.sv))
 BUILD   ?= ../build/logic
 PYTHON  ?= python3
 
-.PHONY: build test synth gates lint clean
+.PHONY: build test synth timing lint clean
 
-build: $(BUILD)/tb_plevane_ctrl.vvp
+build: $(BUILD)/tb_plevane_ctrl.vvp $(BUILD)/tb_loop_top.vvp
 
 # TESTS
-# The bench must end on its PASS line as well as exit cleanly, so a crash or an early finish fails.
-test: $(BUILD)/tb_plevane_ctrl.vvp
-	vvp -n $< > $(BUILD)/tb_plevane_ctrl.log; status=$$?; cat $(BUILD)/tb_plevane_ctrl.log; \
+# Each bench must end on its PASS line as well as exit cleanly, so a crash or an early finish fails. The
+# wrapper's run log of one line a cycle is left in its log file.
+test: $(BUILD)/tb_loop_top.vvp $(BUILD)/tb_plevane_ctrl.vvp
+	vvp -n $(BUILD)/tb_loop_top.vvp > $(BUILD)/tb_loop_top.log; status=$$?; grep -v '^cycle ' $(BUILD)/tb_loop_top.log; \
+	  test $$status -eq 0 && grep -q '^PASS tb_loop_top' $(BUILD)/tb_loop_top.log
+	vvp -n $(BUILD)/tb_plevane_ctrl.vvp > $(BUILD)/tb_plevane_ctrl.log; status=$$?; cat $(BUILD)/tb_plevane_ctrl.log; \
 	  test $$status -eq 0 && grep -q '^PASS tb_plevane_ctrl' $(BUILD)/tb_plevane_ctrl.log
 
-$(BUILD)/tb_plevane_ctrl.vvp: $(RTL) tb_plevane_ctrl.sv | $(BUILD)
-	iverilog -g2012 -Wall -o $@ $^
+BENCH := tb_plant.sv tb_plevane_ctrl.sv
+WRAPPER := ../benches/loop_top.sv
+
+$(BUILD)/tb_loop_top.vvp: $(RTL) $(WRAPPER) tb_plant.sv tb_loop_top.sv | $(BUILD)
+	iverilog -g2012 -Wall -o $@ $(RTL) $(WRAPPER) tb_plant.sv tb_loop_top.sv
+
+$(BUILD)/tb_plevane_ctrl.vvp: $(RTL) $(BENCH) | $(BUILD)
+	iverilog -g2012 -Wall -o $@ $(RTL) $(BENCH)
 
 # SYNTHESIS
 synth: | $(BUILD)
@@ -22,19 +31,25 @@ synth: | $(BUILD)
 	  select -assert-none t:\$$*latch* t:\$$_DLATCH* t:\$$_SR_*; stat"
 	! grep -qi 'latch inferred' $(BUILD)/synth.log
 
-# GATE-LEVEL BENCH
-# The bench also drives tdc_decode and fine_map alone, so each is synthesized as its own top.
-SIMCELLS := $(shell yosys-config --datdir)/simcells.v
+# TIMING
+# Setup at the slow corner with a 5 % derate, from a synthesis mapped for delay. The target fails when a
+# figure is missing or negative.
+LIBERTY ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 
-gates: | $(BUILD)
-	rm -f $(BUILD)/gates.v
-	for top in plevane_ctrl tdc_decode fine_map; do \
-	  yosys -q -p "read_slang --top $$top $(RTL); synth -top $$top; write_verilog -noattr $(BUILD)/gates_$$top.v" \
-	    && cat $(BUILD)/gates_$$top.v >> $(BUILD)/gates.v || exit 1; \
+timing: | $(BUILD)
+	rm -f $(BUILD)/timing_netlist.v $(BUILD)/timing.rpt
+	yosys -q -l $(BUILD)/timing_synth.log -p "read_slang $(RTL); synth -top plevane_ctrl -flatten; \
+	  dfflibmap -liberty $(LIBERTY); abc -D 10000 -constr timing.constr -script timing.abc -liberty $(LIBERTY); \
+	  opt_clean -purge; hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	  setundef -zero; splitnets -ports; opt_clean; stat -liberty $(LIBERTY); \
+	  write_verilog -noattr -noexpr $(BUILD)/timing_netlist.v"
+	LIBERTY=$(LIBERTY) NETLIST=$(BUILD)/timing_netlist.v sta -no_init -exit timing.tcl > $(BUILD)/timing.rpt
+	@for what in "q to registers" "all paths"; do \
+	  slack=$$(sed -n "s/^setup slack $$what \([-0-9.]*\) ns$$/\1/p" $(BUILD)/timing.rpt); \
+	  test -n "$$slack" || { echo "timing: no slack for $$what in $(BUILD)/timing.rpt"; exit 1; }; \
+	  echo "worst setup slack, $$what: $$slack ns (ss_100C_1v60, 5 % derate, 20 ns)"; \
+	  awk -v slack="$$slack" 'BEGIN { exit !(slack >= 0) }' || exit 1; \
 	done
-	iverilog -g2012 -o $(BUILD)/tb_gates.vvp $(BUILD)/gates.v $(SIMCELLS) tb_plevane_ctrl.sv
-	vvp -n $(BUILD)/tb_gates.vvp > $(BUILD)/tb_gates.log; status=$$?; cat $(BUILD)/tb_gates.log; \
-	  test $$status -eq 0 && grep -q '^PASS tb_plevane_ctrl' $(BUILD)/tb_gates.log
 
 lint:
 	verilator --lint-only --top-module plevane_ctrl $(RTL)

@@ -7,21 +7,20 @@ module tb_vectors;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
+  logic        ready = 1'b0;
   logic [16:0] q = '0;
-  logic [1:0]  nsel = '0;
-  logic        ovr_en = 1'b0;
-  logic        open_loop = 1'b0;
-  logic [5:0]  ovr_band = '0;
-  logic [7:0]  ovr_fine = '0;
-  logic [3:0]  ovr_kp_m = '0, ovr_kp_e = '0, ovr_ki_m = '0, ovr_ki_e = '0, ovr_kit_m = '0, ovr_kit_e = '0;
-  logic [2:0]  ovr_p = '0;
+  logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+  logic [4:0]  paddr = '0;
+  logic [15:0] pwdata = '0;
 
-  logic [5:0]        band;
+  logic [15:0]       prdata;
+  logic              pready, pslverr;
+  logic [6:0]        band;
   logic [30:0]       th;
   logic [3:0]        m;
-  logic [4:0]        j;
-  logic [1:0]        nsel_out;
-  logic              dco_en, bias_en, tracking, lock;
+  logic [4:0]        j, u;
+  logic [1:0]        nsel;
+  logic              dco_en, bias_en, lock, lol, cal_fail, tracking;
   logic signed [9:0] theta;
 
   plevane_ctrl dut (.*);
@@ -36,25 +35,59 @@ module tb_vectors;
   logic signed [9:0] code_theta;
   logic [23:0]       word = '0;
   logic [4:0]        word_ratio = 5'd16;
-  logic signed [3:0] word_step = '0;
+  logic signed [5:0] word_step = '0;
   logic [30:0]       word_th;
   logic [3:0]        word_m;
-  logic [4:0]        word_j;
+  logic [4:0]        word_j, word_u;
 
   tdc_decode decode (.q(code), .ratio(code_ratio), .slot(slot), .split(split), .theta(code_theta));
-  fine_map map (.word(word), .ratio(word_ratio), .step(word_step), .th(word_th), .m(word_m), .j(word_j));
+  fine_map map (.word(word), .ratio(word_ratio), .step(word_step), .th(word_th), .m(word_m), .j(word_j),
+                .u(word_u));
+
+  // BACKDOOR
+  // The register fields that the loop bench's wrapper forces, held while the vector's force field is 1.
+  logic       force_open_loop = 1'b0;
+  logic [1:0] force_nsel = '0;
+  logic [6:0] force_band = '0;
+  logic [7:0] force_fine = '0;
+  logic [15:0] force_gain0 = '0, force_gain1 = '0;
+  bit         forcing = 1'b0;
+
+  task automatic hold_fields(input bit enable);
+    if (enable && !forcing) begin
+      force dut.registers.en = 1'b1;
+      force dut.registers.overrides = 1'b1;
+      force dut.registers.open_loop = force_open_loop;
+      force dut.registers.nsel = force_nsel;
+      force dut.registers.band_override = force_band;
+      force dut.registers.fine_override = force_fine;
+      force dut.registers.gain0_override = force_gain0;
+      force dut.registers.gain1_override = force_gain1;
+    end else if (!enable && forcing) begin
+      release dut.registers.en;
+      release dut.registers.overrides;
+      release dut.registers.open_loop;
+      release dut.registers.nsel;
+      release dut.registers.band_override;
+      release dut.registers.fine_override;
+      release dut.registers.gain0_override;
+      release dut.registers.gain1_override;
+    end
+    forcing = enable;
+  endtask
 
   // VECTORS
   // Each line starts with a kind. The kinds are numbers because a case on a string fails in Icarus 13.
   //   0 q ratio
   //   1 word ratio step
-  //   2 rst_n q nsel ovr_en band fine kp_m kp_e ki_m ki_e p kit_m kit_e, one clock cycle
+  //   2 rst_n ready q psel penable pwrite paddr pwdata force open_loop nsel band fine gain0 gain1,
+  //     one clock cycle: inputs at the falling edge, outputs 1 ps after the rising edge
   // Each result line repeats the kind.
   localparam int DECODE = 0, FINE_MAP = 1, CONTROLLER = 2;
 
   string input_path, output_path;
   int    input_file, output_file, status, lines, kind;
-  int    fields[13];
+  int    fields[15];
 
   initial begin
     if (!$value$plusargs("vectors=%s", input_path) || !$value$plusargs("results=%s", output_path))
@@ -78,25 +111,33 @@ module tb_vectors;
           status = $fscanf(input_file, "%d %d %d", fields[0], fields[1], fields[2]);
           word = 24'(fields[0]);
           word_ratio = 5'(fields[1]);
-          word_step = 4'(fields[2]);
-          #1 $fdisplay(output_file, "1 %0d %0d %0d", word_th, word_m, word_j);
+          word_step = 6'(fields[2]);
+          #1 $fdisplay(output_file, "1 %0d %0d %0d %0d", word_th, word_m, word_j, word_u);
         end
         CONTROLLER: begin
-          for (int index = 0; index < 13; index++)
+          for (int index = 0; index < 15; index++)
             status = $fscanf(input_file, "%d", fields[index]);
           @(negedge clk);
           rst_n = fields[0][0];
-          q = 17'(fields[1]);
-          nsel = 2'(fields[2]);
-          ovr_en = fields[3][0];
-          ovr_band = 6'(fields[4]);
-          ovr_fine = 8'(fields[5]);
-          {ovr_kp_m, ovr_kp_e, ovr_ki_m, ovr_ki_e} = {4'(fields[6]), 4'(fields[7]), 4'(fields[8]), 4'(fields[9])};
-          ovr_p = 3'(fields[10]);
-          {ovr_kit_m, ovr_kit_e} = {4'(fields[11]), 4'(fields[12])};
+          ready = fields[1][0];
+          q = 17'(fields[2]);
+          {psel, penable, pwrite} = {fields[3][0], fields[4][0], fields[5][0]};
+          paddr = 5'(fields[6]);
+          pwdata = 16'(fields[7]);
+          // A released field keeps its last forced value, so the sources change only while forcing.
+          if (fields[8][0]) begin
+            force_open_loop = fields[9][0];
+            force_nsel = 2'(fields[10]);
+            force_band = 7'(fields[11]);
+            force_fine = 8'(fields[12]);
+            force_gain0 = 16'(fields[13]);
+            force_gain1 = 16'(fields[14]);
+          end
+          hold_fields(fields[8][0]);
           @(posedge clk);
-          #1 $fdisplay(output_file, "2 %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
-                       band, th, m, j, nsel_out, dco_en, bias_en, tracking, lock, theta);
+          #1 $fdisplay(output_file, "2 %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+                       band, th, m, j, u, nsel, dco_en, bias_en, lock, lol, cal_fail, tracking, theta,
+                       prdata, pready, pslverr);
         end
         default:
           $fatal(1, "unknown vector kind %0d on line %0d", kind, lines);

@@ -3,6 +3,7 @@ import random
 import shutil
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -13,11 +14,13 @@ import logic  # noqa: E402
 
 SEED = 1729
 RATIOS = (12, 14, 16)
+NSEL = {12: 0, 14: 1, 16: 2}
+F_REFERENCE = 50e6
 
 
-def tdc_code(n, cycle, unit):
-    """TDC word for a reference edge in the middle of T/32 unit `unit` of divider state `cycle`."""
-    tick = 2 * unit + 1
+def tdc_code(n, cycle, unit=None, tick=None):
+    """TDC word for a reference edge at tick (T/64), or in the middle of T/32 unit, of divider state cycle."""
+    tick = 2 * unit + 1 if tick is None else tick
     phases = sum(1 << index for index in range(8) if (tick - 8 * index) % 64 < 32)
     split = int((tick + 4 - 32) % 64 < 32)
     state4 = cycle if tick >= 32 else (cycle - 1) % n
@@ -34,9 +37,73 @@ def codes_by_theta(n):
     return table
 
 
-def code_for(n, theta, generator):
-    """A physical TDC word that decodes to theta, from a random one of the cycles that do."""
-    return generator.choice(codes_by_theta(n)[theta])
+# PLANT
+# Phase-domain DCO, divider and TDC at the reference rate, as in the testbench: codes registered at an
+# edge act from half a cycle later, and the logic reads the TDC word of an edge on the next edge.
+
+class Plant:
+    def __init__(self, n, seed, code=140.0, noise_ps=3.0, lsb=0.00025, wide=False):
+        self.lsb = lsb
+        self.noise_ps = noise_ps
+        self.random = random.Random(seed)
+        self.table = [450e6 + 4.8e6 * band for band in range(128)]
+        band = {12: 30, 14: 52, 16: 73}[n]
+        if wide:
+            # bands 62 to 75 3 % apart, the rest 0.3 %, with the target in band 74
+            self.table = [450e6]
+            for index in range(127):
+                self.table.append(self.table[-1] * (1.03 if 62 <= index < 76 else 1.003))
+            band = 74
+        self.scale = n * F_REFERENCE / (self.table[band] * (1 + lsb * (code - 128)))
+        self.drift = 1.0
+        self.phase = self.random.uniform(0, n)
+        self.old_hz = 0.0
+        self.captured = 0
+
+    def frequency(self, outputs):
+        if not outputs.dco_en:
+            return 0.0
+        n = logic.RATIO[outputs.nsel]
+        value = (8 * bin(outputs.th).count("1") + 8 * outputs.m / n + outputs.j / n + outputs.u / (4 * n)
+                 - 8 / n - 0.125)
+        return self.table[outputs.band] * self.scale * self.drift * (1 + self.lsb * (value - 128))
+
+    def step(self, outputs):
+        n = logic.RATIO[outputs.nsel]
+        now = self.frequency(outputs)
+        self.phase = (self.phase + (self.old_hz + now) / 2 / F_REFERENCE) % n
+        self.old_hz = now
+        sampled = (self.phase + self.random.gauss(0, self.noise_ps * 1e-12 * now)) % n
+        cycle = int(sampled)
+        captured, self.captured = self.captured, tdc_code(n, cycle, tick=int((sampled - cycle) * 64))
+        return captured
+
+
+def apb_write(inputs, index, data):
+    return replace(inputs, psel=1, penable=1, pwrite=1, paddr=index << 2, pwdata=data)
+
+
+def closed_loop(n, seed, cycles, events=None, drift=None, plant=None):
+    """Inputs of a closed-loop run of the model, with the outputs it gave. events maps a cycle to a
+    function of (inputs, generator) that returns the inputs for that cycle."""
+    generator = random.Random(seed)
+    plant = plant or Plant(n, seed)
+    controller = logic.Controller()
+    steps, expected = [], []
+    q = 0
+    for cycle in range(cycles):
+        inputs = logic.Inputs(rst_n=int(cycle > 0), ready=int(cycle >= 30), q=q)
+        if cycle == 3:
+            inputs = apb_write(inputs, logic.CTRL, 1 | NSEL[n] << 1)
+        if events and cycle in events:
+            inputs = events[cycle](inputs, generator)
+        if drift:
+            plant.drift = drift(cycle)
+        outputs = controller.clock(inputs) if inputs.rst_n else (controller.reset(), controller.outputs(inputs))[1]
+        steps.append(inputs)
+        expected.append(outputs)
+        q = plant.step(outputs)
+    return steps, expected, controller
 
 
 # PYTHON ALONE
@@ -76,44 +143,117 @@ def test_one_bubble_keeps_the_slot_or_moves_it_across_an_edge():
                 assert found == slot
 
 
-def test_m_rounds_half_up_and_j_stays_inside_its_range():
+def test_fine_map_by_its_linear_mean():
+    """32 N t + 32 m + 4 j + u, less the offsets, in quarter counts equals F, whole trim counts and step."""
+    generator = random.Random(SEED)
     for n in RATIOS:
-        for k in range(8):
-            m = logic.m_of(k, n)
-            assert k * n - 4 < 8 * m <= k * n + 4
-            for trim in range(n):
-                fraction = -(-trim * 65536 // n)
-                for step in range(-4, 5):
-                    raw = logic.TRIM_OFFSET + trim + n * k - 8 * m + step
-                    assert 0 <= raw <= 2 * n
-                    assert logic.j_of(fraction, k, n, step) == raw
-    assert (logic.m_of(1, 12), logic.j_of(0, 1, 12)) == (2, 4)
-    assert (logic.m_of(3, 14), logic.j_of(0, 3, 14)) == (5, 10)
+        for fine in range(256):
+            for _ in range(4):
+                fraction = generator.getrandbits(16)
+                step = generator.randint(-20, 20)
+                th, m, j, u = logic.fine_map(fine << 16 | fraction, n, step)
+                counts = 32 * n * bin(th).count("1") + 32 * m + 4 * j + u - 32 - n // 2
+                assert counts == 4 * n * fine + 4 * ((n * fraction) >> 16) + step
+                assert 0 <= j <= min(2 * n, 31) and 0 <= u <= n
+                assert abs(8 * m - (fine & 7) * n) <= 4
+    assert logic.fine_map(1 << 16, 12)[1:] == (2, 4, 6)
+    assert logic.fine_map(3 << 16, 14)[1:] == (5, 10, 7)
+    assert logic.fine_map(5 << 16 | 0x8000, 16, -13)[1:] == (10, 14, 3)
+
+
+def test_quarter_cell_takes_the_step_before_the_trims():
+    assert logic.split_step(0, 16) == (8, 0)
+    assert logic.split_step(8, 16) == (16, 0)
+    assert logic.split_step(9, 16) == (13, 1)
+    assert logic.split_step(-20, 12) == (2, -4)
+    assert logic.split_step(20, 12) == (10, 4)
+
+
+def test_normalise_rounds_half_up_to_a_mantissa_of_8_to_15():
+    assert logic.normalise(5763) == (11, 9)
+    assert logic.normalise(15) == (15, 0)
+    assert logic.normalise(31) == (8, 2)
+    assert logic.normalise(23) == (12, 1)
+    assert logic.normalise(22) == (11, 1)
+    assert logic.normalise(0) == (0, 0)
+
+
+def test_divider_quotient_and_saturation():
+    for numerator, denominator, bits in ((3019899, 524, 16), (1000, 7, 8), (5, 9, 5), (2000, 7, 8), (3, 0, 5)):
+        divider = logic.Divider(bits)
+        divider.clock(True, numerator, denominator)
+        cycles = 0
+        while divider.busy:
+            divider.clock(False, 0, 0)
+            cycles += 1
+        expected = min(numerator // denominator, (1 << bits) - 1) if denominator else (1 << bits) - 1
+        assert divider.quotient == expected
+        assert cycles in (0, bits)
+
+
+def test_gains_from_k_scale_with_one_over_k():
+    """Kp Kdco = 0.18 within the mantissa's rounding, and Ki = Kp / 16."""
+    for k in (197, 393, 524, 786, 1049):
+        kp_m, kp_e, ki_m, ki_e = logic.design_gains(logic.GAIN_NUMERATOR // k)
+        kp = kp_m * 2 ** kp_e / 4096
+        assert abs(kp * k / 4096 / 0.18 - 1) < 0.07
+        assert 8 <= kp_m <= 15 and (ki_m, ki_e) == (kp_m, kp_e - 4)
+
+
+def test_start_code_where_the_slopes_cross_zero():
+    # S- = -262 and K = 524: 128 * 262 / 524 = 64 LSB above F = 64
+    quotient = (262 << 15) // 524
+    assert logic.start_word(-262, quotient) == 128 << 16
+    assert logic.start_word(262, quotient) == 0
+    assert logic.start_word(-131, (131 << 15) // 524) == 96 << 16
 
 
 def test_filter_signs():
-    gains = logic.Gains(kp_m=8, kp_e=5, ki_m=1, ki_e=4, p=2, kit_m=1, kit_e=12)
-    start = logic.FilterState(128 << 16)
-    word, step, state, _ = logic.filter_step(start, 4, gains)
-    assert (word, step, state.integrator) == (124 << 16, 0, (128 << 16) - (64 << 8))
-    word, step, state, _ = logic.filter_step(start, -1, gains)
-    assert (word, state.integrator) == (129 << 16, (128 << 16) + (16 << 8))
-    tracking = logic.FilterState(128 << 16, tracking=True)
-    word, step, state, _ = logic.filter_step(tracking, 1, gains)
-    assert (word, step, state.integrator) == (128 << 16, -2, (128 << 16) - 4096)
-    word, step, state, _ = logic.filter_step(tracking, -4, gains)
-    assert (word, step, state.integrator) == (128 << 16, 2, (128 << 16) + 4096)
+    """A positive phase error (DCO ahead) lowers the word in both gears."""
+    integrator = 128 << 16
+    assert logic.acquire_fine(integrator, 4, 11, 9) == 128 - 5      # 1.375 LSB per T/32, rounded
+    assert logic.acquire_fine(integrator, -4, 11, 9) == 128 + 6
+    assert logic.integral_next(integrator, 1, 11, 5) == integrator - 11 * 2 ** 9
+    assert logic.tracking_next(integrator, 1, 48) == integrator - 48
+    assert logic.tracking_next(integrator, -1, 48) == integrator + 48
+    assert logic.acquire_fine(integrator, -256, 15, 11) == 255
+    assert logic.integral_next(0, 4, 15, 11) == 0
+    assert logic.integral_next(integrator, 100, 8, 0) == integrator - 8 * 16 * 8
 
 
-def test_gear_shift_loads_the_mean_of_v():
-    gains = logic.Gains(kp_m=8, kp_e=5, ki_m=3, ki_e=2)
-    state = logic.FilterState(128 << 16)
-    words = []
-    for theta in [1, -1, 1, 1] * 4:
-        assert not state.tracking
-        word, _, state, _ = logic.filter_step(state, theta, gains)
-        words.append(word)
-    assert state.tracking and state.integrator == sum(words) >> 4
+def test_register_block_refuses_out_of_range_writes():
+    cases = [(logic.CTRL, 0x0007, False), (logic.CTRL, 0x0005, True), (logic.CTRL, 0x0040, False),
+             (logic.BAND, 127, True), (logic.BAND, 128, False), (logic.FINE, 256, False),
+             (logic.GAIN0, 0x4B9B, True), (logic.GAIN0, 0x4B95, False), (logic.GAIN0, 0xC09B, False),
+             (logic.GAIN1, 0x2C3F, True), (logic.GAIN1, 0x2C40, False), (logic.GAIN1, 0x2306, False),
+             (logic.STATUS, 0x000A, True), (logic.STATUS, 0x0001, False), (logic.KMEAS, 0, False),
+             (logic.PHERR, 0, False)]
+    for index, data, accepted in cases:
+        assert logic.write_accepted(index, data) == accepted, (index, hex(data))
+
+
+def test_model_locks_at_every_ratio():
+    for n in RATIOS:
+        _, expected, controller = closed_loop(n, SEED + n, 700)
+        first = next(cycle for cycle, outputs in enumerate(expected) if outputs.lock)
+        assert first < 500 and not any(outputs.lol or outputs.cal_fail for outputs in expected)
+        assert controller.band_q == {12: 30, 14: 52, 16: 73}[n]
+        assert abs(controller.kmeas / logic.K_EXPECTED[n] - 1) < 0.05
+
+
+# LOOP BENCH WRAPPER
+
+@pytest.mark.parametrize("parameter, value, refused", [
+    ("GAIN1", 0x8810, False), ("GAIN1", 0x8811, True), ("GAIN0", 0x1568, True), ("GAIN0", 0x68AD, False),
+    ("NSEL", 3, True)])
+def test_loop_top_refuses_what_a_write_would_refuse(tmp_path, parameter, value, refused):
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")) + [str(ROOT / "benches" / "loop_top.sv")]
+    target = tmp_path / "loop_top.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(target), "-s", "loop_top", f"-Ploop_top.{parameter}={value}",
+                    *sources], check=True)
+    result = subprocess.run(["vvp", "-n", str(target)], capture_output=True, text=True)
+    stopped = result.returncode != 0 or "out of range" in result.stdout or "reserved" in result.stdout
+    assert stopped == refused, result.stdout
 
 
 # RTL AGAINST PYTHON
@@ -138,7 +278,17 @@ def bench(tmp_path_factory):
         assert all(row[0] == line.split()[0] for row, line in zip(rows, lines))
         return rows
 
+    run.vvp = folder / "vectors.vvp"
+    run.folder = folder
     return run
+
+
+def test_garbled_vectors_fail(bench):
+    garbled = bench.folder / "garbled.txt"
+    garbled.write_text("7 1 2\n")
+    result = subprocess.run(["vvp", "-n", str(bench.vvp), f"+vectors={garbled}",
+                             f"+results={bench.folder / 'garbled_results.txt'}"], capture_output=True, text=True)
+    assert result.returncode != 0 or "unknown vector kind" in result.stdout + result.stderr
 
 
 def test_rtl_decode_matches_python(bench):
@@ -162,74 +312,115 @@ def test_rtl_fine_map_matches_python(bench):
     vectors = []
     for n in RATIOS:
         for fine in range(256):
-            vectors.append(((fine << 16) | generator.getrandbits(16), n, generator.randint(-4, 4)))
-        vectors += [(generator.getrandbits(24), n, generator.randint(-4, 4)) for _ in range(3000)]
+            vectors.append(((fine << 16) | generator.getrandbits(16), n, generator.randint(-20, 20)))
+        vectors += [(generator.getrandbits(24), n, generator.randint(-20, 20)) for _ in range(3000)]
     rows = bench([f"1 {word} {n} {step}" for word, n, step in vectors])
     mismatches = [(word, n, step, row) for (word, n, step), row in zip(vectors, rows)
                   if tuple(int(value) for value in row[1:]) != logic.fine_map(word, n, step)]
     assert not mismatches[:10], f"{len(mismatches)} of {len(vectors)} fine map vectors differ"
 
 
-def controller_run(generator, cycles):
-    """Inputs of one run: reset, a preset, then segments of phase errors that reach both gears."""
-    nsel = generator.randint(0, 3)
-    gains = logic.Gains(kp_m=generator.randint(0, 15), kp_e=generator.randint(2, 9),
-                        ki_m=generator.randint(0, 15), ki_e=generator.randint(0, 7),
-                        p=generator.randint(0, 7), kit_m=generator.randint(0, 15),
-                        kit_e=generator.randint(0, 14))
-    base = dict(nsel=nsel, ovr_en=1, ovr_band=generator.getrandbits(6), ovr_fine=generator.getrandbits(8),
-                gains=gains)
-    steps = [(0, logic.Inputs(**base)), (0, logic.Inputs(**base))]
-    while len(steps) < cycles:
-        n = logic.RATIO[nsel]
-        kind = generator.choices(["window", "lock", "far", "garbage", "restart", "ratio"],
-                                 weights=[30, 30, 20, 8, 2, 2])[0]
-        if kind == "window":
-            codes = [code_for(n, generator.choice([-4, -1, 1, 4]), generator)
-                     for _ in range(generator.randint(5, 30))]
-        elif kind == "lock":
-            codes = [code_for(n, generator.choice([-1, 1]), generator) for _ in range(generator.randint(20, 60))]
-        elif kind == "far":
-            codes = [tdc_code(n, generator.randrange(n), generator.randrange(32))
-                     for _ in range(generator.randint(1, 5))]
-        else:
-            codes = []
-        steps += [(1, logic.Inputs(q=code, **base)) for code in codes]
-        if kind == "garbage":
-            steps += [(1, logic.Inputs(q=generator.getrandbits(17), **base))
-                      for _ in range(generator.randint(1, 3))]
-        elif kind == "restart":
-            steps.append((1, logic.Inputs(**{**base, "ovr_en": 0})))
-            base["ovr_fine"] = generator.getrandbits(8)
-        elif kind == "ratio":
-            nsel = base["nsel"] = generator.randint(0, 3)
-    return steps[:cycles]
+def vector_line(inputs):
+    force = dict(inputs.force)
+    fields = [inputs.rst_n, inputs.ready, inputs.q, inputs.psel, inputs.penable, inputs.pwrite, inputs.paddr,
+              inputs.pwdata, int(bool(force)), force.get("open_loop", 0), force.get("nsel", 0),
+              force.get("band_override", 0), force.get("fine_override", 0), force.get("gain0_override", 0),
+              force.get("gain1_override", 0)]
+    return "2 " + " ".join(str(value) for value in fields)
 
 
-def test_rtl_controller_matches_python(bench):
-    generator = random.Random(SEED + 2)
-    steps = []
-    for _ in range(12):
-        steps += controller_run(generator, 500)
+def compare(bench, steps, expected):
+    rows = bench([vector_line(inputs) for inputs in steps])
+    mismatches = [(cycle, want, logic.Outputs(*(int(value) for value in row[1:])))
+                  for cycle, (want, row) in enumerate(zip(expected, rows))
+                  if logic.Outputs(*(int(value) for value in row[1:])) != want]
+    assert not mismatches[:3], f"{len(mismatches)} of {len(steps)} cycles differ"
 
-    lines = []
-    for reset_released, inputs in steps:
-        gains = inputs.gains
-        lines.append(f"2 {reset_released} {inputs.q} {inputs.nsel} {inputs.ovr_en} {inputs.ovr_band} "
-                     f"{inputs.ovr_fine} {gains.kp_m} {gains.kp_e} {gains.ki_m} {gains.ki_e} {gains.p} "
-                     f"{gains.kit_m} {gains.kit_e}")
-    rows = bench(lines)
 
+def backdoor(open_loop, nsel, band, fine):
+    """Fields held as the loop bench's wrapper holds them."""
+    return (("en", 1), ("overrides", 1), ("open_loop", open_loop), ("nsel", nsel), ("band_override", band),
+            ("fine_override", fine), ("gain0_override", 0x68AD), ("gain1_override", 0x8810))
+
+
+def garbage(inputs, generator):
+    return replace(inputs, q=generator.getrandbits(17))
+
+
+def random_write(inputs, generator):
+    index = generator.randrange(8)
+    return apb_write(inputs, index, generator.choice([generator.getrandbits(16), generator.getrandbits(7)]))
+
+
+def test_rtl_matches_python_in_closed_loop(bench):
+    """Runs that lock, with garbage TDC words, APB traffic and a write of nsel in mid-run."""
+    steps, expected = [], []
+    for n in RATIOS:
+        events = {cycle: garbage for cycle in (150, 151, 420)}
+        events[460] = lambda inputs, generator: apb_write(inputs, logic.BAND, 90)
+        events[470] = random_write
+        events[480] = lambda inputs, generator: replace(apb_write(inputs, logic.GAIN0, 0x1234), psel=1)
+        events[520] = lambda inputs, generator: apb_write(inputs, logic.CTRL, 1 | NSEL[{12: 16, 14: 12, 16: 14}[n]] << 1)
+        run_steps, run_expected, _ = closed_loop(n, SEED + n, 900, events)
+        assert sum(outputs.lock for outputs in run_expected) > 50
+        steps += run_steps
+        expected += run_expected
+    compare(bench, steps, expected)
+
+
+def test_rtl_matches_python_with_resets_and_open_loop(bench):
+    """Resets in mid-run, open loop held through the backdoor from reset as the loop bench does, and
+    open loop written through CTRL."""
+    generator = random.Random(SEED + 3)
+    plant = Plant(12, SEED + 3, code=100.0)
     controller = logic.Controller()
-    seen = {"tracking": 0, "lock": 0, "rail": 0}
-    mismatches = []
-    for index, ((reset_released, inputs), row) in enumerate(zip(steps, rows)):
-        expected = controller.clock(inputs) if reset_released else controller.reset()
-        got = logic.Outputs(*(int(value) for value in row[1:]))
-        if got != expected:
-            mismatches.append((index, expected, got))
-        seen["tracking"] += expected.tracking
-        seen["lock"] += expected.lock
-        seen["rail"] += controller.filter.integrator in (0, logic.WORD_MAX)
-    assert not mismatches[:5], f"{len(mismatches)} of {len(steps)} cycles differ"
-    assert all(count > 20 for count in seen.values()), seen
+    steps, expected = [], []
+    q = 0
+    force = backdoor(1, 0, 30, 99)
+    for cycle in range(1400):
+        inputs = logic.Inputs(rst_n=int(not 100 <= cycle < 103 and cycle > 0), ready=1, q=q, force=force)
+        if cycle == 2:
+            force = backdoor(0, 0, 30, 99)
+            inputs = replace(inputs, force=force)
+        if cycle == 98:
+            force = ()
+            inputs = replace(inputs, force=force)
+        if cycle == 100:
+            inputs = replace(inputs, force=backdoor(1, 0, 31, 140))
+            force = inputs.force
+        if cycle == 104:
+            force = backdoor(0, 0, 31, 140)
+            inputs = replace(inputs, force=force)
+        if cycle == 300:
+            force = ()
+            inputs = replace(inputs, force=force)
+        if cycle == 310:
+            inputs = apb_write(inputs, logic.CTRL, 0x0011)
+        if cycle == 340:
+            inputs = apb_write(inputs, logic.CTRL, 0x0001)
+        if cycle in (700, 701) or (cycle > 720 and generator.random() < 0.003):
+            inputs = replace(inputs, rst_n=0)
+        if 900 <= cycle < 905:
+            inputs = replace(inputs, q=generator.getrandbits(17))
+        if inputs.rst_n:
+            outputs = controller.clock(inputs)
+        else:
+            controller.reset()
+            outputs = controller.outputs(inputs)
+        steps.append(inputs)
+        expected.append(outputs)
+        q = plant.step(outputs)
+    assert any(outputs.lock for outputs in expected[104:300])
+    compare(bench, steps, expected)
+
+
+def test_rtl_matches_python_through_a_hop_and_a_gain_measurement(bench):
+    """A drift that makes the loop hop a band, then the first measurement of the bang-bang gain."""
+    plant = Plant(16, SEED + 4, code=221.0, wide=True)
+    steps, expected, controller = closed_loop(16, SEED + 4, 40000, plant=plant,
+                                              drift=lambda cycle: 1 - 1.4e-7 * min(max(cycle - 800, 0), 7200))
+    bands = {outputs.band for outputs in expected[700:]}
+    assert bands == {74, 75}, bands
+    assert controller.p_divider.quotient != 0, "no gain measurement"
+    assert not any(outputs.lol for outputs in expected)
+    compare(bench, steps, expected)

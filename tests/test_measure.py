@@ -250,3 +250,30 @@ def test_worst_rejects_empty_and_nan():
         measure.worst({})
     with pytest.raises(ValueError):
         measure.worst({"tt": float("nan"), "ss": 1.0})
+
+
+# NAN INPUTS
+
+def test_mean_frequency_rejects_nan():
+    edge_times = np.arange(33) * 1.25e-9
+    edge_times[5] = np.nan
+    with pytest.raises(ValueError):
+        measure.mean_frequency(edge_times, 16)
+
+
+@pytest.mark.parametrize("where", ["t", "v", "i", "window"])
+def test_supply_power_rejects_nan(where):
+    t = np.linspace(0, 10e-9, 101)
+    v = np.full_like(t, 1.8)
+    i = np.full_like(t, -1e-3)
+    start, stop = 2e-9, 8e-9
+    if where == "t":
+        t[50] = np.nan
+    elif where == "v":
+        v[50] = np.nan
+    elif where == "i":
+        i[50] = np.nan
+    else:
+        stop = np.nan
+    with pytest.raises(ValueError):
+        measure.supply_power(t, v, i, start, stop)

@@ -65,18 +65,19 @@ module scaffold_dac_word #(
   parameter int BAND_STEP_KHZ = 9000,
   parameter int LSB_HZ = 175000
 ) (
-  input  logic [5:0]  band,
+  input  logic [6:0]  band,
   input  logic [30:0] th,
   input  logic [3:0]  m,
   input  logic [4:0]  j,
+  input  logic [4:0]  u,
   input  logic [3:0]  s4,
   input  logic        ld,
   output logic [15:0] word
 );
-  logic [5:0]  band_held;
+  logic [6:0]  band_held;
   logic [30:0] th_held;
   logic [3:0]  m_held;
-  logic [4:0]  j_held;
+  logic [4:0]  j_held, u_held;
   integer      units, lsbs;
   longint      hz;
 
@@ -85,6 +86,7 @@ module scaffold_dac_word #(
     th_held = '0;
     m_held = '0;
     j_held = '0;
+    u_held = '0;
   end
 
   always @* if (ld) begin
@@ -92,12 +94,14 @@ module scaffold_dac_word #(
     th_held = th;
     m_held = m;
     j_held = j;
+    u_held = u;
   end
 
   always @* begin
     units = $countones(th_held) + ((s4 < m_held) ? 1 : 0);
     lsbs = 8 * units + ((s4 < ((j_held + 1) >> 1)) ? 1 : 0) + ((s4 < (j_held >> 1)) ? 1 : 0);
-    hz = longint'(BAND0_KHZ + BAND_STEP_KHZ * band_held) * 1000 + longint'(LSB_HZ) * lsbs;
+    hz = longint'(BAND0_KHZ + BAND_STEP_KHZ * band_held) * 1000 + longint'(LSB_HZ) * lsbs
+       + ((s4 < u_held) ? longint'(LSB_HZ) / 4 : 0);
     word = 16'((hz - 400_000_000) / 25_000);
   end
 endmodule

@@ -11,13 +11,8 @@ module scaffold_top #(
   parameter int BAND = 32,
   parameter int FINE = 128,
   parameter int NSEL = 2,
-  parameter int KP_M = 13,
-  parameter int KP_E = 5,
-  parameter int KI_M = 1,
-  parameter int KI_E = 4,
-  parameter int P = 4,
-  parameter int KIT_M = 1,
-  parameter int KIT_E = 10
+  parameter logic [15:0] GAIN0 = 16'h68AD,
+  parameter logic [15:0] GAIN1 = 16'h8810
 ) (
   input  logic               clk,
   input  logic               rst_n,
@@ -37,10 +32,10 @@ module scaffold_top #(
   logic [16:0] q, q_behav;
   logic [3:0]  s4;
   logic        fb, fb_behav;
-  logic [5:0]  band;
+  logic [6:0]  band;
   logic [30:0] th;
   logic [3:0]  m;
-  logic [4:0]  j;
+  logic [4:0]  j, u;
   logic [1:0]  nsel;
 
   // DIVIDER AND TDC
@@ -56,18 +51,17 @@ module scaffold_top #(
 
   // LOGIC
   loop_top #(
-    .NSEL(NSEL), .KP_M(KP_M), .KP_E(KP_E), .KI_M(KI_M), .KI_E(KI_E),
-    .P(P), .KIT_M(KIT_M), .KIT_E(KIT_E)
+    .NSEL(NSEL), .GAIN0(GAIN0), .GAIN1(GAIN1)
   ) logic_under_test (
     .clk(clk), .rst_n(rst_n), .open_loop(open_loop), .q(q),
-    .band_preset(6'(BAND)), .fine_preset(8'(FINE)),
-    .band(band), .th(th), .m(m), .j(j), .nsel(nsel), .dco_en(), .bias_en(),
+    .band_preset(7'(BAND)), .fine_preset(8'(FINE)),
+    .band(band), .th(th), .m(m), .j(j), .u(u), .nsel(nsel), .dco_en(), .bias_en(),
     .tracking(tracking), .lock(lock), .theta(theta)
   );
 
   // DAC WORD
   scaffold_dac_word #(
     .BAND0_KHZ(BAND0_KHZ), .BAND_STEP_KHZ(BAND_STEP_KHZ), .LSB_HZ(LSB_HZ)
-  ) dac (.band(band), .th(th), .m(m), .j(j), .s4(s4), .ld(fb), .word(word));
+  ) dac (.band(band), .th(th), .m(m), .j(j), .u(u), .s4(s4), .ld(fb), .word(word));
 
 endmodule

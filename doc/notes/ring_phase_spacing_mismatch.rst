@@ -15,3 +15,7 @@ directly into delay. Eight copies driven by one ring-shaped edge in a scratch ru
 This is not fixed yet. The next step is a first stage of four times the width at L = 0.15 um (8/28 um, about
 40 fF more on each ring node), with the ring inverters narrowed by about 40 % to keep the node capacitance
 and the buffer's P/N trimmed again for the duty cycle.
+
+The second pass made the first stage 8/20 um and the N starve devices 1 um long. Five samples of the
+``ring`` testbench at 800 MHz (schematic) now give 1.15 to 2.70 ps at tt, 1.16 to 3.08 ps at ss and 1.53
+to 2.63 ps at ff.

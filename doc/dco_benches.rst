@@ -1,0 +1,156 @@
+Runs of the dco, fine and phases benches
+========================================
+
+Every figure here comes from the schematic (``cells/*.sp`` of this revision, with estimated wire loads),
+run through ``signoff sim`` on the 8-core machine while other simulations kept it loaded (load average 10
+to 14). CPU is the bench's own total of ngspice's CPU time, from the line ``CPU of the simulations`` in
+its log. The methods are in ``doc/notes/bench_methods.rst`` and the run time in
+``doc/notes/bench_run_time.rst``. The three benches are defined in ``benches/long.toml`` and run from
+``make dco-benches``, because they run over CI's budget. The runs below were made while the same
+definitions stood in ``signoff/plevane.toml``. A run named "no mismatch" used ``--samples 0``, which leaves the
+mismatch rows out of signoff's verdict, so its verdicts below are ours, against the specification's
+limits.
+
+dco
+---
+
+Rows: ``dco_bottom`` (f_bottom_mhz at most 600), ``dco_top`` (f_top_mhz at least 800) and
+``band_overlap`` (overlap_min_pct at least 3), at every corner without mismatch.
+
+======  ===========  ===========  ===========  ============  ===========  =======  =========
+corner  f_bottom     f_top        overlap_min  table_err     runs         CPU      rows
+======  ===========  ===========  ===========  ============  ===========  =======  =========
+tt      452.98 MHz   1268.24 MHz  4.218 %      0.233 %       7 in 6       14.6     all met
+ss      437.93 MHz   1038.09 MHz  3.189 %      0.119 %       9 in 6       18.1     all met
+ff      stopped
+======  ===========  ===========  ===========  ============  ===========  =======  =========
+
+Runs are ring runs in ngspice sessions, CPU is in minutes. The least overlap lies between bands 37 and
+38 at tt and 48 and 49 at ss, where 3.19 % meets the row by 0.19 points and falls short of the 3.6 % that
+the frequency plan's 20 % margin asks for. ``f_max_mhz`` equals f_top_mhz at both corners. The deciding runs agreed with the
+law through all other runs within 0.23 % (tt) and 0.12 % (ss), against the bench's limit of 0.5 %.
+
+Commands: ``signoff sim signoff/plevane.toml dco --corner tt`` and
+``signoff sim -j 1 signoff/plevane.toml dco --corner ss`` (likewise ff). The tt
+run used the present ring deck with the code buffers in front of the circuit, which matters only under
+mismatch (``doc/notes/bench_mismatch_order.rst``), and an earlier choice of rounds: it ran its sessions two at
+a time, took its first middle code from a prior law of 809 MHz at 0.5 mA, and took a run of the band around
+600 MHz only within 1.5 % of it, so band 14 at 589.9 MHz did not stand and band 15 was run in a third
+round.
+
+fine
+----
+
+Rows: ``fine_step`` (step_khz at most 250), ``fine_monotonic`` (min_step_lsb at least 0) and ``fine_dnl``
+(dnl_abs_lsb at most 1), at every corner with three mismatch samples. ``window_err_ps`` is printed and
+judged by no row.
+
+======  ======  ========  ==========  ============  ===========  =============  =======  ========
+corner  sample  band      step_khz    min_step      dnl_abs      window_err     CPU      rows
+======  ======  ========  ==========  ============  ===========  =============  =======  ========
+tt      2       36        170.749     0.926 LSB     0.101 LSB    67.1 ps        16.9     all met
+ss      none    46        121.912     0.973 LSB     0.030 LSB    71.5 ps        22.8     all met
+ff      none    stopped
+======  ======  ========  ==========  ============  ===========  =============  =======  ========
+
+CPU is in minutes. In sample 2 at tt the band ran from 774.510 MHz at F = 0 to 818.051 MHz at F = 255,
+the unit took 20.473 fC a divider cycle with a spread of 0.56 % over the 31 units, and the largest
+absolute DNL lay at the thermometer step from F = 239 to 240. The PWM windows of N = 16 delivered 0.957 to 6.985 LSB
+for m = 2 to 14. At ss without mismatch band 46 ran from 782.909 to 813.996 MHz, and the counts that only
+N = 12 and 14 use gave a largest absolute DNL of 0.044 LSB at N = 12 and 0.055 LSB at N = 14.
+
+Commands: ``signoff sim -j 1 signoff/plevane.toml fine --corner tt``, stopped
+after its second sample, and ``signoff sim -j 1 signoff/plevane.toml fine --corner ss --samples 0`` (likewise ff).
+
+phases
+------
+
+Rows: ``phase_spacing`` (spacing_err_ps at most 10), ``duty_low`` (duty_min_pct at least 48) and
+``duty_high`` (duty_max_pct at most 52), at every corner with five mismatch samples.
+
+======  ======  ==============  ==============  ==============  ==========  ============  =======
+corner  sample  spacing_err     duty_min        duty_max        f_mhz       code          CPU
+======  ======  ==============  ==============  ==============  ==========  ============  =======
+tt      none    0.040 ps        49.685 %        49.696 %        801.43      36, F 108     6.5
+tt      1       2.508 ps        49.619 %        49.896 %        802.38      39, F 108     6.2
+tt      2       2.383 ps        49.518 %        50.034 %        800.34      36, F 140     6.6
+tt      3       2.133 ps        49.483 %        49.910 %        801.00      32, F 140     6.4
+tt      4       2.559 ps        49.350 %        49.901 %        801.67      35, F 116     7.0
+tt      5       3.484 ps        49.420 %        50.079 %        800.98      48, F 116     7.6
+ss      1       3.163 ps        50.216 %        50.557 %        796.48      48, F 116     7.7
+ss      2       2.469 ps        50.077 %        50.691 %        801.22      47, F 108     6.5
+ff      1       stopped
+======  ======  ==============  ==============  ==============  ==========  ============  =======
+
+Code is band and fine word, CPU is in minutes. The run without mismatch had the code buffers in front
+of the circuit, as in the dco run at tt. Every row is met in every sample run. signoff's verdict for
+the five samples at tt: phase_spacing met at 3.48 ps, duty_low met at 49.35 %, duty_high met at 50.08 %.
+At ss with two samples signoff gave phase_spacing met at 3.16 ps, duty_low met at 50.08 % and
+duty_high met at 50.69 %. The band differs from sample to sample because the DC deck, which maps bands
+to currents, draws another mismatch sample than the ring (``doc/notes/bench_mismatch_order.rst``).
+
+Commands: ``signoff sim signoff/plevane.toml phases --corner tt --samples 0``, ``signoff sim -j 1 signoff/plevane.toml phases --corner tt`` (five samples), and ``signoff sim -j 1 signoff/plevane.toml phases --corner ss
+--samples 2`` (likewise ff).
+
+Planted fault: PWM comparison inverted
+--------------------------------------
+
+``tests/faults/pwm_compare_inverted.patch`` swaps the PWM unit's on and off gates, so the unit is on for
+N - m DCO cycles of each divider cycle instead of m. We applied it with ``patch -p1`` to a copy of the
+project and ran the fine bench there, with the code buffers of the ring sessions still in front of the
+circuit, which matters only under mismatch.
+
+======  ==========  ==========  ============  ===========  =============  =======
+corner  sample      step_khz    min_step      dnl_abs      window_err     CPU
+======  ==========  ==========  ============  ===========  =============  =======
+tt      none        161.740     -1.110 LSB    14.930 LSB   20000 ps       20.3
+======  ==========  ==========  ============  ===========  =============  =======
+
+The fault fails ``fine_dnl`` at tt by a factor of 15 (14.93 LSB against 1) and ``fine_monotonic`` as well
+(-1.11 LSB). The PWM window's charge fell from 8.471 LSB at m = 0 to 1.008 LSB at m = 14, so every step
+from k = 7 to the next unit (F = 151 to 152 the largest) jumps by some 8 LSB. At N = 12 and 14 the DNL read
+15.67 and 14.64 LSB. The window of m = 14 lasted 2.44 ns instead of 17.5, which ``window_err_ps`` shows as
+20 ns at m = 0.
+
+Command, in the patched copy: ``signoff sim -j 1 signoff/plevane.toml fine --corner tt --samples 0``.
+
+Sweep of all 256 codes
+----------------------
+
+``make fine-sweep`` runs the fine bench at tt without mismatch and then ``benches/fine_sweep.py``, which
+steps the fine word through all 256 codes on the whole ring deck in eight runs of 32 codes. Each code is
+held for two divider cycles and measured over the second, so a run covers about 68 divider cycles, some
+1,090 DCO cycles or 54,000 time points at 50 steps a DCO cycle. We did not start it. At the rates of
+the runs above (69 to 97 ms a point at tt under load) it would cost:
+
+- 62 to 88 CPU-minutes a run, 8 to 12 CPU-hours for the eight runs, and 17 to 23 CPU-minutes for the
+  fine bench before them;
+- 2.5 to 3.2 hours of wall time on 4 cores if ``fine_sweep.py`` runs four at a time
+  (``--parallel 4``), and 4.5 to 6 hours with two at a time.
+
+The make target now passes ``--parallel 4``, so the sweep fits in a few hours on 4 cores. Its first code
+in each run settles from the operating point for two divider cycles more, and it does not take the
+supplies' start that the benches use (``doc/notes/bench_starve_settling.rst``).
+
+Not run
+-------
+
+None of the three benches finished at ff. At ff and -40 C a ring step takes 14 to 16 Newton iterations
+instead of 5, with a step in ten rejected (``doc/notes/bench_run_time.rst``), and we stopped the runs
+when the time for this record ran out:
+
+- dco at ff: the DC deck took 184 s of analysis (18 to 32 s at tt and ss), band 0 at F = 0 took 2,084
+  steps at 16.0 iterations a step with 210 rejected (443 s), and band 29 at F = 255 1,849 steps at 13.7
+  iterations with 156 rejected (357 s). The run stopped in its session of band 127.
+- fine at ff without mismatch: the anchors read band 29 at 870.50 MHz and band 35 at 931.50 MHz at
+  F = 128, an exponent of 0.761, and chose band 22. Their session took 1,518 steps at 14.4 iterations
+  with 140 rejected (337 s). The run stopped in its session of both ends.
+- phases at ff: the run stopped in its anchors' session.
+
+Also not run:
+
+- fine at tt, samples 1 and 3, and the mismatch samples at ss; ss ran once without mismatch instead.
+- phases at ss, samples 3 to 5.
+- dco at tt with the present choice of rounds (the tt run above used the earlier one).
+- the planted fault at ss and ff.
+- ``make fine-sweep``.

@@ -1,0 +1,28 @@
+Whole transistor loop at tt
+===========================
+
+``make loop`` runs the loop bench of ``benches/long.toml`` at tt: every analog block of ``plevane_core`` on
+transistors (schematic) and the logic in d_cosim, at 50 ps steps. Four short DCO runs find the presets, the
+loop is closed with half a DCO cycle of phase error, and the run goes on for 1 µs after the tracking gear
+starts. It gives the rows lock_tt, lock_tt_wander and power. The logic runs with its gains set by the GAIN0
+and GAIN1 overrides of ``benches/loop.py`` (0x68AD and 0x8810), which were chosen for the first loop's DCO.
+
+Runs of this revision
+---------------------
+
+The cells of this revision hold some 10,350 equations in the DCO alone, and the loop deck runs at about
+5 s of CPU a simulated nanosecond on a loaded machine, against 2 s for the first loop's deck. The whole run
+therefore takes about two hours, over CI's 60 minutes, and the loop now runs outside CI.
+
+- The presets came out as band 37 and F = 106, with 5.57 MHz a band and 193 kHz a fine LSB near 800 MHz. The
+  first loop's DCO had 114 kHz a fine LSB, so the acquisition gain of the override is some 1.7 times the
+  first loop's.
+- A first run on the logic before its last changes was stopped by a time-out of our own at 0.99 µs, 43
+  reference cycles after the loop closed. It was still in the acquisition gear: theta settled from +12 to
+  between -4 and -1 (in T/32) after 15 cycles and then moved between those two bins, 13 cycles at -4, 7 at
+  -1 and 4 at -4 again, without the 16 cycles within one bin that the gear shift needs.
+- A second run on the logic of this revision (``signoff sim benches/long.toml loop --corner tt``) followed
+  the same theta for its first 14 cycles, and was still running when this record was written.
+
+The previous revision's cells locked in the same bench (11.8 ppm, 21.3 ps of wander and 8.96 mW, CI run of
+commit eb2ee32).

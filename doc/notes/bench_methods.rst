@@ -1,0 +1,78 @@
+The dco, fine and phases benches
+================================
+
+The three benches measure the DCO as the loop uses it: the real ``bias_bmult`` feeds ``dco_core``, the
+codes come from DC levels through kit buffers, every ring node drives its ``phase_buf``, and every phase
+carries the loads of ``plevane_core`` (a ``sky130_fd_sc_hd__clkbuf_16`` behind 50 fF, 15 fF of wire, two
+TDC flop inputs cut from the TDC's own dummies, and one divider input, real on ``p0`` and ``p4``). The
+divider (``div_tspc2`` on ``p0`` and ``div_mod68``) loads the codes with ``fb``, clocks the windows with
+``k4`` and gives them its state. All three are Python command benches around ngspice, with their shared
+code in ``benches/dco_common.py`` and the figures' arithmetic, with its tests, in ``benches/dco_figures.py``.
+
+Ring runs
+---------
+
+- The ring runs of one round go into ngspice sessions, each of which reads and expands the netlist once
+  and runs its codes one after another. Code bits that change between the runs of a session have a
+  source and kit buffer for each pattern of levels, and the session alters those sources before each run.
+- Every run solves its own operating point with ``fb`` held high, so that the latches hold the codes,
+  and with one ring node pair kicked. The supplies of the four stages start at 0.69 of their running
+  shift from the rails (``bench_starve_settling.rst``), which each bench learns from its own runs. Codes
+  whose currents differ by more than 15 % go into separate sessions for that reason.
+- Runs step at 50 points a DCO cycle (200 in the phases run), wait 3 DCO cycles (6 in the dco bench's
+  first round) and stop on the divider's ``d2`` once they have the cycles they need.
+
+Codes and currents
+------------------
+
+The benches find their codes from DC currents. One deck takes the DAC current into the ring's own starve
+diode through a 0 V ammeter at the band codes 0, 1, 2, 4, ..., 64, 31, 63, 95 and 127, at 0 and 31 units
+(``bench_dc_window_state.rst``). A fit of the binary band DAC then gives every band, the thermometer is
+taken as linear, and the windowed cells are counted at their share of a unit. The DC deck is a different
+netlist from the ring runs, so under mismatch it draws other samples. The benches therefore use its
+currents only as ratios, through a law f(I) that ring runs fit.
+
+The fine and phases benches choose their band from two anchors at F = 128, three bands either side of
+the band that a prior law puts nearest 800 MHz, run in one session over four DCO cycles each. A power law
+through the two then picks the band.
+
+dco
+---
+
+- The first round runs band 0 at F = 0, band 127 at F = 255 and the code nearest 800 MHz by the prior
+  law, one session each. They anchor the law f(I), a monotone cubic in log-log through every run.
+- The table of every band at F = 0 and F = 255 then names the codes that decide the figures: the pair of
+  bands with the least overlap and the codes nearest 600 and 800 MHz. A run of either end of a band whose
+  range holds 600 or 800 MHz, or a run within 1.5 % of it, stands for that target. These codes are run
+  and put into the law, once or twice.
+- Each run is one divider cycle, and its mean DAC current is printed beside the DC value.
+- ``table_err_pct`` is the largest gap between a deciding run and the law through all other runs. The bench
+  fails above 0.5 %.
+
+fine
+----
+
+- ``step_khz`` is (f255 - f0)/255 in the chosen band, each over four divider cycles, both in one session.
+  If the power law through the two ends puts F = 128 of another band nearer 800 MHz, that band is run
+  again.
+- The charge deck keeps ``dco_core`` with the ring reduced to its starve diode, decap and enable pull-up,
+  and gives every current cell of the fine DAC its own ammeter. The divider runs at 800 MHz from a 50 ohm
+  source with 100 ps edges through kit clock buffers, as in the divider bench. Each divider cycle after the
+  first load carries one set of counts (m, j, u), changed in the middle of the cycle before and loaded by
+  ``fb``. The first cycle is dropped, because the operating point may leave a window on.
+- The units' charges, in the order in which th turns them on, and the PWM window's charge for every m of
+  N = 16 give the charge of all 256 codes, and from it ``min_step_lsb`` and ``dnl_abs_lsb`` in LSB of the
+  end-point slope.
+- In the first sample of a corner (or a run without mismatch) the deck also runs the PWM, trim and quarter
+  counts that only N = 12 and 14 use, and prints the DNL at those ratios. ``window_err_ps`` is the largest
+  gap between a window's length at its switch gates and its count of clock periods.
+- The charges of every code go to ``fine_charges.txt`` in the run's folder, where ``make fine-sweep`` finds
+  them.
+
+phases
+------
+
+- The anchors give the band, and F = 8t + 4 nearest 800 MHz by their law.
+- One divider cycle from the third DCO cycle runs at 200 steps a DCO cycle. Each phase's rises and falls
+  at VDD/2 on its loaded output give ``spacing_err_ps``, the worst mean slot against T/8, and
+  ``duty_min_pct`` and ``duty_max_pct``. ``f_mhz`` is the mean frequency of that cycle.

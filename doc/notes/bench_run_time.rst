@@ -1,0 +1,78 @@
+Run time of the dco, fine and phases benches
+============================================
+
+The plan gives the dco bench 6 CPU-minutes a run, the fine bench 3 and the phases bench 2. The first
+versions took four to fourteen times that, and the present ones still miss every budget. We state here
+what each run costs, where the time goes and what the measurement itself needs. The figures are the
+benches' own totals of ngspice's CPU time (``CPU of the simulations`` in each run's log), taken on the
+8-core machine while other simulations kept it fully loaded (load average 10 to 12), which inflates them.
+
+Where the time goes
+-------------------
+
+The ring deck holds about 1,700 transistors and 10,350 equations, as many as the whole loop deck, because
+the fine DAC alone has 760 transistors, the eight PHY clock buffers 320 and the divider 233. Device
+evaluation takes three quarters of the CPU time, and KLU's factor and solve most of the rest.
+
+- At 50 steps a DCO cycle a time point takes 5.1 to 5.3 Newton iterations and 69 to 97 ms at tt, so
+  one divider cycle of 16 DCO cycles costs 55 to 80 s. At 200 steps it takes 3.6 iterations and 58 ms.
+- Every ngspice session spends 13 to 20 s expanding the kit's device subcircuits and 6 to 8 s parsing,
+  and every run 6 s on its operating point, which needs gmin stepping because the ring stands at its
+  metastable point.
+- The first benches waited 12 to 30 ns after the operating point before each window, as long as the
+  window itself (``bench_starve_settling.rst``), and started every run in a session of its own.
+- The first charge deck took 18,792 steps of 25 ps with 1,360 rejected, at default tolerances: 20 minutes.
+- At ff and -40 C the runs take 14 to 25 iterations a point and reject a tenth of their steps. In a run
+  of the first benches, the TDC flop dummies cost most of that: without them the same run took 6.5
+  iterations a point. Their inverter outputs carry no capacitance but their own junctions. They stay,
+  because they are the TDC's own.
+
+What was changed
+----------------
+
+- The stage supplies start near their running state, so runs wait 3 DCO cycles instead of 12 to 30 ns.
+- The runs of a round share ngspice sessions where their currents allow, and the fine and phases
+  benches run both anchors in one session.
+- The charge deck steps at 50 ps with the ring decks' tolerances. Over the eight PWM counts of N = 16 at
+  tt it read the DNL 0.0139 LSB and the PWM windows 0.005 LSB higher than at 25 ps with default
+  tolerances (0.0183 LSB), in 6.8 CPU-minutes against 11.2.
+- The dco bench takes the band around 600 or 800 MHz as run when either end of a band whose range holds
+  the target has been run. In the tt run this would have let band 14 at 589.9 MHz stand and saved its
+  third round. That rule has not been run at tt yet.
+
+We also tried ngspice's device bypass. It cut the time by a fifth and ran the ring 7 % fast (877 against
+818 MHz), so it is not used.
+
+Measured
+--------
+
+The figures of each run are in ``doc/dco_benches.rst``.
+
+======  ==============================  ==========================  ==========  ======
+bench   run                             before                      now         budget
+======  ==============================  ==========================  ==========  ======
+dco     tt                              24.4                        14.6        6
+dco     ss                              26.3                        18.1        6
+dco     ff                              not finished in 30 minutes  stopped     6
+phases  tt, a sample                    8.8 to 9.9                  6.2 to 7.6  2
+phases  ss, a sample                    8.0 to 8.1                  6.5 to 7.7  2
+fine    tt, a sample                                                16.9        3
+fine    no mismatch, N = 12, 14 counts  42.1 (tt, band run twice)   22.8 (ss)   3
+======  ==============================  ==========================  ==========  ======
+
+At these rates the configuration's own runs of the three benches (three corners of dco, nine samples of
+fine and fifteen of phases) take some 330 CPU-minutes, more than the 300 that CI has for everything.
+
+What the measurement needs
+--------------------------
+
+The rows define the windows, so a run cannot be shorter than its window at the measured rates.
+
+- dco: the figures need direct runs of both ends of the range, the code nearest 600 MHz, the code nearest
+  800 MHz and the pair with the least overlap, five or six runs of one divider cycle each (800 points
+  and about 60 s), in four or five sessions, and a DC deck of 36 s. We estimate 8 to 10 CPU-minutes at
+  the rates of an idle machine, which we did not measure.
+- fine: the two ends take four divider cycles each at 50 steps a DCO cycle, 6,600 points and 8 to 10
+  CPU-minutes, and the charge deck 4 to 7 more.
+- phases: one divider cycle at 200 steps a DCO cycle is 3,200 points, about 3 CPU-minutes, before the
+  anchors and the DC deck.

@@ -2,77 +2,93 @@
 
 Plevane is an eight-phase all-digital PLL for the PHY of a wide stacked-memory interface on SKY130. It makes
 600, 700 and 800 MHz from a 50 MHz reference with integer ratios of 12, 14 and 16, from 1.8 V ±5 % over
--40 to 125 °C. A four-stage pseudo-differential ring DCO is starved by a binary band DAC and a fine DAC whose
+-40 to 125 °C. A four-stage pseudo-differential ring DCO is starved by a seven-bit band DAC and a fine DAC whose
 lowest bits are pulse-width modulated in step with the reference, so the fine word reaches an eighth of a unit
 without delta-sigma dither. A TDC of sense-amplifier flops samples the eight phases and the divider's state at
-each reference edge, and synthesisable logic closes the loop.
+each reference edge. Synthesisable logic calibrates the loop from reset (band search, gain trim, acquisition)
+and tracks with a bang-bang gear that hops bands as the temperature moves.
 
 ```
 ref ─► clkbuf ─┬─────────────────────────────────────────────► plevane_ctrl (SystemVerilog, on ref)
-               │  p0..p7, s, s4   ┌─────┐  q[16:0]                 │ band   │ th m j        │ nsel
+               │  p0..p7, s, s4   ┌─────┐  q[16:0]                 │ band   │ th m j u      │ nsel
                └─────────────────►│ tdc ├────────────────────────► ▼        ▼               │
-                                  └─────┘                     dco_band_dac  dco_fine_dac ◄─ s4, fb
- bias_bmult ── nbias (RC filtered) ──────────────────────────►    │ iout       │ iout     │
-                                                                  ▼            ▼          │
+                                  └─────┘                     dco_band_dac ─icopy─► dco_fine_dac ◄─ s4, fb, k4
+ bias_bmult ── nbias (RC filtered) ──────────────────────────►    │ iout          │ iout  │
+                                                                  ▼               ▼       │
                                                 dco_ring (shared starve node, 4 stages)   │
                                                         │ r0..r7                          ▼
-                                  phase_buf ×8 ─► p0..p7 ─► PHY     p0 ─► div_tspc2 ─► div_mod68 ─► s, s4, fb
+                                  phase_buf ×8 ─► p0..p7 ─► PHY     p0 ─► div_tspc2 ─► div_mod68 ─► s, s4, fb, k4
 ```
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), simulated in ngspice on the SKY130 kit
-by the bench named beside it. The closed loop runs at tt alone. Its other corners and the rows that need the
-DCO, fine and phases benches, the phase-domain model, the logic bench and the logic's flow are listed in
-`signoff/pending`.
+No block is drawn yet, so every transistor figure below comes from the schematic, simulated in ngspice on
+the SKY130 kit. The phase-domain model takes its parameters from transistor runs of the blocks at each
+corner, and its noise figures are estimates from simulated sensitivities and device noise. Each figure
+names its bench, which `signoff sim signoff/plevane.toml BENCH --corner C` runs, and the CI run of this
+revision ran the same benches for the rows it judges.
 
-Rows of the specification and of the project's own configuration, from the CI run of `signoff run` on a
-clean clone of commit eb2ee32. An earlier `signoff sim signoff/plevane.toml loop --corner tt` run of the same
-revision printed the same loop figures:
+Rows of the specification and of the project's own configuration. Three figures for the model are N = 12, 14
+and 16. The `tdc_sweep` at ss and ff and the `dco`, `fine` and `phases` benches ran once on this revision
+with `signoff sim`, outside CI (`doc/tdc_sweep.rst`, `doc/dco_benches.rst`).
 
-| row | figure | limit | corners | run |
-|---|---|---|---|---|
-| lock_tt | 11.8 ppm | ≤ 100 ppm | tt | `loop` |
-| lock_tt_wander | 21.3 ps | ≤ 100 ps | tt | `loop` |
-| power | 8.96 mW | ≤ 22 mW | tt | `loop` |
-| bias_filter_corner | 14.0, 11.5, 17.5 kHz | 10 to 20 kHz | tt, ss, ff | `bias_noise` |
-| carry_overshoot | 0, 0, 0 LSB | ≤ 0.25 LSB | tt, ss, ff | `fine_carry` |
-| tdc_monotonic | 0 steps | 0 | tt | `tdc_sweep` |
-| tdc_whole_cycle | 0 edges | 0 | tt | `tdc_sweep` |
-| band_latch | holds and loads | holds and loads | tt, ss, ff | `band_dac` |
-| divider_sequence | 0 states | 0 | tt, ss, ff | `divider` |
+| row | limit | tt | ss | ff | source and run |
+|---|---|---|---|---|---|
+| dco_bottom | ≤ 600 MHz | 453 MHz | 438 MHz | not run | schematic, `dco`, outside CI |
+| dco_top | ≥ 800 MHz | 1268 MHz | 1038 MHz | not run | schematic, `dco`, outside CI |
+| band_overlap | ≥ 3 % | 4.22 % | 3.19 % | not run | schematic, `dco`, outside CI |
+| fine_step | ≤ 250 kHz | 171 kHz, one sample | 122 kHz, no mismatch | not run | schematic, `fine`, outside CI |
+| fine_monotonic | ≥ 0 LSB | 0.926 LSB, one sample | 0.973 LSB, no mismatch | not run | schematic, `fine`, outside CI |
+| fine_dnl | ≤ 1 LSB | 0.101 LSB, one sample | 0.030 LSB, no mismatch | not run | schematic, `fine`, outside CI |
+| phase_spacing | ≤ 10 ps | 3.48 ps, five samples | 3.16 ps, two samples | not run | schematic, `phases`, outside CI |
+| duty_low | ≥ 48 % | 49.35 %, five samples | 50.08 %, two samples | not run | schematic, `phases`, outside CI |
+| duty_high | ≤ 52 % | 50.08 %, five samples | 50.69 %, two samples | not run | schematic, `phases`, outside CI |
+| jitter | ≤ 15 ps at ss | | 9.94, 8.78, 8.06 ps | | model, `model` |
+| jitter_stretch | ≤ 11 ps at ss | | 9.94, 8.78, 8.06 ps | | model, `model` |
+| lock_time | ≤ 10 µs | 8.10, 7.60, 8.34 µs | 8.20, 8.40, 7.64 µs | 7.52, 8.80, 8.40 µs | model, `model` |
+| bandwidth | 0.7 to 1.4 MHz | 5.11, 5.17, 5.10 MHz, missed | 5.32, 5.23, 5.30 MHz, missed | 5.06, 5.09, 5.04 MHz, missed | model, `model` |
+| peaking | ≤ 1.5 dB | 0.92, 1.40, 1.24 dB | 1.20, 1.33, 1.64 dB, missed | 2.69, 2.61, 2.27 dB, missed | model, `model` |
+| lock_tt, lock_tt_wander, power | 100 ppm, 100 ps, 22 mW | not reached in a run of this revision, see `doc/loop_tt.rst` | | | schematic, `make loop`, outside CI |
+| lock, lock_wander, model_agreement | | not built | not built | not built | two-run form of `loop` |
+| logic_bench | 0 failures | 0 | | | RTL around the model, `logic` |
+| logic_calfail | ≥ 1 case | 4 cases | | | RTL around the model, `logic` |
+| logic_reset | 0 bits | 0 bits | | | Icarus, `logic` |
+| flow_routed, flow_setup, flow_hold | | not built | | | |
+| bias_current | 4.25 to 5.75 µA | 4.97 to 5.17 µA | 4.87 to 5.15 µA | 5.00 to 5.22 µA | schematic, `bias`, -40 and 125 °C, 1.71 and 1.89 V |
+| bias_ready | ≤ 1.5 µs | 1.19 µs | 1.40 µs | 1.01 µs | schematic, `bias`, as above |
+| bias_filter_corner | 10 to 20 kHz | 12.9 to 14.8 kHz | 10.4 to 11.8 kHz | 16.5 to 19.1 kHz | schematic, `bias_noise`, three loads |
+| band_latch | holds and loads | holds and loads | holds and loads | holds and loads | schematic, `band_dac` |
+| carry_overshoot | ≤ 0.25 LSB | 0 LSB | 0 LSB | 0 LSB | schematic, `fine_carry` |
+| divider_sequence | 0 states | 0 | 0 | 0 | schematic, `divider` |
+| tdc_monotonic | 0 steps | 0 | 0, outside CI | 0, outside CI | schematic, `tdc_sweep` |
+| tdc_whole_cycle | 0 edges | 0 | 0, outside CI | 0, outside CI | schematic, `tdc_sweep` |
+| band_hop_excursion | ≤ 62 ps | 50.3 ps | | | RTL around the model, `logic` |
 
-The closed loop at tt starts from presets that the loop bench finds with four short DCO runs (band 35,
-F = 105, with a fine LSB of 114 kHz near 800 MHz). It is closed at 131 ns with half a DCO cycle of phase
-error (the logic reads θ = 16 in units of T/32 on the closing edge), reaches the tracking gear at 0.591 µs
-and runs 1.02 µs more. Its phase error is plotted in `doc/figures/loop_lock_tt.png`, made by
-`benches/plot_loop.py` from the waveform of the `signoff sim` run.
+Rows not met or not run in CI stand in `signoff/pending` with their reasons. In short: the DCO's own
+benches run at two to six times their CPU budgets, so `fine` and `phases` run outside CI and are
+recorded in `doc/dco_benches.rst`; the model's loop sits near 5 MHz instead of 0.7 to 1.4 MHz, because the
+bias's and the vbn diode's flicker force a large tracking gain (`doc/notes/logic_tracking_gear_noise.rst`);
+the whole transistor loop now takes about two hours at tt and runs outside CI (`make loop`,
+`doc/loop_tt.rst`), and its two-run form for every corner is not built.
 
-Block figures at tt on this revision. The `band_dac` and `divider` figures come from the same CI run; the
-others from `signoff sim signoff/plevane.toml BENCH --corner tt`, since `signoff run` skips a bench that no
-row uses:
-
-| block | figure | bench |
-|---|---|---|
-| bias_bmult | 4.995 µA reference, ready after 1.06 µs, 0.16 mW | `bias` |
-| dco_band_dac | 287 µA at code 0, 5.70 µA a step, DNL 0.10 LSB | `band_dac` |
-| dco_fine_dac | 0.866 µA a unit, 0.096 µA a trim cell, window error up to 375 ps | `fine_dac` |
-| dco_ring | 513, 809 and 991 MHz at 0.28, 0.5 and 0.66 mA, 3.5 mW | `ring` |
-| phase_buf | 3.2 mW for eight buffers with their PHY loads at 809 MHz | `ring` |
-| div_tspc2, div_mod68 | no sequence error, s settles 332 ps after p0, 0.45 mW, 1.3 GHz at most | `divider` |
-| sa_flop | 148 ps clock to q, 16 ps aperture, 3.25 fF input | `sa_flop` |
-| tdc | no decode error at 14 positions, τs = 76.9 ps (T/16 is 78.1 ps) | `tdc` |
+Block figures at tt, ss and ff are in the datasheet (`doc/datasheet.rst`), the crossings in
+`doc/crossings.rst`, the TDC sweep in `doc/tdc_sweep.rst` and the model's figures and plots in
+`doc/model.rst`.
 
 ## Commands
 
-Run the closed loop on transistors at the typical corner (about an hour on one core, with two for the
-first five minutes):
+Run the tests (logic benches in Icarus, synthesis and timing of the logic, the models and the measurement
+code):
+
+    make test
+
+Run the whole transistor loop at the typical corner (about two hours on one core):
 
     make loop
 
-Run the tests (logic bench in Icarus, synthesis check, measurement and logic-model tests):
+Run each block's shortest bench at the crossings (about an hour on four cores):
 
-    make test
+    make crossings
 
 The bring-up loops with a behavioural DCO are not part of the sign-off. `make loop-scaffold` runs the
 all-behavioural one, and `STAGE=loop_scaffold_tdc` or `STAGE=loop_scaffold_divider` puts the TDC or also the
@@ -81,12 +97,9 @@ divider on transistors.
 ## Sign-off
 
 The project is judged by `signoff`, a sign-off tool that this project needs and does not contain. CI runs
-`signoff run signoff/plevane.toml` and prints `signoff/pending`, the list of rows, cells and faults not met or
-not built yet. Only a run whose last line reads SIGNOFF PASS is signed off. This revision ends in SIGNOFF
-OPEN, with every failing row on the pending list. On a clean clone of eb2ee32, with an empty HOME on an
-8-core machine, `.ci/run` took 56 min 34 s of wall time and 112 CPU-minutes (6652 s user, 40 s system).
-The closed loop at tt is the longest bench, at 56 minutes, against the 30 minutes a corner that CI aims at
-(`doc/notes/ci_run_time.rst`).
+`make test` and then `signoff run signoff/plevane.toml`, and prints `signoff/pending`, the list of rows,
+cells and faults not met or not built yet. Only a run whose last line reads SIGNOFF PASS is signed off.
+This revision ends in SIGNOFF OPEN, with every failing row on the pending list.
 
 ## Layout of the repository
 
@@ -95,7 +108,7 @@ The closed loop at tt is the longest bench, at 56 minutes, against the 30 minute
 | cells/ | one block a file, hand-written SPICE on the SKY130 kit |
 | rtl/, tb/ | the loop logic in SystemVerilog and its testbench |
 | benches/ | ngspice decks and bench scripts, with the measurement code |
-| model/ | the logic's integer arithmetic in Python |
+| model/ | the phase-domain model, the logic's cycle model and the fitted parameters of each corner |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, block interfaces, design review, design notes, figures |
 | tests/ | pytest tests |
