@@ -6,7 +6,7 @@ Every analog block is one hand-written SPICE subcircuit in ``cells/``. The eight
 ``tdc`` (which holds ``sa_flop`` instances), ``dco_core`` (ring, band DAC and fine DAC, the block that will be
 drawn) and ``plevane_core`` (every analog block, the phase loads and the estimated wire loads).
 
-Buses are written bit by bit with the most significant bit first, so ``th30 ... th0`` and ``b5 ... b0``.
+Buses are written bit by bit with the most significant bit first, so ``th30 ... th0`` and ``b6 ... b0``.
 Digital inputs are full-swing CMOS levels from kit standard cells.
 
 Ports
@@ -45,9 +45,9 @@ Current and bias conventions
   ratio of this device.
 - The DACs sink current from ``iout``, which is tied to the ring's ``istarve``. The ring's PMOS diode sits at
   about 1 V, and the DACs must keep their accuracy for ``iout`` down to 0.6 V.
-- At tt the ring runs at 800 MHz with about 0.5 mA of DAC current. The plan's steps follow from this: a fine
-  LSB of about 0.11 uA (175 kHz), a fine unit of 8 LSB, a band step of about 5.6 uA (9 MHz) and a band 0
-  current near 0.28 mA (450 MHz).
+- At tt the ring runs at 800 MHz with about 0.49 mA of DAC current. The band DAC gives 0.23 mA at code 0
+  and 6.5 uA a code (about 5.6 MHz near 800 MHz), and a fine LSB is 1/3200 of the band current, about
+  0.15 uA or 170 kHz there (``doc/dco_frequency_plan.rst``).
 
 Divider state and timing
 ------------------------

@@ -64,15 +64,15 @@ another command is named.
 ======================  ===============  =======================  =======================  =======================  ========================
 row                     limit            tt                       ss                       ff                       source, bench
 ======================  ===============  =======================  =======================  =======================  ========================
-dco_bottom              ≤ 600 MHz        453 MHz                  438 MHz                  not run                  schematic, ``dco``
-dco_top                 ≥ 800 MHz        1268 MHz                 1038 MHz                 not run                  schematic, ``dco``
-band_overlap            ≥ 3 %            4.22 %                   3.19 %                   not run                  schematic, ``dco``
-fine_step               ≤ 250 kHz        171 kHz (one sample)     122 kHz (no mismatch)    not run                  schematic, ``fine``
-fine_monotonic          ≥ 0 LSB          0.926 LSB                0.973 LSB                not run                  schematic, ``fine``
-fine_dnl                ≤ 1 LSB          0.101 LSB                0.030 LSB                not run                  schematic, ``fine``
-phase_spacing           ≤ 10 ps          3.48 ps (five samples)   3.16 ps (two samples)    not run                  schematic, ``phases``
-duty_low                ≥ 48 %           49.35 %                  50.08 %                  not run                  schematic, ``phases``
-duty_high               ≤ 52 %           50.08 %                  50.69 %                  not run                  schematic, ``phases``
+dco_bottom              ≤ 600 MHz        453 MHz                  438 MHz                  527 MHz                  schematic, ``dco``
+dco_top                 ≥ 800 MHz        1268 MHz                 1038 MHz                 1626 MHz                 schematic, ``dco``
+band_overlap            ≥ 3 %            4.22 %                   3.19 %                   3.29 %                   schematic, ``dco``
+fine_step               ≤ 250 kHz        171 kHz (one sample)     122 kHz (no mismatch)    189 kHz (three samples)  schematic, ``fine``
+fine_monotonic          ≥ 0 LSB          0.926 LSB                0.973 LSB                0.877 LSB                schematic, ``fine``
+fine_dnl                ≤ 1 LSB          0.101 LSB                0.030 LSB                0.137 LSB                schematic, ``fine``
+phase_spacing           ≤ 10 ps          3.48 ps (five samples)   3.16 ps (two samples)    4.27 ps (five samples)   schematic, ``phases``
+duty_low                ≥ 48 %           49.35 %                  50.08 %                  49.57 %                  schematic, ``phases``
+duty_high               ≤ 52 %           50.08 %                  50.69 %                  50.45 %                  schematic, ``phases``
 jitter (at ss)          ≤ 15 ps                                   8.06 to 9.94 ps                                   model, ``model``
 lock_time               ≤ 10 µs          7.60 to 8.34 µs          7.64 to 8.40 µs          7.52 to 8.80 µs          model, ``model``
 bandwidth               0.7 to 1.4 MHz   5.10 to 5.17 MHz         5.23 to 5.32 MHz         5.04 to 5.09 MHz         model, ``model``
@@ -124,6 +124,12 @@ The tuning curves show every band of the model's table at tt from F = 0 to 255, 
 integrator and phase error from reset at N = 16, and the noise plot each source group's phase noise at ss
 behind the linear loop at 1.0 MHz. ``doc/figures/model_plots.py`` draws them, and the other corners, from a
 model bench run.
+
+The whole transistor loop at tt (schematic, ``make loop``) reached the tracking gear 1.67 µs after it
+closed and held its phase error within the two bins beside the lock point from there, but stopped before the
+microsecond of tracking that its rows measure over (``doc/loop_tt.rst``).
+
+.. image:: figures/loop_lock_tt.png
 
 Block figures
 -------------

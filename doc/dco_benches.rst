@@ -22,8 +22,15 @@ corner  f_bottom     f_top        overlap_min  table_err     runs         CPU   
 ======  ===========  ===========  ===========  ============  ===========  =======  =========
 tt      452.98 MHz   1268.24 MHz  4.218 %      0.233 %       7 in 6       14.6     all met
 ss      437.93 MHz   1038.09 MHz  3.189 %      0.119 %       9 in 6       18.1     all met
-ff      stopped
+ff      526.97 MHz   1626.26 MHz  3.285 %      0.382 %       8             46.4     all met
 ======  ===========  ===========  ===========  ============  ===========  =======  =========
+
+The ff run was made later, beside seven other simulations (``signoff sim benches/long.toml dco --corner
+ff``). Its least overlap lies between bands 4 and 5, and that pair's deciding codes (band 4 at F = 255 and
+band 5 at F = 0) were not run directly: the bench judged them from its table, which the direct runs of
+bands 3 and 20 matched within 0.19 and 0.38 %. The plan asks for direct runs of the pair with the least
+overlap, so the ff overlap figure rests on the table alone.
+
 
 Runs are ring runs in ngspice sessions, CPU is in minutes. The least overlap lies between bands 37 and
 38 at tt and 48 and 49 at ss, where 3.19 % meets the row by 0.19 points and falls short of the 3.6 % that
@@ -50,8 +57,15 @@ corner  sample  band      step_khz    min_step      dnl_abs      window_err     
 ======  ======  ========  ==========  ============  ===========  =============  =======  ========
 tt      2       36        170.749     0.926 LSB     0.101 LSB    67.1 ps        16.9     all met
 ss      none    46        121.912     0.973 LSB     0.030 LSB    71.5 ps        22.8     all met
-ff      none    stopped
+ff      1       25        187.669     0.911 LSB     0.119 LSB    67.5 ps        55.1     all met
+ff      2       23        188.936     0.877 LSB     0.123 LSB    62.2 ps        49.9     all met
+ff      3       19        182.704     0.898 LSB     0.137 LSB    78.4 ps        52.6     all met
 ======  ======  ========  ==========  ============  ===========  =============  =======  ========
+
+The ff samples ran later, three at a time beside other simulations (``signoff sim -j 3 benches/long.toml
+fine --corner ff --samples 3``), and signoff gave fine_step met at 188.9 kHz, fine_monotonic met at
+0.877 LSB and fine_dnl met at 0.137 LSB. Each sample took 50 to 55 CPU-minutes.
+
 
 CPU is in minutes. In sample 2 at tt the band ran from 774.510 MHz at F = 0 to 818.051 MHz at F = 255,
 the unit took 20.473 fC a divider cycle with a spread of 0.56 % over the 31 units, and the largest
@@ -79,8 +93,16 @@ tt      4       2.559 ps        49.350 %        49.901 %        801.67      35, 
 tt      5       3.484 ps        49.420 %        50.079 %        800.98      48, F 116     7.6
 ss      1       3.163 ps        50.216 %        50.557 %        796.48      48, F 116     7.7
 ss      2       2.469 ps        50.077 %        50.691 %        801.22      47, F 108     6.5
-ff      1       stopped
+ff      1       1.567 ps        49.859 %        50.135 %        799.73      25, F 132     11.8
+ff      2       2.238 ps        49.781 %        50.269 %        798.42      23, F 116     11.9
+ff      3       2.995 ps        49.619 %        50.277 %        797.18      19, F 100     13.2
+ff      4       2.751 ps        49.566 %        50.161 %        799.00      21, F 148     11.6
+ff      5       4.275 ps        49.601 %        50.446 %        800.78      35, F 132     11.4
 ======  ======  ==============  ==============  ==============  ==========  ============  =======
+
+The ff samples ran later, three at a time beside other simulations (``signoff sim -j 3 benches/long.toml
+phases --corner ff --samples 5``), and signoff gave phase_spacing met at 4.27 ps, duty_low met at 49.57 %
+and duty_high met at 50.45 %. Each took 11 to 13 CPU-minutes, against 6 to 8 at tt and ss.
 
 Code is band and fine word, CPU is in minutes. The run without mismatch had the code buffers in front
 of the circuit, as in the dco run at tt. Every row is met in every sample run. signoff's verdict for

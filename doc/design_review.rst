@@ -66,7 +66,7 @@ Serious findings
      - DNL and monotonicity come from the charge of the fine DAC per divider cycle, and the LSB from the ring at
        F = 0 and 255.
      - The ``fine`` bench is built this way (``doc/dco_benches.rst``). It runs outside CI, because a sample
-       takes some 17 CPU-minutes against the 3 budgeted.
+       takes 17 to 55 CPU-minutes against the 3 budgeted.
    * - R7
      - A band hop after lock with a 1 MHz error in the step gave 440 to 1270 ps of excursion and loss of lock.
      - serious
@@ -103,7 +103,7 @@ Cases from the second reading
      - A band hop in lock changed the band at once while the fine word waited for the load, so the DCO ran
        9 MHz fast for about 10 ns and the strobes moved by about 100 ps.
      - serious
-     - ``dco_band_dac`` latches b5..b0 on the same ``ld`` as the fine DAC.
+     - ``dco_band_dac`` latches its band bits (b6..b0) on the same ``ld`` as the fine DAC.
      - Built in both DACs. ``band_dac`` bench, row ``band_latch``: the band current holds while ``ld`` is low
        and steps after the load, met at tt, ss, ff and the six crossings. The logic bench's temperature ramp
        prints the largest excursion of p0 during hops, row ``band_hop_excursion`` (at most 62 ps).
@@ -149,7 +149,7 @@ Cases from the review of the first loop
      - serious
      - A seven-bit band DAC of 231 µA plus 6.5 µA a code at tt (``doc/dco_frequency_plan.rst``), 1.06 mA at full
        scale.
-     - ``dco`` bench, row ``dco_top``: 1268 MHz at tt and 1038 MHz at ss, ff not run (outside CI,
+     - ``dco`` bench, row ``dco_top``: 1268, 1038 and 1626 MHz at tt, ss and ff (outside CI,
        ``doc/dco_benches.rst``). The ring reaches 1.07 GHz at 1.1 mA at ss -40 °C
        (``doc/notes/ring_second_pass.rst``), so 1.2 GHz there is out of the ring's reach.
    * - F2
@@ -162,14 +162,14 @@ Cases from the review of the first loop
      - Band overlap fell to 2.6 % at ss with a fine unit fixed in µA.
      - serious
      - Seven band bits and fine cells mirrored from the band DAC's copy of its current.
-     - ``dco`` bench, row ``band_overlap``: 4.22 % at tt and 3.19 % at ss, ff not run. The ss figure
+     - ``dco`` bench, row ``band_overlap``: 4.22, 3.19 and 3.29 % at tt, ss and ff. The ss figure
        clears the limit by 0.19 points, short of the 3.6 % designed for.
    * - F4
      - phase_buf's first NMOS set the phase spacing, 8.69 ps in one sample against 10 ps.
      - serious
      - A first stage of 8/20 µm with the ring rebalanced for its load (``doc/notes/ring_second_pass.rst``).
-     - ``phases`` bench under mismatch: 3.48 ps at worst over five samples at tt and 3.16 ps over two
-       at ss, ff not run. It runs outside CI (F13).
+     - ``phases`` bench under mismatch: 3.48 ps at worst over five samples at tt, 3.16 ps over two
+       at ss and 4.27 ps over five at ff. It runs outside CI (F13).
    * - F5
      - Flicker of the vbn diode and of short N starve devices.
      - serious
@@ -228,7 +228,7 @@ Cases from the review of the first loop
      - The two-run form of the loop, a budget for each bench, and the whole loop as a make target.
      - Not met. The whole loop with this revision's cells takes about two hours at tt and now runs from
        ``make loop`` outside CI (``doc/loop_tt.rst``). The two-run form is not built, and the ``dco``,
-       ``fine`` and ``phases`` benches run at two to six times their budgets (``doc/dco_benches.rst``).
+       ``fine`` and ``phases`` benches run at two to eighteen times their budgets (``doc/dco_benches.rst``).
    * - F14
      - carry_overshoot read 0 when the step never reached the DAC, bad_steps read 0 for a stuck TDC, and the
        TDC rows' reason named runs that were not made.

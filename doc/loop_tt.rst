@@ -21,8 +21,25 @@ therefore takes about two hours, over CI's 60 minutes, and the loop now runs out
   reference cycles after the loop closed. It was still in the acquisition gear: theta settled from +12 to
   between -4 and -1 (in T/32) after 15 cycles and then moved between those two bins, 13 cycles at -4, 7 at
   -1 and 4 at -4 again, without the 16 cycles within one bin that the gear shift needs.
-- A second run on the logic of this revision (``signoff sim benches/long.toml loop --corner tt``) followed
-  the same theta for its first 14 cycles, and was still running when this record was written.
+- A second run on the logic of this revision (``signoff sim benches/long.toml loop --corner tt``, 126 minutes
+  of wall time and 117 CPU-minutes on a loaded machine) followed the same theta for its first 14 cycles,
+  then moved between -4 and +1 for some 60 cycles, with runs of at most 12 cycles within the two bins beside
+  the lock point, where the gear shift needs 16. It reached the tracking gear at 1.67 µs, 79 cycles after
+  the loop closed. In the 46 cycles of tracking that followed, theta read -1 in 31 and +1 in 15, so the
+  phase error never left the two bins beside the lock point. The deck stops at 2.6 µs, 0.93 µs into
+  tracking, and the bench gives no figure when it has less than the microsecond of tracking that the rows
+  measure over, so lock_tt, lock_tt_wander and power have no figure from this run. Its phase error, the p0 edge against
+  the reference edge once a cycle, is plotted below (``benches/plot_loop.py`` on the run's waveform). It
+  moved by about 50 ps over the 0.93 µs of tracking, read from the plot and not measured by the bench.
+
+.. image:: figures/loop_lock_tt.png
+
+
+The acquisition gear's gains come from the override, so in this DCO they act 1.7 times more strongly than
+in the first loop's, where the logic's own gain trim would have scaled them by the measured K. We take this
+as the likely cause of the slow gear shift, and it has not been tested. Two changes to the bench come next:
+the override gains scaled by the fine LSB that the preset runs measure, as the review's minor case asks, and
+a stop time set from the start of tracking rather than fixed at 2.6 µs.
 
 The previous revision's cells locked in the same bench (11.8 ppm, 21.3 ps of wander and 8.96 mW, CI run of
 commit eb2ee32).

@@ -337,30 +337,16 @@ estimates from simulated sensitivities and device noise.
 Logic bench
 ~~~~~~~~~~~
 
-These results were taken before the present tracking gear and corner files, and the logic bench was not
-run again with them.
-
-The bench was run on the RTL as it stood with the three corner files above (``python3
-benches/logic_bench.py``, 15 s). It printed ``failures`` = 18, ``calfail_flagged`` = 4, ``reset_unknowns``
-= 0 and ``band_hop_excursion_ps`` = nan. The failed checks, by cause:
-
-- lock at N = 16 at tt and ss: cal_fail, the search on a held ring;
-- lock at ss N = 12 and 14, and at ff N = 12 to 16: lock later than 500 cycles, lost, or cal_fail after a
-  loss of lock and a restart (the tracking gear against the measured noise);
-- ``gain_rounding_n12``: cal_fail, because the RTL's gain mantissa wraps to 0 (note *Gain mantissa that
-  rounds to zero in the RTL*);
-- the ratio write: no lock at N = 14 after the restart;
-- the ramps: no lock to start from at tt and ss, loss of lock 430 cycles into the ramp at ff.
-
-The reset test, the refused writes, the phase jump and the four cases that cannot calibrate pass. On the
-logic's cycle model with the nominal plant of ``tests/test_model_cases.py`` every case passes.
+The logic bench closes the loops of the RTL around this model with the committed corner files
+(``python3 benches/logic_bench.py``, the ``logic`` bench of CI). On the RTL and corner files of this revision it
+printed ``failures`` = 0, ``calfail_flagged`` = 4, ``reset_unknowns`` = 0 and ``band_hop_excursion_ps`` =
+50.3, and the CI run printed the same. Its cases and the earlier runs are in ``doc/logic.rst``.
 
 Faults
 ~~~~~~
 
-``tests/faults/gain_trim_sign.patch`` raised the logic bench's failures from 12 to 29 on the development
-corner files, and every lock case failed with cal_fail. That was on the earlier gear and was not run
-again.
+``tests/faults/gain_trim_sign.patch`` raises the logic bench's failures from 0 to 29 on the committed corner
+files, and its fault entry failed ``logic_bench`` in the CI run.
 
 ``tests/faults/bias_filter_bypass.patch`` turns the filter's PMOS bypass (xm30 of ``bias_bmult``) on after
 ready. The model bench ran at ss on a copy of the project with the patch applied (``patch -p1`` in

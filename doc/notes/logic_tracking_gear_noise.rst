@@ -129,7 +129,7 @@ ss 40 to 46 ps with Ki as built (corner files of an earlier model run). The larg
 hop, with the search's estimate 3.5 LSB off, and from a learned step 2.6 LSB off for the next boundary.
 
 With the committed corner files the logic bench (seed 2718) gave 32.8, 45.6 and 50.3 ps at tt, ss
-and ff, within the 62.5 ps limit. Other seeds of the plant's noise in the model's ramp gave 69.9 ps at tt
+and ff, within the 62 ps of the row. Other seeds of the plant's noise in the model's ramp gave 69.9 ps at tt
 and 68.6 ps at ss (seed 1) and 50.3 and 41.6 ps at ff (seeds 1 and 2). Each miss is the first hop after
 the search, whose step estimate was 2 and 4 LSB off; later hops, with learned steps, stayed within
 47 ps. The pass is marginal. Not tried for want of time: a first estimate from 32-cycle windows with

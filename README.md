@@ -34,21 +34,21 @@ with `signoff sim`, outside CI (`doc/tdc_sweep.rst`, `doc/dco_benches.rst`).
 
 | row | limit | tt | ss | ff | source and run |
 |---|---|---|---|---|---|
-| dco_bottom | ≤ 600 MHz | 453 MHz | 438 MHz | not run | schematic, `dco`, outside CI |
-| dco_top | ≥ 800 MHz | 1268 MHz | 1038 MHz | not run | schematic, `dco`, outside CI |
-| band_overlap | ≥ 3 % | 4.22 % | 3.19 % | not run | schematic, `dco`, outside CI |
-| fine_step | ≤ 250 kHz | 171 kHz, one sample | 122 kHz, no mismatch | not run | schematic, `fine`, outside CI |
-| fine_monotonic | ≥ 0 LSB | 0.926 LSB, one sample | 0.973 LSB, no mismatch | not run | schematic, `fine`, outside CI |
-| fine_dnl | ≤ 1 LSB | 0.101 LSB, one sample | 0.030 LSB, no mismatch | not run | schematic, `fine`, outside CI |
-| phase_spacing | ≤ 10 ps | 3.48 ps, five samples | 3.16 ps, two samples | not run | schematic, `phases`, outside CI |
-| duty_low | ≥ 48 % | 49.35 %, five samples | 50.08 %, two samples | not run | schematic, `phases`, outside CI |
-| duty_high | ≤ 52 % | 50.08 %, five samples | 50.69 %, two samples | not run | schematic, `phases`, outside CI |
+| dco_bottom | ≤ 600 MHz | 453 MHz | 438 MHz | 527 MHz | schematic, `dco`, outside CI |
+| dco_top | ≥ 800 MHz | 1268 MHz | 1038 MHz | 1626 MHz | schematic, `dco`, outside CI |
+| band_overlap | ≥ 3 % | 4.22 % | 3.19 % | 3.29 % | schematic, `dco`, outside CI |
+| fine_step | ≤ 250 kHz | 171 kHz, one sample | 122 kHz, no mismatch | 189 kHz, three samples | schematic, `fine`, outside CI |
+| fine_monotonic | ≥ 0 LSB | 0.926 LSB, one sample | 0.973 LSB, no mismatch | 0.877 LSB, three samples | schematic, `fine`, outside CI |
+| fine_dnl | ≤ 1 LSB | 0.101 LSB, one sample | 0.030 LSB, no mismatch | 0.137 LSB, three samples | schematic, `fine`, outside CI |
+| phase_spacing | ≤ 10 ps | 3.48 ps, five samples | 3.16 ps, two samples | 4.27 ps, five samples | schematic, `phases`, outside CI |
+| duty_low | ≥ 48 % | 49.35 %, five samples | 50.08 %, two samples | 49.57 %, five samples | schematic, `phases`, outside CI |
+| duty_high | ≤ 52 % | 50.08 %, five samples | 50.69 %, two samples | 50.45 %, five samples | schematic, `phases`, outside CI |
 | jitter | ≤ 15 ps at ss | | 9.94, 8.78, 8.06 ps | | model, `model` |
 | jitter_stretch | ≤ 11 ps at ss | | 9.94, 8.78, 8.06 ps | | model, `model` |
 | lock_time | ≤ 10 µs | 8.10, 7.60, 8.34 µs | 8.20, 8.40, 7.64 µs | 7.52, 8.80, 8.40 µs | model, `model` |
 | bandwidth | 0.7 to 1.4 MHz | 5.11, 5.17, 5.10 MHz, missed | 5.32, 5.23, 5.30 MHz, missed | 5.06, 5.09, 5.04 MHz, missed | model, `model` |
 | peaking | ≤ 1.5 dB | 0.92, 1.40, 1.24 dB | 1.20, 1.33, 1.64 dB, missed | 2.69, 2.61, 2.27 dB, missed | model, `model` |
-| lock_tt, lock_tt_wander, power | 100 ppm, 100 ps, 22 mW | not reached in a run of this revision, see `doc/loop_tt.rst` | | | schematic, `make loop`, outside CI |
+| lock_tt, lock_tt_wander, power | 100 ppm, 100 ps, 22 mW | no figure: the run reached tracking at 1.67 µs and the deck stops at 2.6 µs, see `doc/loop_tt.rst` | | | schematic, `make loop`, outside CI |
 | lock, lock_wander, model_agreement | | not built | not built | not built | two-run form of `loop` |
 | logic_bench | 0 failures | 0 | | | RTL around the model, `logic` |
 | logic_calfail | ≥ 1 case | 4 cases | | | RTL around the model, `logic` |
@@ -65,7 +65,7 @@ with `signoff sim`, outside CI (`doc/tdc_sweep.rst`, `doc/dco_benches.rst`).
 | band_hop_excursion | ≤ 62 ps | 50.3 ps | | | RTL around the model, `logic` |
 
 Rows not met or not run in CI stand in `signoff/pending` with their reasons. In short: the DCO's own
-benches run at two to six times their CPU budgets, so `fine` and `phases` run outside CI and are
+benches run at two to eighteen times their CPU budgets, so `dco`, `fine` and `phases` run outside CI and are
 recorded in `doc/dco_benches.rst`; the model's loop sits near 5 MHz instead of 0.7 to 1.4 MHz, because the
 bias's and the vbn diode's flicker force a large tracking gain (`doc/notes/logic_tracking_gear_noise.rst`);
 the whole transistor loop now takes about two hours at tt and runs outside CI (`make loop`,
@@ -99,7 +99,11 @@ divider on transistors.
 The project is judged by `signoff`, a sign-off tool that this project needs and does not contain. CI runs
 `make test` and then `signoff run signoff/plevane.toml`, and prints `signoff/pending`, the list of rows,
 cells and faults not met or not built yet. Only a run whose last line reads SIGNOFF PASS is signed off.
-This revision ends in SIGNOFF OPEN, with every failing row on the pending list.
+This revision ends in SIGNOFF OPEN, with every failing row on the pending list. On a clean clone of
+d33a88e, with an empty HOME on an 8-core machine, `.ci/run` took 24 min 22 s of wall time and 95 CPU-minutes
+(5625 s user, 79 s system). `make test` passed (243 pytest tests and both Icarus benches), 14 of the 34 items
+of the spec check passed and every other stands in `signoff/pending`, and both fault entries failed their
+rows.
 
 ## Layout of the repository
 
