@@ -14,3 +14,7 @@ with their falling edges early, and positions close to a falling edge read it. T
 The pulses now drive ``phase_buf`` directly, and the bench prints the duty of p0. At ff_hot it read no error
 with p0 at 50.8 % (``signoff sim benches/crossings.toml tdc --corner ff_hot``), and at tt, ss and ff no
 error with 50.9, 51.2 and 51.0 %.
+
+The ``tdc_sweep`` bench builds its phases the same way, through a kit ``clkbuf_2`` before each
+``phase_buf``, and copies the ring's starve devices into its own deck. It read no error at tt, ss and ff,
+and it is not run at ff_hot. The same change belongs there and has not been made yet.
