@@ -16,10 +16,11 @@ test-logic:
 test-python:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# CLOSED LOOP AT TT
-# The whole transistor loop, about two hours on one core. doc/loop_tt.rst holds its record.
+# WHOLE TRANSISTOR LOOP AT TT
+# Every block on transistors from half a DCO cycle of phase error to a microsecond in tracking, some two
+# hours on one core. doc/loop_tt.rst holds its record; CI runs the two-run form instead (doc/loop.rst).
 loop:
-	signoff sim benches/long.toml loop --corner tt --out build/loop
+	signoff sim benches/long.toml loop_whole --corner tt --out build/loop
 
 # DCO BENCHES
 # dco, fine (three mismatch samples) and phases (five) at the three corners, one run at a time, some five to

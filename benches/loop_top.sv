@@ -44,7 +44,7 @@ module loop_top #(
       $fatal(1, "loop_top: NSEL %0d is reserved", NSEL);
     if (!mantissa_ok(GAIN0[3:0]) || GAIN0[7:4] > 4'd11 || !mantissa_ok(GAIN0[11:8]) || GAIN0[15:12] > 4'd11)
       $fatal(1, "loop_top: GAIN0 %h out of range", GAIN0);
-    if (GAIN1[7:0] > 8'd16 || !mantissa_ok(GAIN1[11:8]))
+    if (GAIN1[7:6] != 2'd0 || !mantissa_ok(GAIN1[11:8]))
       $fatal(1, "loop_top: GAIN1 %h out of range", GAIN1);
     force ctrl.registers.en = 1'b1;
     force ctrl.registers.overrides = 1'b1;

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import measure  # noqa: E402
+from netlist import subckt_body  # noqa: E402
 import plevane  # noqa: E402
 
 F_REF = plevane.F_REF
@@ -46,38 +47,6 @@ def corner():
 
 # NETLIST TEXT
 
-def logical_lines(text):
-    """SPICE lines with continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise ValueError("a continuation line comes first")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
-
-
-def subckt(text, name):
-    """Ports and body lines of subcircuit name."""
-    lines = logical_lines(text)
-    for index, line in enumerate(lines):
-        tokens = line.split()
-        if tokens[0].lower() == ".subckt" and tokens[1].lower() == name.lower():
-            ports = [token for token in tokens[2:] if "=" not in token]
-            body = []
-            for inner in lines[index + 1:]:
-                if inner.split()[0].lower() == ".ends":
-                    return ports, body
-                body.append(inner)
-            raise ValueError(f"subcircuit {name} has no .ends")
-    raise ValueError(f"no subcircuit {name}")
-
-
 def cell_text(name):
     return (ROOT / "cells" / f"{name}.sp").read_text()
 
@@ -94,7 +63,7 @@ def device_nets(line):
 def release_network(ring_text):
     """The ring's enable and release path as subcircuit plevane_release (VDD VSS en hold enb), with the
     gates of the stop devices as its load. Only devices whose nets all lie on that path are kept."""
-    _, body = subckt(ring_text, "dco_ring")
+    _, body = subckt_body(ring_text, "dco_ring")
     path = {"VDD", "VSS", "en", "enb", "late", "hold"}
     kept, loads = [], []
     for line in body:
@@ -119,8 +88,8 @@ def release_network(ring_text):
 def starve_network(ring_text):
     """The ring's starve node without its stages, as plevane_starve (VDD VSS en istarve vbn): the diode,
     its decap, the NMOS bias and their enable devices, with the stages' starve gates as load."""
-    _, body = subckt(ring_text, "dco_ring")
-    stage_ports, stage_body = subckt(ring_text, "dco_ring_stage")
+    _, body = subckt_body(ring_text, "dco_ring")
+    stage_ports, stage_body = subckt_body(ring_text, "dco_ring_stage")
     kept = []
     for line in body:
         tokens = line.split()
@@ -576,8 +545,8 @@ CELL_ROLES = {"dco_fine_dac_unit": "pwm", "dco_fine_dac_trim": "trim", "dco_fine
 def window_roles(fine_text):
     """{role: window instance} for the pwm, trim_a, trim_b and quarter windows, matched to the cells they
     switch by the window's on net."""
-    _, body = subckt(fine_text, "dco_fine_dac")
-    window_ports, _ = subckt(fine_text, WINDOW_MODEL)
+    _, body = subckt_body(fine_text, "dco_fine_dac")
+    window_ports, _ = subckt_body(fine_text, WINDOW_MODEL)
     on_net = {}
     for line in body:
         names = [token for token in line.split()[1:] if "=" not in token]
@@ -599,7 +568,7 @@ def window_roles(fine_text):
 def split_fine_dac(fine_text):
     """dco_fine_dac as dco_fine_dac_split, with each current cell's output on a port of its own, and the
     cells' instance names."""
-    ports, body = subckt(fine_text, "dco_fine_dac")
+    ports, body = subckt_body(fine_text, "dco_fine_dac")
     cells, lines = [], []
     for line in body:
         tokens = line.split()
@@ -660,7 +629,7 @@ def fine_cells(env, support, band):
 
 def fine_ratios(currents, fine_text):
     """Each window cell's current in LSB, a thermometer unit being 8 LSB, from {cell: current}."""
-    _, body = subckt(fine_text, "dco_fine_dac")
+    _, body = subckt_body(fine_text, "dco_fine_dac")
     model_of = {}
     on_of = {}
     for line in body:
@@ -838,8 +807,8 @@ def stage_roles(ring_text, node="r0"):
     stage's supply nodes. sign is +1 for PMOS and -1 for NMOS, the direction in which a rise of the
     device's current moves its node. partner is the device with outa and outb swapped.
     """
-    _, body = subckt(ring_text, "dco_ring")
-    ports, stage = subckt(ring_text, "dco_ring_stage")
+    _, body = subckt_body(ring_text, "dco_ring")
+    ports, stage = subckt_body(ring_text, "dco_ring_stage")
     for line in body:
         names = [token for token in line.split()[1:] if "=" not in token]
         if names[-1] != "dco_ring_stage":

@@ -12,8 +12,8 @@ vdd vdd 0 {vdd}
 ibias vbp 0 {ibias}
 xdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.7 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 xdecapp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 m=84 mult=84 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmirror vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.7 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
-xdioden vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xmirror vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.7 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
+xdioden vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=56 l=1 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9
 xdecapn 0 vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=3 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * PHASES

@@ -33,8 +33,7 @@ READ_DELAY = 0.6e-9                # q is read this long after the flop clock, b
 STATE_READ = 0.85 * PERIOD         # the divider state is read this long after p0 rises
 # Starve current that runs the ring at 800 MHz, from the ring bench's idac_800_ma (schematic)
 STARVE_CURRENT = {"tt": 0.485e-3, "ss": 0.552e-3, "ff": 0.416e-3}
-KIT_CELLS = ["sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__clkbuf_16",
-             "sky130_fd_sc_hd__inv_1"]
+KIT_CELLS = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__clkbuf_16", "sky130_fd_sc_hd__inv_1"]
 
 
 class SimulationError(Exception):
@@ -67,13 +66,14 @@ def kit_cells(folder):
 def deck(header, netlist, cells, edges, starve_current, stride=STRIDE):
     step = PERIOD * stride / UNITS
     stop = FIRST_EDGE + (edges - 1) * step + 1.4e-9
+    # Ring-like 100 ps edges straight into phase_buf. A kit buffer in between moved the duty at ff, 125 C and
+    # 1.71 V and made the TDC bench read wrong levels.
     phases = []
     for index in range(8):
         delay = 2e-9 + index * PERIOD / 8
         phases += [
             f"vp{index} ps{index} 0 PULSE(0 {{vdd}} {delay:.6e} 100p 100p 525p {PERIOD:.6e})",
-            f"xpk{index} ps{index} 0 0 vdd vdd pk{index} sky130_fd_sc_hd__clkbuf_2",
-            f"xpb{index} vdd 0 pk{index} p{index} phase_buf",
+            f"xpb{index} vdd 0 ps{index} p{index} phase_buf",
             f"xphy{index} p{index} 0 0 vdd vdd phy{index} sky130_fd_sc_hd__clkbuf_16",
             f"cwp{index} p{index} 0 50f",
         ]
@@ -94,12 +94,12 @@ def deck(header, netlist, cells, edges, starve_current, stride=STRIDE):
         "vdd vdd 0 {vdd}",
         "",
         "* STARVE BIAS",
-        "* stands for the ring's starve node at the current that runs the ring at 800 MHz, as in benches/tdc.sp",
+        "* stands for the ring's starve node at the current that runs the ring at 800 MHz, with dco_ring's devices",
         f"ibias vbp 0 {starve_current * 1e3:.4f}m",
         "xdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.7 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48",
         "xdecapp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 m=84 mult=84 ad=2.9 as=2.9 pd=20.58 ps=20.58",
-        "xmirror vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.7 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74",
-        "xdioden vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16",
+        "xmirror vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.7 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38",
+        "xdioden vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=56 l=1 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9",
         "xdecapn 0 vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=3 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58",
         "",
         "* PHASES",

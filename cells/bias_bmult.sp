@@ -6,7 +6,7 @@ xm2 enb en VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 xm3 pg en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm4 ng enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm5 nraw enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* long pull-down, so its leakage through the filter resistor stays in the microvolts at 125 C
+* long pull-down, so its leakage through the filter resistor drops no more than 0.3 mV at 125 C
 xm6 nbias enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * PTAT CORE
@@ -59,9 +59,11 @@ xm27 sg nraw sx VSS sky130_fd_pr__nfet_01v8 w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 
 xm28 sx ng VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
 * FILTER
-* 0.61 MOhm and 14 pF with 3.5 to 6 pF of band DAC gates keep the corner in 10.4 to 19.2 kHz over the
-* corners and crossings. The two MIM layers are stacked on one footprint.
-xr4 nraw nbias VSS sky130_fd_pr__res_xhigh_po_0p35 l=83.5
+* 2.4 MOhm and 14 pF with 3.5 to 6 pF of band DAC gates keep the corner in 2.6 to 4.8 kHz over the
+* corners and crossings. The core's channel noise near the loop's 1 MHz falls only as 1/f above the
+* corner, and with a 0.61 MOhm resistor it was some ten times its share of the jitter. The two MIM
+* layers are stacked on one footprint.
+xr4 nraw nbias VSS sky130_fd_pr__res_xhigh_po_0p35 l=334
 xc1 nbias VSS sky130_fd_pr__cap_mim_m3_1 w=59 l=59
 xc2 nbias VSS sky130_fd_pr__cap_mim_m3_2 w=59 l=59
 * Bypass until ready. The PMOS is lvt because near 1 V a regular 8/0.15 pair measured 32 kOhm at ss,

@@ -1,8 +1,9 @@
 .subckt dco_ring_stage VDD VSS istarve vbn ina inb outa outb
 * STARVE PAIR
-* P side at 1.76 times the diode and N side at 3.43 times the vbn diode, which puts 800 MHz near 0.5 mA
-* into istarve at tt with the phase buffers on every node. The N device is 1 um long because its
-* flicker noise sets the ring's noise and its mismatch the spread of the stage delays.
+* P side at 1.76 times the diode and N side at 0.86 times the vbn diode, which carries twice the diode's
+* current. This puts 800 MHz near 0.5 mA into istarve at tt with the phase buffers on every node. The N
+* device is 1 um long because its flicker noise sets the ring's noise and its mismatch the spread of the
+* stage delays.
 xps vp istarve VDD VDD sky130_fd_pr__pfet_01v8_lvt w=176 l=0.7 nf=16 ad=25.52 as=28.71 pd=180.6 ps=203.2
 xns vn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
 
@@ -47,10 +48,12 @@ xdecapp VDD istarve VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 m=84 mult=84 ad
 xoffp istarve en VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * NMOS BIAS
-* half the diode current, same L as the diode so the ratio holds over corners
-xmirror vbn istarve VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=0.7 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
-* same L as the N starve devices, for the same reasons
-xdioden vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+* Twice the diode current. The vbn diode's flicker reaches the N starve gates of all four stages at once,
+* and with a quarter of this width and current it was twice its share of the jitter. Same L as the diode
+* so the ratio holds over corners.
+xmirror vbn istarve VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=0.7 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
+* same L as the N starve devices, which are 0.86 times this diode
+xdioden vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=1 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9
 * 1 pF keeps the vbn pole under 1 ns, well clear of the istarve pole
 xdecapn VSS vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=3 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xoffn vbn enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

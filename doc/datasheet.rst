@@ -15,8 +15,8 @@ The logic calibrates the loop from reset: it waits for the bias, searches the ba
 ratio, trims the loop gain from two slopes, acquires phase with a PI gear and tracks with a bang-bang gear
 that hops bands as the temperature drifts. Its registers and sequence are in ``doc/logic.rst``.
 
-This revision is a schematic design. No block is drawn yet, and the closed loop at the slow and fast
-corners, its two-run form and the logic's flow are not built.
+This revision is a schematic design. No block is drawn yet, the closed loop's two-run form does not
+finish at the fast corner, and the logic's flow is not built.
 
 Operating conditions
 --------------------
@@ -64,35 +64,53 @@ another command is named.
 ======================  ===============  =======================  =======================  =======================  ========================
 row                     limit            tt                       ss                       ff                       source, bench
 ======================  ===============  =======================  =======================  =======================  ========================
-dco_bottom              ≤ 600 MHz        453 MHz                  438 MHz                  527 MHz                  schematic, ``dco``
-dco_top                 ≥ 800 MHz        1268 MHz                 1038 MHz                 1626 MHz                 schematic, ``dco``
-band_overlap            ≥ 3 %            4.22 %                   3.19 %                   3.29 %                   schematic, ``dco``
-fine_step               ≤ 250 kHz        171 kHz (one sample)     122 kHz (no mismatch)    189 kHz (three samples)  schematic, ``fine``
-fine_monotonic          ≥ 0 LSB          0.926 LSB                0.973 LSB                0.877 LSB                schematic, ``fine``
-fine_dnl                ≤ 1 LSB          0.101 LSB                0.030 LSB                0.137 LSB                schematic, ``fine``
-phase_spacing           ≤ 10 ps          3.48 ps (five samples)   3.16 ps (two samples)    4.27 ps (five samples)   schematic, ``phases``
-duty_low                ≥ 48 %           49.35 %                  50.08 %                  49.57 %                  schematic, ``phases``
-duty_high               ≤ 52 %           50.08 %                  50.69 %                  50.45 %                  schematic, ``phases``
-jitter (at ss)          ≤ 15 ps                                   8.06 to 9.94 ps                                   model, ``model``
-lock_time               ≤ 10 µs          7.60 to 8.34 µs          7.64 to 8.40 µs          7.52 to 8.80 µs          model, ``model``
-bandwidth               0.7 to 1.4 MHz   5.10 to 5.17 MHz         5.23 to 5.32 MHz         5.04 to 5.09 MHz         model, ``model``
-peaking                 ≤ 1.5 dB         0.92 to 1.40 dB          1.20 to 1.64 dB          2.27 to 2.69 dB          model, ``model``
+dco_bottom              ≤ 600 MHz        453 MHz                  438 MHz                  527 MHz (a)              schematic, ``dco``
+dco_top                 ≥ 800 MHz        1268 MHz                 1038 MHz                 1626 MHz (a)             schematic, ``dco``
+band_overlap            ≥ 3 %            4.29 %                   3.20 %                   3.29 % (a)               schematic, ``dco``
+fine_step               ≤ 250 kHz        171 kHz (two samples)    122 kHz (a)              189 kHz (a)              schematic, ``fine``
+fine_monotonic          ≥ 0 LSB          0.926 LSB                0.973 LSB (a)            0.877 LSB (a)            schematic, ``fine``
+fine_dnl                ≤ 1 LSB          0.107 LSB                0.030 LSB (a)            0.137 LSB (a)            schematic, ``fine``
+phase_spacing           ≤ 10 ps          2.50 ps (two samples)    3.16 ps (a)              4.27 ps (a)              schematic, ``phases``
+duty_low                ≥ 48 %           49.51 %                  50.08 % (a)              49.57 % (a)              schematic, ``phases``
+duty_high               ≤ 52 %           50.02 %                  50.69 % (a)              50.45 % (a)              schematic, ``phases``
+jitter (at ss)          ≤ 15 ps                                   6.14 to 7.72 ps                                   model, ``model``
+lock_time               ≤ 10 µs          7.38 to 7.46 µs          7.94 to 8.58 µs          6.88 to 7.44 µs          model, ``model``
+bandwidth               0.7 to 1.4 MHz   5.20 to 5.29 MHz         4.96 to 5.13 MHz         4.77 to 4.90 MHz         model, ``model``
+peaking                 ≤ 1.5 dB         1.15 to 1.18 dB          1.20 to 1.27 dB          1.17 to 1.47 dB          model, ``model``
 logic_bench             0 failures       0                                                                          RTL and model, ``logic``
 logic_calfail           ≥ 1 case         4                                                                          RTL and model, ``logic``
 logic_reset             0 bits           0                                                                          Icarus, ``logic``
 bias_current            4.25 to 5.75 µA  4.97 to 5.17 µA          4.87 to 5.15 µA          5.00 to 5.22 µA          schematic, ``bias``
 bias_ready              ≤ 1.5 µs         1.19 µs                  1.40 µs                  1.01 µs                  schematic, ``bias``
-bias_filter_corner      10 to 20 kHz     12.9 to 14.8 kHz         10.4 to 11.8 kHz         16.5 to 19.1 kHz         schematic, ``bias_noise``
+bias_filter_corner      2.5 to 5 kHz     3.23 to 3.70 kHz         2.60 to 2.94 kHz         4.12 to 4.77 kHz         schematic, ``bias_noise``
 carry_overshoot         ≤ 0.25 LSB       0 LSB                    0 LSB                    0 LSB                    schematic, ``fine_carry``
 tdc_monotonic           0 steps          0                        0                        0                        schematic, ``tdc_sweep``
 tdc_whole_cycle         0 edges          0                        0                        0                        schematic, ``tdc_sweep``
-band_hop_excursion      ≤ 62 ps          50.3 ps                                                                    RTL and model, ``logic``
+band_hop_excursion      ≤ 62 ps          44.9 ps                                                                    RTL and model, ``logic``
+lock_tt, lock           ≤ 100 ppm        11.7 ppm                 4.4 ppm                  no figure (b)            schematic, ``loop``, settling run
+lock_tt_wander,         ≤ 100 ps         18.4 ps                  15.5 ps                  no figure (b)            schematic, ``loop``, settling run
+lock_wander
+power                   ≤ 22 mW at tt    11.60 mW                 10.98 mW                 no figure (b)            schematic, ``loop``, transistor run
+model_agreement         ≤ 20 %           4.2 %                    7.3 %                    no figure (b)            schematic and model, ``loop``
+loop_count              0 cycles         0                        0                        no figure (b)            schematic, ``loop``, transistor run
+loop_correction         towards lock     1                        1                        no figure (b)            schematic, ``loop``, transistor run
 ======================  ===============  =======================  =======================  =======================  ========================
 
-The ``dco``, ``fine`` and ``phases`` benches and the TDC sweep at ss and ff ran once with ``signoff sim``
+(a) Run on the previous vbn branch of the ring, before it was made four times wider, and not repeated. The
+reruns at tt moved dco_bottom by 0.1 MHz, band_overlap from 4.22 to 4.29 % and the phase spacing from 3.48
+to 2.50 ps, and the ss rerun of ``dco`` moved band_overlap from 3.19 to 3.20 %.
+
+(b) At ff the ``loop`` bench does not finish within its 30 minutes. Its transistor run stops converging at
+9 ns (``doc/notes/loop_ff_run_time.rst``). Run outside CI with a longer time-out, the settling run gave
+5.8 ppm and 27.1 ps.
+
+The ``dco``, ``fine`` and ``phases`` benches and the TDC sweep at ss and ff ran with ``signoff sim``
 outside CI (``doc/dco_benches.rst`` and ``doc/tdc_sweep.rst``). The bias rows hold at -40 and 125 °C and at
-1.71 and 1.89 V on each corner. The model's figures cover N = 12, 14 and 16. The closed loop on transistors
-at tt is recorded in ``doc/loop_tt.rst``.
+1.71 and 1.89 V on each corner. The model's figures cover N = 12, 14 and 16. The ``loop`` bench closes the
+loop in the specification's two-run form at 800 MHz (``doc/loop.rst``). Its settling run has a behavioural
+DCO and divider fitted at the corner, with the transistor TDC and the logic, and its transistor run is ten
+reference cycles of the whole core from the corner's presets with a +T/4 reference step. At N = 12 and tt
+it gave 3.0 ppm, 42.7 ps, 9.24 mW and 8.6 % (``signoff sim benches/long.toml loop_n12 --corner tt``).
 
 Model figures for each ratio
 ----------------------------
@@ -103,16 +121,18 @@ time counts from reset, with the bias's start-up at that corner.
 =============  =======================  =======================  =======================
 figure         tt, N = 12 / 14 / 16     ss                       ff
 =============  =======================  =======================  =======================
-lock time      8.10 / 7.60 / 8.34 µs    8.20 / 8.40 / 7.64 µs    7.52 / 8.80 / 8.40 µs
-jitter         13.1 / 12.0 / 11.3 ps    9.94 / 8.78 / 8.06 ps    17.6 / 16.3 / 15.3 ps
-bandwidth      5.11 / 5.17 / 5.10 MHz   5.32 / 5.23 / 5.30 MHz   5.06 / 5.09 / 5.04 MHz
-peaking        0.92 / 1.40 / 1.24 dB    1.20 / 1.33 / 1.64 dB    2.69 / 2.61 / 2.27 dB
+lock time      7.38 / 7.46 / 7.38 µs    8.58 / 7.96 / 7.94 µs    6.88 / 7.44 / 7.34 µs
+jitter         8.85 / 7.91 / 7.28 ps    7.72 / 6.74 / 6.14 ps    14.3 / 12.1 / 10.8 ps
+bandwidth      5.20 / 5.29 / 5.23 MHz   5.11 / 5.13 / 4.96 MHz   4.77 / 4.81 / 4.90 MHz
+peaking        1.16 / 1.18 / 1.15 dB    1.20 / 1.20 / 1.27 dB    1.28 / 1.17 / 1.47 dB
 =============  =======================  =======================  =======================
 
 Jitter is rms, integrated from 10 kHz to 25 MHz. The specification states it at ss. The bandwidth lies near
-5 MHz at every corner, outside the 0.7 to 1.4 MHz of the row: the bias's and the vbn diode's flicker need a
-tracking gain that high to hold lock (``doc/notes/logic_tracking_gear_noise.rst``), and a lower-noise bias
-filter and vbn branch are proposed in ``doc/notes/model_supply_noise_budget.rst``.
+5 MHz at every corner, outside the 0.7 to 1.4 MHz of the row. The bias filter and the vbn branch were
+rebuilt for lower noise, but no start value of the tracking gear's p gives the row at tt and ss together,
+so p starts where the peaking row is met (``doc/notes/model_tracking_bandwidth_quiet_supply.rst``, the
+third recorded attempt). The plots below were drawn from the model bench's runs before that change and
+were not redrawn.
 
 .. image:: figures/model_tuning_tt.png
 
@@ -125,9 +145,10 @@ integrator and phase error from reset at N = 16, and the noise plot each source 
 behind the linear loop at 1.0 MHz. ``doc/figures/model_plots.py`` draws them, and the other corners, from a
 model bench run.
 
-The whole transistor loop at tt (schematic, ``make loop``) reached the tracking gear 1.67 µs after it
-closed and held its phase error within the two bins beside the lock point from there, but stopped before the
-microsecond of tracking that its rows measure over (``doc/loop_tt.rst``).
+The whole transistor loop at tt (schematic, ``make loop``, on the previous revision's vbn branch and bias
+filter) reached the tracking gear 1.67 µs after it closed and held its phase error within the two bins
+beside the lock point from there, but stopped before the microsecond of tracking that its rows measure over
+(``doc/loop_tt.rst``). It has not been run on this revision.
 
 .. image:: figures/loop_lock_tt.png
 
@@ -153,7 +174,7 @@ fine window error, largest      60 ps                       82 ps               
 fine step across a carry        1.015 LSB                   1.020 LSB                   1.018 LSB
 ring at 0.28 / 0.5 / 0.66 mA    529 / 819 / 982 MHz         513 / 761 / 875 MHz         588 / 921 / 1129 MHz
 starve current for 800 MHz      0.485 mA                    0.552 mA                    0.416 mA
-ring and buffer power           3.52 and 3.69 mW            3.29 and 3.41 mW            3.73 and 4.16 mW
+ring and buffer power           4.84 and 3.69 mW            4.68 and 3.41 mW            4.96 and 4.16 mW
 divider settling of s           332 ps                      438 ps                      263 ps
 divider power                   0.56 mW                     0.52 mW                     0.61 mW
 sense flop clock to q           148 ps                      200 ps                      116 ps
@@ -168,6 +189,6 @@ temperature and supply, and ss runs at 125 °C and ff at -40 °C.
 Figures not yet measured
 ------------------------
 
-The closed loop on transistors at ss and ff, model agreement, the reference spur, the logic's routed timing
-and every figure of an extracted layout are not measured yet. They stand in ``signoff/pending`` with their
+The closed loop's transistor run at ff, the reference spur, the logic's routed timing and every figure of an
+extracted layout are not measured yet. They stand in ``signoff/pending`` with their
 reasons.

@@ -26,8 +26,9 @@ Serious findings
      - Two trim cells give 1/N-LSB steps. The integrator's fraction and the proportional ±p drive j, and p is
        set from the bang-bang gain measured in lock.
      - Trim cells and a quarter-LSB proportional cell built (``dco_fine_dac``) and driven by the logic. The
-       model bench prints bandwidth and peaking from demodulated tones. Not met: with the measured bias and
-       vbn noise the tracking gear holds lock only at p of 46 to 52, and the loop sits near 5 MHz (see F17).
+       model bench prints bandwidth and peaking from demodulated tones. Not met after three recorded
+       attempts: with the measured bias and vbn noise the tracking gear holds lock only at p of 35 to 40
+       on the quieter bias filter and vbn branch, and the loop sits near 5 MHz (see F17).
    * - R2
      - At N = 12 the band search aliases and locks at 1.2 GHz with lock asserted.
      - serious
@@ -54,10 +55,11 @@ Serious findings
    * - R5
      - The bias's own noise alone gives 14 to 22 ps of jitter at ss.
      - serious
-     - nbias is low-passed at 10 to 20 kHz by a kit resistor and MIM capacitor, bypassed until ready.
-     - ``bias_noise`` bench, row ``bias_filter_corner`` at every corner and crossing. The model's jitter row at
-       ss is met (8.1 to 9.9 ps), and the planted bypass fault leaves the model unable to lock at ss. The
-       bias's flicker above the filter's corner still gives some ten times its budget in a 1 MHz loop
+     - nbias is low-passed by a kit resistor and MIM capacitor, bypassed until ready. The corner was
+       10 to 20 kHz and is now 2.5 to 5 kHz, with a filter resistor four times longer.
+     - ``bias_noise`` bench, row ``bias_filter_corner`` at every corner and crossing (2.59 to 4.79 kHz). The
+       model's jitter row at ss is met (6.1 to 7.7 ps), and the planted bypass fault leaves the model
+       unable to lock at ss. The bias's share in a 1 MHz loop fell from 6.5 to 1.7 ps at ss
        (``doc/notes/model_supply_noise_budget.rst``).
    * - R6
      - A fine bench that settles every code on the ring takes about five CPU-hours and cannot resolve a
@@ -226,9 +228,12 @@ Cases from the review of the first loop
        some 3,500 CPU-minutes.
      - serious
      - The two-run form of the loop, a budget for each bench, and the whole loop as a make target.
-     - Not met. The whole loop with this revision's cells takes about two hours at tt and now runs from
-       ``make loop`` outside CI (``doc/loop_tt.rst``). The two-run form is not built, and the ``dco``,
-       ``fine`` and ``phases`` benches run at two to eighteen times their budgets (``doc/dco_benches.rst``).
+     - Partly met. The ``loop`` bench is the two-run form in CI at every corner (``doc/loop.rst``). At tt
+       it took 23 minutes of wall time and 32 CPU-minutes, and at ss 21 and 31. At ff it exceeds its 30
+       minutes: the decks need three times tt's Newton iterations a time point, the settling run took 33
+       minutes, and the transistor run stopped converging at 9 ns (``doc/notes/loop_ff_run_time.rst``).
+       The whole loop at tt runs from ``make loop`` outside CI (``doc/loop_tt.rst``). The ``dco``, ``fine``
+       and ``phases`` benches run at two to eighteen times their budgets (``doc/dco_benches.rst``).
    * - F14
      - carry_overshoot read 0 when the step never reached the DAC, bad_steps read 0 for a stuck TDC, and the
        TDC rows' reason named runs that were not made.
@@ -242,7 +247,12 @@ Cases from the review of the first loop
      - serious
      - The transistor run starts in the acquisition gear, and the model takes its frequency at the presets
        from a run at the same step.
-     - Not built. Row ``model_agreement`` stands in ``signoff/pending``.
+     - The ``loop`` bench's transistor run starts in lock in the acquisition gear, whose Kp is set from the
+       measured fine LSB to take back about two thirds of the +T/4 step in the run. The model runs from the
+       same codes, gains and phase, with the frequency of the run's last divider cycle before the first
+       acquisition code and the fine LSB of the preset runs, both at 50 points a cycle. Row
+       ``model_agreement``: 4.2 % at tt and 7.3 % at ss, and no figure at ff, where the transistor run did
+       not finish.
    * - F16
      - A white reference probe could not resolve bandwidth or peaking.
      - serious
@@ -253,9 +263,11 @@ Cases from the review of the first loop
      - Whole trim counts of p could not hold the bandwidth.
      - serious
      - A quarter-LSB proportional cell and p in steps of 1/(4N) LSB.
-     - Built in ``dco_fine_dac`` and the logic. Not met: the measured bias and vbn noise needs p of 46 to 52
-       to hold lock, which puts the loop near 5 MHz, so the bandwidth and peaking rows stand in
-       ``signoff/pending`` (``doc/notes/logic_tracking_gear_noise.rst``).
+     - Built in ``dco_fine_dac`` and the logic. The bandwidth row is not met after three recorded attempts,
+       the last with the bias filter and vbn branch rebuilt for lower noise
+       (``doc/notes/model_tracking_bandwidth_quiet_supply.rst``). No start value of p gives 0.7 to 1.4 MHz
+       at tt and ss together, so p starts at 35 to 40, the loop sits near 5 MHz and the peaking row is met
+       at every corner on the model bench's seed. The bandwidth row stands in ``signoff/pending``.
    * - F18
      - A fine unit fixed in µA failed band overlap after extraction.
      - serious

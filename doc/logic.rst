@@ -196,17 +196,17 @@ value that holds lock at ff and is never taken below it, and the measurement can
   correction has much weight.
 - The sum's mean is 32768 Kbb a D x 1.92 / 2, so the p for g = 0.087 is 32768 x 1.92 x 0.087 / 2 x D / sum
   = 2737 D / sum, rounded, and at most 63. Neither K nor N enters. Its scatter is about 9 % whatever p.
-- p takes the measured value where it lies above the start value, and the start value otherwise: 46, 49
-  and 52 at N = 12, 14 and 16.
+- p takes the measured value where it lies above the start value, and the start value otherwise: 35, 38
+  and 40 at N = 12, 14 and 16.
 - The integral step follows p as (p round(1024/N) + 2) >> 2 in 2^-16 LSB, normalised, which is 1/64 of
-  the step: 1.3e-2 to 1.5e-2 LSB a cycle at the start values.
+  the step: 9.8e-3 to 1.1e-2 LSB a cycle at the start values.
 - The measurement repeats every 32773 cycles in lock. A hop or any other entry to tracking starts the
   window again.
 
 With the measured noise the measurement gives less than the start value at every corner (at p = 36 it
 gave 14 to 16), so p stays at its start value and the small-signal bandwidth lies well above 1.4 MHz.
-The start values belong to this noise and should come down once the bias's and the vbn diode's noise
-are near their budget.
+The start values were set on the quieter bias filter and vbn branch for the peaking row. No start value
+gives the bandwidth row at tt and ss together (``doc/notes/model_tracking_bandwidth_quiet_supply.rst``).
 
 Band hops
 ~~~~~~~~~
@@ -334,7 +334,7 @@ overrides                         acquisition from the presets with the override
                                   a drift to the integrator's rail raises lol; no hop
 gears, by injected TDC words      the integrator moves for theta 100 as for 8; windows with 1 and 2 sign
                                   changes start again, one with 3 shifts on its 16th read; the step is
-                                  63 +- 26 for 48 cycles of pull-in at p = 52, then 52 +- 26; lock on the
+                                  63 +- 20 for 48 cycles of pull-in at p = 40, then 40 +- 20; lock on the
                                   32nd read within one bin
 open loop, as the loop bench      presets with no clock edge in reset, held until the first closed edge,
                                   acquisition from them and lock
@@ -345,7 +345,7 @@ band hop                          bands 3 % apart near the target and a slow dri
                                   estimate for a boundary not yet crossed
 end band guards                   F past 224 in band 127 and below 32 in band 0: no hop, lock held
 bang-bang gain                    measured p at 12 and 24 ps of jitter: 25 to 42 at 24 ps and a ratio of 1.4
-                                  to 2.4; p itself the larger of the measurement and 52
+                                  to 2.4; p itself the larger of the measurement and 40
 loop bench wrapper                presets before any reset and in reset with no clock edge, two edges, loop
                                   closed, acquisition from the presets, gear shift and lock
 ================================  ===========================================================================

@@ -1,11 +1,17 @@
 Whole transistor loop at tt
 ===========================
 
-``make loop`` runs the loop bench of ``benches/long.toml`` at tt: every analog block of ``plevane_core`` on
-transistors (schematic) and the logic in d_cosim, at 50 ps steps. Four short DCO runs find the presets, the
-loop is closed with half a DCO cycle of phase error, and the run goes on for 1 µs after the tracking gear
-starts. It gives the rows lock_tt, lock_tt_wander and power. The logic runs with its gains set by the GAIN0
-and GAIN1 overrides of ``benches/loop.py`` (0x68AD and 0x8810), which were chosen for the first loop's DCO.
+``make loop`` runs the ``loop_whole`` bench of ``benches/long.toml`` at tt: every analog block of
+``plevane_core`` on transistors (schematic) and the logic in d_cosim, at 50 ps steps. Two short DCO runs at
+the same step find the presets, the loop is closed with half a DCO cycle of phase error, and the run goes on
+for 1 µs after the tracking gear starts, within 4 µs in all. Its figures are recorded here and judged by no
+row. CI closes the loop in the two-run form instead (``doc/loop.rst``).
+
+The logic runs with its overrides on. Since the two-run form was built, the bench sets them in Hz from the
+fine LSB that the preset runs measure: Kp of 500 kHz per T/32 with Ki = Kp/16 in the acquisition gear, and a
+proportional step of 75 kHz and an integral step of 7 kHz a cycle in the tracking gear. The bench has not
+been run with these gains. The runs below used the fixed overrides 0x68AD and 0x8810, which were chosen for
+the first loop's DCO, and a fixed stop at 2.6 µs.
 
 Runs of this revision
 ---------------------
@@ -35,11 +41,10 @@ therefore takes about two hours, over CI's 60 minutes, and the loop now runs out
 .. image:: figures/loop_lock_tt.png
 
 
-The acquisition gear's gains come from the override, so in this DCO they act 1.7 times more strongly than
-in the first loop's, where the logic's own gain trim would have scaled them by the measured K. We take this
-as the likely cause of the slow gear shift, and it has not been tested. Two changes to the bench come next:
-the override gains scaled by the fine LSB that the preset runs measure, as the review's minor case asks, and
-a stop time set from the start of tracking rather than fixed at 2.6 µs.
+The acquisition gear's gains came from the override, so in this DCO they acted 1.7 times more strongly than
+in the first loop's, where the logic's own gain trim would have scaled them by the measured K. We took this
+as the likely cause of the slow gear shift, and it was not tested in the whole loop. The bench now scales
+the gains by the measured fine LSB and sets its stop time from the start of tracking, as described above.
 
 The previous revision's cells locked in the same bench (11.8 ppm, 21.3 ps of wander and 8.96 mW, CI run of
 commit eb2ee32).

@@ -65,7 +65,9 @@ Check of the supply sources
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 We checked the supply sources of the tt run (``signoff sim signoff/plevane.toml model
---corner tt``, cells as of this run) against numbers that do not pass through the bench's conversion. The
+--corner tt``) against numbers that do not pass through the bench's conversion. The check was made on the
+cells before the bias filter resistor was made four times longer and the vbn branch four times wider,
+and was not repeated on the present cells. The
 bias's own bench, ``signoff sim signoff/plevane.toml bias_noise --corner tt``,
 gives 3.04 nV/rtHz on nbias at 1 MHz and 45.7 uV rms from 10 kHz to 25 MHz at its 4.5 pF load. Every figure
 below is from the schematic through the model bench's noise decks, read back from the run's raw files with
@@ -226,98 +228,100 @@ and again whenever a cell changes.
 Results
 -------
 
-The block runs are ``signoff sim signoff/plevane.toml model --corner C`` on the cells as they stood, with
-``PLEVANE_WRITE_CORNERS=1``, one at each corner.
-Those runs wrote ``model/corners/``. Every figure below comes from the model fitted to those schematic runs.
+The block runs are ``PLEVANE_WRITE_CORNERS=1 signoff sim signoff/plevane.toml model --corner C`` on the
+cells with the longer bias filter resistor and the wider vbn branch (note *Tracking bandwidth with the
+quieter bias and vbn branch*), one at each corner. Those runs wrote ``model/corners/``. Every figure below
+comes from the model fitted to those schematic runs.
 
 =========================  ==========  ==========  ==========
 block figure               tt          ss          ff
 =========================  ==========  ==========  ==========
-fine LSB at 800 MHz        180.0 kHz   148.7 kHz   193.3 kHz
+fine LSB at 800 MHz        180.1 kHz   148.8 kHz   193.3 kHz
 ring exponent e            0.754       0.634       0.790
-starve pole tau            8.97 ns     9.91 ns     8.47 ns
+starve pole tau            9.17 ns     10.13 ns    8.66 ns
 tau_s / T                  0.0622      0.0783      0.0519
 bias ready after en        1.12 us     1.40 us     0.81 us
 ring release after en      190 ns      266 ns      142 ns
-f(-40 C) / f(125 C)        0.9998      0.984       1.039
+f(-40 C) / f(125 C)        1.0001      0.984       1.039
 trim cell, LSB per count   0.972       0.925       1.005
 quarter cell, LSB          0.232       0.225       0.252
-PWM spur at k = 4          -49.0 dBc   -51.5 dBc   -47.9 dBc
-CPU of the block runs      6.2 min     6.5 min     15.7 min
-CPU of the model           2.7 min     2.5 min     3.0 min
+PWM spur at k = 4          -49.2 dBc   -51.7 dBc   -48.1 dBc
+CPU of the block runs      6.7 min     6.3 min     16.5 min
+CPU of the model           3.5 min     3.4 min     3.0 min
 =========================  ==========  ==========  ==========
 
-The CPU minutes were taken on a machine that ran 11 to 14 jobs on its 8 cores, and each run's log gives
-them deck by deck. Those three runs took their review cases from 32768 cycles. With the 65536 cycles that
-the bench now uses, the model took 3.3 to 3.8 minutes (runs below), which puts tt and ss at 10.7 to 11.5
-minutes and ff near 19. At ff the two sessions of ring runs take 5.4 and 7.8 CPU-minutes against 1.2 and
-3.1 at tt for the same number of cycles, so ff is over its budget of 12 minutes. We have not found why
-ngspice is slower there.
+The starve pole is 2 % longer than with the narrower vbn mirror, whose gate now loads istarve with about
+1 pF more. The whole runs took 10.4, 9.9 and 19.7 CPU-minutes on a machine that ran six to eight jobs on
+its 8 cores, and each run's log gives them deck by deck. ff is still over the bench's budget of 12
+CPU-minutes: its two sessions of ring runs take most of it, and we have not found why ngspice is slower
+there.
 
-The tracking gear changed several times while these runs were made, so the model's figures below were
-taken again on one version of the logic (``model/logic.py`` with SHA-256 ``abea00135c98``, and the version
-``a160a6479910`` before it gave the same figures), from each run's ``parameters.toml``:
+Those runs printed the model's figures with the start values of the tracking gear as they were (46, 49 and
+52). The start values were then set for these corners, and the model's figures below were taken again on
+that logic (``model/logic.py`` with SHA-256 ``e778a1e3897a``) from each run's ``parameters.toml``:
 
     python3 benches/model.py --parameters RUN/spec/model/tt/parameters.toml
 
-and likewise for ss and ff, where RUN is the run's folder.
-The bench in its final form then ran end to end at tt and ss on the same logic (``signoff sim
-signoff/plevane.toml model --corner tt``, and ss, without writing corner files).
-Both printed every figure of the tables below unchanged, in 8.1 + 3.3 = 11.5 and 7.4 + 3.4 = 10.7
-CPU-minutes. ff was not run again in that form.
+and likewise for ss and ff, where RUN is the run's folder. These took 3.7, 3.7 and 3.3 CPU-minutes. The
+bench then ran end to end on that logic at every corner (``signoff sim signoff/plevane.toml model --corner
+C``, without writing corner files) and printed every figure of the tables below unchanged, in 11.9, 11.2
+and 23.6 CPU-minutes on the same busy machine.
 
 =========================  ====================  ====================  ====================
 row figure, N = 12/14/16   tt                    ss                    ff
 =========================  ====================  ====================  ====================
-lock_time_us               8.10, 7.60, 8.34      8.20, 8.40, 7.64      7.52, 8.80, 8.40
-jitter_ps                  13.1, 12.0, 11.3      9.94, 8.78, 8.06      17.6, 16.3, 15.3
-bw_mhz                     5.11, 5.17, 5.10      5.32, 5.23, 5.30      5.06, 5.09, 5.04
-peaking_db                 0.92, 1.40, 1.24      1.20, 1.33, 1.64      2.69, 2.61, 2.27
-jitter_linear_ps           20.9, 19.1, 18.0      15.1, 13.6, 12.5      26.5, 24.5, 23.1
-p_needed_linear            25.0, 26.8, 28.6      22.9, 23.9, 24.8      27.9, 29.6, 31.8
+lock_time_us               7.38, 7.46, 7.38      8.58, 7.96, 7.94      6.88, 7.44, 7.34
+jitter_ps                  8.85, 7.91, 7.28      7.72, 6.74, 6.14      14.3, 12.1, 10.8
+bw_mhz                     5.20, 5.29, 5.23      5.11, 5.13, 4.96      4.77, 4.81, 4.90
+peaking_db                 1.16, 1.18, 1.15      1.20, 1.20, 1.27      1.28, 1.17, 1.47
+jitter_linear_ps           13.0, 11.5, 10.6      10.8, 9.55, 8.65      19.3, 17.1, 15.5
+p_needed_linear            15.4, 16.2, 16.8      16.3, 16.7, 17.0      20.4, 20.6, 21.3
 =========================  ====================  ====================  ====================
 
 Every ratio locks from all three start phases and holds lock through the jitter run at every corner. The
-jitter row (15 ps at ss) and its stretch (11 ps) are met at ss, and lock_time is met everywhere. The
-bandwidth row (0.7 to 1.4 MHz) is missed at every corner: the tracking gear holds p at its start value of
-46 to 52, and the loop settles near 5 MHz. That bandwidth is also why the jitter lies well under the linear
-estimate at 1.0 MHz. Peaking is missed at ss N = 16 and at ff.
+jitter row (15 ps at ss) and its stretch (11 ps) are met at ss, lock_time is met everywhere, and peaking is
+met at every corner and N. The bandwidth row (0.7 to 1.4 MHz) is missed at every corner: the tracking gear
+holds p at its start values of 35, 38 and 40, and the loop settles near 5 MHz. No start value gives the
+bandwidth row at tt and ss together, and at a loop near 1 MHz the low tones read 2 to 3 dB (note *Tracking
+bandwidth with the quieter bias and vbn branch*).
 
-The signoff runs' own figures came from the logic at their start. At ss they equal the table's. At tt
-(an earlier logic) jitter differs by up to 0.3 ps and peaking by up to 0.3 dB, and at ff (also an earlier
-logic) jitter by up to 0.2 ps, lock time by up to 0.98 us and peaking by up to 0.9 dB (1.78, 1.86 and
-2.29 dB). Peaking is the largest of eleven tone gains, each with an estimated scatter of 0.3 dB at 1.5 ps,
-so a figure near the row's 1.5 dB is not resolved by one run.
+With the earlier start values of 46 to 52 the same runs printed 5.57 to 5.82 MHz and 1.65 to 3.24 dB,
+with jitter at ss of 6.52 to 7.93 ps. Peaking is the largest of eleven tone gains, each with an estimated
+scatter of 0.3 dB at 1.5 ps, so a figure near the row's 1.5 dB, such as 1.47 dB at ff N = 16, is not
+resolved by one run. With seeds 2 and 3 of the model's noise (the rows use seed 1) the peaking was 1.48 to
+2.04 dB at tt, 1.09 to 1.47 dB at ss and 1.54 to 3.27 dB at ff, so the peaking row is met at ss with
+margin and at tt and ff only on seed 1.
 
-Two block figures at ss need a look outside the model. With the first law's guess of this version, the
-800 MHz band at ss is band 47 (532 uA), where the trim cells read 0.925 LSB a count with 0.054 LSB between
-the two cells and the quarter cell 0.225 LSB. One band lower (band 46, 526 uA, in an earlier run at ss)
-they read 0.965, 0 and 0.232. The ISF of that earlier ss run swung by up to 1.2 ps/fC between
-neighbouring phases, while this run's is smooth.
+Two block figures at ss need a look outside the model. The 800 MHz band at ss is band 47 (532 uA), where
+the trim cells read 0.925 LSB a count with 0.054 LSB between the two cells and the quarter cell 0.225 LSB.
+One band lower (band 46, 526 uA, in an earlier run at ss) they read 0.965, 0 and 0.232. The ISF of that
+earlier ss run swung by up to 1.2 ps/fC between neighbouring phases, while this run's is smooth.
 
 Review cases
 ~~~~~~~~~~~~
 
 All four cases are built and print figures without rows. The values are from the same runs on the logic
-``abea00135c98``, at N = 16 unless named, each from 65536 cycles.
+``e778a1e3897a``, at N = 16 unless named, each from 65536 cycles.
 
 ===============================  =============  =============  =============
 case                             tt             ss             ff
 ===============================  =============  =============  =============
-R1, ring noise x0.6: bw, peak    5.00, 1.88     5.41, 2.09     5.28, 2.84
-R1, ring noise x0.6: jitter      10.2 ps        7.54 ps        13.8 ps
-R1, ring noise x1.7: bw, peak    4.57, 2.07     5.10, 1.24     4.82, 3.90
-R1, ring noise x1.7: jitter      12.2 ps        8.81 ps        16.8 ps
-R3, lock code on a carry:        10.6 ps,       7.80 ps,       14.2 ps,
-jitter, bw                       4.93 MHz       5.33 MHz       5.19 MHz
-C3, F = 137 at N = 12: bw, peak  5.10, 2.56     5.49, 1.43     5.09, 3.15
-C3, F = 137 at N = 14: bw, peak  4.82, 2.38     5.32, 1.88     5.24, 2.56
+R1, ring noise x0.6: bw, peak    5.18, 1.86     5.35, 1.27     5.26, 2.00
+R1, ring noise x0.6: jitter      6.85 ps        5.63 ps        8.44 ps
+R1, ring noise x1.7: bw, peak    4.76, 1.82     4.79, 1.24     0.50, 4.74
+R1, ring noise x1.7: jitter      8.24 ps        7.72 ps        17.5 ps
+R3, lock code on a carry:        7.21 ps,       6.12 ps,       10.0 ps,
+jitter, bw                       5.10 MHz       5.09 MHz       4.95 MHz
+C3, F = 137 at N = 12: bw, peak  5.07, 2.14     5.12, 1.27     4.87, 2.47
+C3, F = 137 at N = 14: bw, peak  5.11, 1.61     5.29, 1.43     5.04, 2.10
 C4, trim charge per count        0.972 LSB      0.925 LSB      1.005 LSB
 ===============================  =============  =============  =============
 
 The bandwidths are in MHz and the peaking in dB. With p held at its start value, R1 moves the bandwidth by
-at most 10 %, and the carry and the rounding boundaries leave jitter and bandwidth where the plain ratio
-has them. The cases' peaking comes from half the cycles of the rows' and scatters more.
+at most 10 % except at ff with the ring's noise 1.7 times larger. There the phase error grows to 17.9 ps
+rms, the low tones read up to 4.7 dB and the bandwidth falls to 0.50 MHz, so p = 40 has little margin for
+more ring noise at ff. The carry and the rounding boundaries leave jitter and bandwidth where the plain
+ratio has them. The cases' peaking comes from half the cycles of the rows' and scatters more.
 
 Plots
 ~~~~~
@@ -330,7 +334,8 @@ Plots
 - ``model_proposal_C.png`` with ``--proposal``: the note *Supply noise against the jitter budget*.
 
 The committed plots are ``model_tuning_tt.png``, ``model_lock_tt_n16.png``, ``model_noise_ss.png`` and
-``model_proposal_ss.png``, drawn from the block runs above on the logic named in each title. The other
+``model_proposal_ss.png``, drawn on the logic named in each title from the block runs before the bias and
+vbn change. They were not drawn again from the runs above. The other
 corners and ratios are drawn by the same command. They come from the model, and the noise plots are
 estimates from simulated sensitivities and device noise.
 
@@ -338,33 +343,36 @@ Logic bench
 ~~~~~~~~~~~
 
 The logic bench closes the loops of the RTL around this model with the committed corner files
-(``python3 benches/logic_bench.py``, the ``logic`` bench of CI). On the RTL and corner files of this revision it
-printed ``failures`` = 0, ``calfail_flagged`` = 4, ``reset_unknowns`` = 0 and ``band_hop_excursion_ps`` =
-50.3, and the CI run printed the same. Its cases and the earlier runs are in ``doc/logic.rst``.
+(``python3 benches/logic_bench.py``, the ``logic`` bench of CI). On the RTL and corner files of this revision
+(``signoff sim signoff/plevane.toml logic --corner tt``) it printed ``failures`` = 0, ``calfail_flagged`` = 4,
+``reset_unknowns`` = 0 and ``band_hop_excursion_ps`` = 44.9, in 9.8 CPU-minutes. On the same corner files
+with the earlier start values of 46 to 52 it printed 0, 4, 0 and 58.4 ps. Its cases and the earlier runs
+are in ``doc/logic.rst``.
 
 Faults
 ~~~~~~
 
-``tests/faults/gain_trim_sign.patch`` raises the logic bench's failures from 0 to 29 on the committed corner
-files, and its fault entry failed ``logic_bench`` in the CI run.
+``tests/faults/gain_trim_sign.patch`` raised the logic bench's failures from 0 to 29 on the corner files
+before the bias and vbn change, and its fault entry failed ``logic_bench`` in that CI run. It was not run
+again on the present corner files.
 
 ``tests/faults/bias_filter_bypass.patch`` turns the filter's PMOS bypass (xm30 of ``bias_bmult``) on after
-ready. The model bench ran at ss on a copy of the project with the patch applied (``patch -p1`` in
-a copy, then ``signoff sim signoff/plevane.toml model --corner ss`` there), and its model was taken again
-on the logic ``abea00135c98`` like the table above.
+ready. The model bench ran at ss on a copy of the project with the patch applied (``patch -p1`` in a copy,
+then ``signoff sim signoff/plevane.toml model --corner ss`` there), on the present cells and the logic
+``e778a1e3897a``, in 7.4 CPU-minutes.
 
-=========================  ====================  ====================
-figure at ss, N = 12/14/16 as drawn               bypass on after ready
-=========================  ====================  ====================
-jitter_ps                  9.94, 8.78, 8.06      nan, nan, nan
-lock_time_us               8.20, 8.40, 7.64      nan, nan, nan
-jitter_linear_ps           15.1, 13.6, 12.5      140, 141, 141
-bias share of it           6.5 to 6.6 ps         139.8 to 140.6 ps
-=========================  ====================  ====================
+===========================  ====================  ====================
+figure at ss, N = 12/14/16   as drawn              bypass on after ready
+===========================  ====================  ====================
+jitter_ps                    7.72, 6.74, 6.14      nan, nan, nan
+lock_time_us                 8.58, 7.96, 7.94      nan, nan, nan
+jitter_linear_ps             10.8, 9.55, 8.65      140, 140, 140
+bias share of it             1.7 ps                139.4 to 140.2 ps
+===========================  ====================  ====================
 
 With the filter shorted, no start phase of any ratio locks within 1000 cycles, the jitter runs end in
-cal_fail, and the jitter row fails because it has no value. The linear estimate shows the size of the fault: the
-bias alone gives 140 ps.
+cal_fail, and the jitter row fails because it has no value. The linear estimate shows the size of the
+fault: the bias alone gives 140 ps.
 
 Not built or not shown
 ----------------------
@@ -376,7 +384,8 @@ Not built or not shown
   of up to 0.14 of a cycle between phases. In one ss run (band 46) its points swung by up to 1.2 ps/fC
   between neighbours, which raises the ring's white share, and the cause was not found.
 - The model bench runs over its budget of 12 CPU-minutes at ff (see the results).
-- The bandwidth row cannot be met by the model alone: the tracking gear's p sets it.
+- The bandwidth row is not met. The tracking gear's p sets it, and no start value meets it at tt and ss
+  together (note *Tracking bandwidth with the quieter bias and vbn branch*).
 - The P and N sides of the ring are each given half the frequency's sensitivity to the starve current.
 - The charge that a switching fine cell loses at each window is not measured, so the model takes none.
 - The bias is taken as settled when ready rises.

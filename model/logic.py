@@ -41,7 +41,7 @@ STEP_RESET = 48
 GAIN_NUMERATOR = 3019899      # 0.18 * 2^24: Kp = 0.18 / Kdco in 2^-12 LSB per T/32, Kdco = K / 4096
 KI_SHIFT = 4                  # Ki = Kp / 16
 K_EXPECTED = {12: 393, 14: 459, 16: 524}
-P_START = {12: 46, 14: 49, 16: 52}   # the least p that holds lock at ff with the measured noise
+P_START = {12: 35, 14: 38, 16: 40}   # keeps every tone gain of the model within 1.5 dB at each corner
 INTEGRAL_RATIO = {12: 85, 14: 73, 16: 64}   # round(1024 / N): integral step p / (4 N) / 64 LSB
 COUNT_WORD = {12: 5462, 14: 4682, 16: 4096}  # ceil(2^16 / N): one trim count in the word's fraction
 
@@ -540,7 +540,7 @@ class Controller:
         if regs.overrides:
             g0, g1 = regs.gain0_override, regs.gain1_override
             gains = dict(kp_m=g0 & 15, kp_e=g0 >> 4 & 15, ki_m=g0 >> 8 & 15, ki_e=g0 >> 12 & 15,
-                         kit_m=g1 >> 8 & 15, kit_e=g1 >> 12 & 15, p=g1 & 31)
+                         kit_m=g1 >> 8 & 15, kit_e=g1 >> 12 & 15, p=g1 & 63)
         else:
             gains = dict(self.design)
         p_next = P_START[n_request] if state == DESIGN else p_from_quotient(self.p_divider.quotient, n_request)

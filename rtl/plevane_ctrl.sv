@@ -96,9 +96,9 @@ module plevane_ctrl (
 
   function automatic logic [5:0] p_start(input logic [1:0] code);
     case (code)
-      2'd0:    return 6'd46;
-      2'd1:    return 6'd49;
-      default: return 6'd52;
+      2'd0:    return 6'd35;
+      2'd1:    return 6'd38;
+      default: return 6'd40;
     endcase
   endfunction
 

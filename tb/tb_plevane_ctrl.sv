@@ -846,8 +846,8 @@ module tb_plevane_ctrl;
       step();
     step(10);
     apb_read(GAIN1, read_value);
-    `CHECK(read_value[5:0] == (dut.p_quotient > 6'd52 ? dut.p_quotient : 6'd52),
-          $sformatf("%0.0f ps: p %0d for a measurement of %0d and a start of 52", noise_ps, read_value[5:0],
+    `CHECK(read_value[5:0] == (dut.p_quotient > 6'd40 ? dut.p_quotient : 6'd40),
+          $sformatf("%0.0f ps: p %0d for a measurement of %0d and a start of 40", noise_ps, read_value[5:0],
                     dut.p_quotient));
     p = int'(dut.p_quotient);
     `CHECK(lock && !lol && count < 34000, $sformatf("%0.0f ps: lock %b lol %b, measurement after %0d cycles",
@@ -859,8 +859,8 @@ module tb_plevane_ctrl;
     bang_bang_gain(12.0, p_low);
     bang_bang_gain(24.0, p_high);
     // 0.8 / sigma for the bang-bang gain gives p = 0.087 / (Kbb 0.078 ps) = 33 at 24 ps, which the
-    // measurement gives; p itself stays at its start value of 52, the least that holds lock against the
-    // DCO's noise. At 4 and 8 ps the loop's own steps at p = 52 set the phase error, not the plant's jitter.
+    // measurement gives; p itself stays at its start value of 40, which the model sets for the DCO's
+    // noise. At 4 and 8 ps the loop's own steps at p = 40 set the phase error, not the plant's jitter.
     `CHECK(p_high >= 25 && p_high <= 42 && real'(p_high) / p_low >= 1.4 && real'(p_high) / p_low <= 2.4,
           $sformatf("p %0d at 12 ps and %0d at 24 ps", p_low, p_high));
     $display("bang-bang gain: measured p %0d quarter counts at 12 ps of jitter, %0d at 24 ps", p_low, p_high);
@@ -917,9 +917,9 @@ module tb_plevane_ctrl;
       #(PERIOD / 2);
       magnitude = dut.step < 0 ? -dut.step : dut.step;
       if (cycle < 48)
-        `CHECK(magnitude == 37 || magnitude == 89, $sformatf("pull-in cycle %0d: step %0d for p 52", cycle, dut.step));
+        `CHECK(magnitude == 43 || magnitude == 83, $sformatf("pull-in cycle %0d: step %0d for p 40", cycle, dut.step));
       else
-        `CHECK(magnitude == 26 || magnitude == 78, $sformatf("tracking cycle %0d: step %0d for p 52", cycle, dut.step));
+        `CHECK(magnitude == 20 || magnitude == 60, $sformatf("tracking cycle %0d: step %0d for p 40", cycle, dut.step));
       `CHECK(!lock, $sformatf("lock during the pull-in, cycle %0d", cycle));
       @(posedge clk);
       #2;

@@ -244,8 +244,8 @@ def test_model_locks_at_every_ratio():
 # LOOP BENCH WRAPPER
 
 @pytest.mark.parametrize("parameter, value, refused", [
-    ("GAIN1", 0x8810, False), ("GAIN1", 0x8811, True), ("GAIN0", 0x1568, True), ("GAIN0", 0x68AD, False),
-    ("NSEL", 3, True)])
+    ("GAIN1", 0x8810, False), ("GAIN1", 0x8811, False), ("GAIN1", 0x883F, False), ("GAIN1", 0x8850, True),
+    ("GAIN1", 0x8310, True), ("GAIN0", 0x1568, True), ("GAIN0", 0x68AD, False), ("NSEL", 3, True)])
 def test_loop_top_refuses_what_a_write_would_refuse(tmp_path, parameter, value, refused):
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")) + [str(ROOT / "benches" / "loop_top.sv")]
     target = tmp_path / "loop_top.vvp"

@@ -203,7 +203,7 @@ def test_current_shaping_at_dc_is_exponent_over_current():
 def test_fine_ratios_of_known_currents():
     fine = model.cell_text("dco_fine_dac")
     _, cells = model.split_fine_dac(fine)
-    _, body = model.subckt(fine, "dco_fine_dac")
+    _, body = model.subckt_body(fine, "dco_fine_dac")
     model_of = {line.split()[0]: [t for t in line.split()[1:] if "=" not in t][-1] for line in body}
     lsb = 0.15e-6
     currents = {}

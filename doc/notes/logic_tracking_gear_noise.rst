@@ -101,6 +101,12 @@ values are constants for this noise. Once the bias's and the vbn diode's noise a
 sigma_theta falls to a few ps, the needed p to 6 to 11, and the start values and floor should come
 down with them (``P_START`` in ``model/logic.py``, ``p_start`` in ``rtl/plevane_ctrl.sv``).
 
+That third attempt was built: the bias filter's corner and the vbn diode's noise were cut as proposed in
+the note *Supply noise against the jitter budget*. The linear p for 1.0 MHz came down only to 15 to 21,
+and no start value gave the bandwidth row at tt and ss together. The start values are now 35, 38 and 40,
+which meet the peaking row at every corner and N with the loop near 5 MHz. The figures and the causes are
+in the note *Tracking bandwidth with the quieter bias and vbn branch*.
+
 Band hops with this noise
 -------------------------
 

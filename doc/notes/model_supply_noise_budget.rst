@@ -6,9 +6,10 @@ and the filtered bias 1 ps, against a row of 15 ps at ss (stretch 11 ps). With t
 ring stays inside its share, and the supply side does not.
 
 The figures below are the linear estimate of ``linear_jitter`` in ``model/plevane.py``, on the parameters
-that the model bench wrote from its block runs on the schematic that wrote
-``model/corners/ss.toml`` and ``tt.toml`` (``signoff sim signoff/plevane.toml model --corner ss`` and ``--corner tt``). They
-come from the model, and they are estimates from simulated sensitivities and device noise. The command is
+that the model bench wrote from its block runs on the schematic (``signoff sim signoff/plevane.toml model
+--corner ss`` and ``--corner tt``), on the cells before the changes proposed here. Those runs wrote the
+corner files of that revision. The figures come from the model, and they are estimates from simulated
+sensitivities and device noise. The command is
 
     python3 doc/figures/model_plots.py RUN/spec/model/CORNER --label LABEL --proposal
 
@@ -70,6 +71,32 @@ without a model of it.
 What remains after both is the ring, the band DAC and the starve mirror, 4 to 5.5 ps each. The DAC's and
 the mirror's share come from the flicker of devices whose area is set by the DAC's range.
 
-The model itself locks with a loop near 5 MHz (see ``doc/model.rst``), where the jitter at ss is 8.1 to
-9.9 ps as drawn. These changes matter once the tracking gear brings the loop into its row of 0.7 to
-1.4 MHz. The cells were not changed.
+The model itself locked with a loop near 5 MHz (see ``doc/model.rst``), where the jitter at ss was 8.1 to
+9.9 ps before these changes. They matter once the tracking gear brings the loop into its row of 0.7 to
+1.4 MHz.
+
+Built
+-----
+
+Both changes were then built as proposed, in ``bias_bmult`` and ``dco_ring``. The model bench, run again
+on the new cells at each corner (``PLEVANE_WRITE_CORNERS=1 signoff sim signoff/plevane.toml model --corner
+C``), gives at 1.0 MHz (model):
+
+==============  ==============  ==============  ==============
+group           tt              ss              ff
+==============  ==============  ==============  ==============
+vbn diode       5.6 to 6.7      4.0 to 5.0      6.9 to 8.4
+bias            2.7 to 2.8      1.7             4.0 to 4.1
+ring            4.7 to 6.2      5.1 to 6.3      10.2 to 13.6
+starve mirror   4.5 to 5.4      3.5 to 4.5      5.1 to 6.0
+band DAC        5.5 to 6.6      4.1 to 5.1      6.6 to 7.9
+fine DAC        1.5 to 2.1      1.1 to 1.7      1.6 to 2.3
+sum             10.6 to 13.0    8.6 to 10.8     15.5 to 19.3
+==============  ==============  ==============  ==============
+
+At ss the sum is 8.6 to 10.8 ps against the 8.4 to 10.7 ps estimated above, and the bias and the vbn diode
+came out as estimated. The bias is still 1.7 times its budget of 1 ps at ss. The ring's own share at ss
+rose from 4.3 to 5.5 ps to 5.1 to 6.3 ps, which we have not explained. At tt the sum fell from 18.0 to
+20.9 ps to 10.6 to 13.0 ps. At ff the ring's own devices now dominate. The block benches, the filter's
+new corner and what the tracking gear made of this are in the notes *Bias filter corner moved to 2.5 to
+5 kHz* and *Tracking bandwidth with the quieter bias and vbn branch*.

@@ -29,47 +29,55 @@ names its bench, which `signoff sim signoff/plevane.toml BENCH --corner C` runs,
 revision ran the same benches for the rows it judges.
 
 Rows of the specification and of the project's own configuration. Three figures for the model are N = 12, 14
-and 16. The `tdc_sweep` at ss and ff and the `dco`, `fine` and `phases` benches ran once on this revision
-with `signoff sim`, outside CI (`doc/tdc_sweep.rst`, `doc/dco_benches.rst`).
+and 16. The `tdc_sweep` at ss and ff and the `dco`, `fine` and `phases` benches ran with `signoff sim`,
+outside CI (`doc/tdc_sweep.rst`, `doc/dco_benches.rst`). The vbn branch of the ring was made four times
+wider in this revision. The `dco` bench at tt and ss, and `fine` and `phases` at tt, ran again on it; the
+figures marked (a) were run on the previous vbn branch and were not repeated.
 
 | row | limit | tt | ss | ff | source and run |
 |---|---|---|---|---|---|
-| dco_bottom | ≤ 600 MHz | 453 MHz | 438 MHz | 527 MHz | schematic, `dco`, outside CI |
-| dco_top | ≥ 800 MHz | 1268 MHz | 1038 MHz | 1626 MHz | schematic, `dco`, outside CI |
-| band_overlap | ≥ 3 % | 4.22 % | 3.19 % | 3.29 % | schematic, `dco`, outside CI |
-| fine_step | ≤ 250 kHz | 171 kHz, one sample | 122 kHz, no mismatch | 189 kHz, three samples | schematic, `fine`, outside CI |
-| fine_monotonic | ≥ 0 LSB | 0.926 LSB, one sample | 0.973 LSB, no mismatch | 0.877 LSB, three samples | schematic, `fine`, outside CI |
-| fine_dnl | ≤ 1 LSB | 0.101 LSB, one sample | 0.030 LSB, no mismatch | 0.137 LSB, three samples | schematic, `fine`, outside CI |
-| phase_spacing | ≤ 10 ps | 3.48 ps, five samples | 3.16 ps, two samples | 4.27 ps, five samples | schematic, `phases`, outside CI |
-| duty_low | ≥ 48 % | 49.35 %, five samples | 50.08 %, two samples | 49.57 %, five samples | schematic, `phases`, outside CI |
-| duty_high | ≤ 52 % | 50.08 %, five samples | 50.69 %, two samples | 50.45 %, five samples | schematic, `phases`, outside CI |
-| jitter | ≤ 15 ps at ss | | 9.94, 8.78, 8.06 ps | | model, `model` |
-| jitter_stretch | ≤ 11 ps at ss | | 9.94, 8.78, 8.06 ps | | model, `model` |
-| lock_time | ≤ 10 µs | 8.10, 7.60, 8.34 µs | 8.20, 8.40, 7.64 µs | 7.52, 8.80, 8.40 µs | model, `model` |
-| bandwidth | 0.7 to 1.4 MHz | 5.11, 5.17, 5.10 MHz, missed | 5.32, 5.23, 5.30 MHz, missed | 5.06, 5.09, 5.04 MHz, missed | model, `model` |
-| peaking | ≤ 1.5 dB | 0.92, 1.40, 1.24 dB | 1.20, 1.33, 1.64 dB, missed | 2.69, 2.61, 2.27 dB, missed | model, `model` |
-| lock_tt, lock_tt_wander, power | 100 ppm, 100 ps, 22 mW | no figure: the run reached tracking at 1.67 µs and the deck stops at 2.6 µs, see `doc/loop_tt.rst` | | | schematic, `make loop`, outside CI |
-| lock, lock_wander, model_agreement | | not built | not built | not built | two-run form of `loop` |
+| dco_bottom | ≤ 600 MHz | 453 MHz | 438 MHz | 527 MHz (a) | schematic, `dco`, outside CI |
+| dco_top | ≥ 800 MHz | 1268 MHz | 1038 MHz | 1626 MHz (a) | schematic, `dco`, outside CI |
+| band_overlap | ≥ 3 % | 4.29 % | 3.20 % | 3.29 % (a) | schematic, `dco`, outside CI |
+| fine_step | ≤ 250 kHz | 171 kHz, two samples | 122 kHz, no mismatch (a) | 189 kHz, three samples (a) | schematic, `fine`, outside CI |
+| fine_monotonic | ≥ 0 LSB | 0.926 LSB, two samples | 0.973 LSB, no mismatch (a) | 0.877 LSB, three samples (a) | schematic, `fine`, outside CI |
+| fine_dnl | ≤ 1 LSB | 0.107 LSB, two samples | 0.030 LSB, no mismatch (a) | 0.137 LSB, three samples (a) | schematic, `fine`, outside CI |
+| phase_spacing | ≤ 10 ps | 2.50 ps, two samples | 3.16 ps, two samples (a) | 4.27 ps, five samples (a) | schematic, `phases`, outside CI |
+| duty_low | ≥ 48 % | 49.51 %, two samples | 50.08 %, two samples (a) | 49.57 %, five samples (a) | schematic, `phases`, outside CI |
+| duty_high | ≤ 52 % | 50.02 %, two samples | 50.69 %, two samples (a) | 50.45 %, five samples (a) | schematic, `phases`, outside CI |
+| jitter | ≤ 15 ps at ss | | 7.72, 6.74, 6.14 ps | | model, `model` |
+| jitter_stretch | ≤ 11 ps at ss | | 7.72, 6.74, 6.14 ps | | model, `model` |
+| lock_time | ≤ 10 µs | 7.38, 7.46, 7.38 µs | 8.58, 7.96, 7.94 µs | 6.88, 7.44, 7.34 µs | model, `model` |
+| bandwidth | 0.7 to 1.4 MHz | 5.20, 5.29, 5.23 MHz, missed | 5.11, 5.13, 4.96 MHz, missed | 4.77, 4.81, 4.90 MHz, missed | model, `model` |
+| peaking | ≤ 1.5 dB | 1.16, 1.18, 1.15 dB | 1.20, 1.20, 1.27 dB | 1.28, 1.17, 1.47 dB | model, `model` |
+| lock_tt, lock | ≤ 100 ppm | 11.7 ppm | 4.4 ppm | no figure, time-out | schematic, `loop`, settling run |
+| lock_tt_wander, lock_wander | ≤ 100 ps | 18.4 ps | 15.5 ps | no figure, time-out | schematic, `loop`, settling run |
+| power | ≤ 22 mW at tt | 11.60 mW | 10.98 mW | no figure, time-out | schematic, `loop`, transistor run |
+| model_agreement | ≤ 20 % | 4.2 % | 7.3 % | no figure, time-out | schematic and model, `loop`, transistor run |
+| loop_count | 0 cycles | 0 | 0 | no figure, time-out | schematic, `loop`, transistor run |
+| loop_correction | towards lock | 1 | 1 | no figure, time-out | schematic, `loop`, transistor run |
 | logic_bench | 0 failures | 0 | | | RTL around the model, `logic` |
 | logic_calfail | ≥ 1 case | 4 cases | | | RTL around the model, `logic` |
 | logic_reset | 0 bits | 0 bits | | | Icarus, `logic` |
 | flow_routed, flow_setup, flow_hold | | not built | | | |
 | bias_current | 4.25 to 5.75 µA | 4.97 to 5.17 µA | 4.87 to 5.15 µA | 5.00 to 5.22 µA | schematic, `bias`, -40 and 125 °C, 1.71 and 1.89 V |
 | bias_ready | ≤ 1.5 µs | 1.19 µs | 1.40 µs | 1.01 µs | schematic, `bias`, as above |
-| bias_filter_corner | 10 to 20 kHz | 12.9 to 14.8 kHz | 10.4 to 11.8 kHz | 16.5 to 19.1 kHz | schematic, `bias_noise`, three loads |
+| bias_filter_corner | 2.5 to 5 kHz | 3.23 to 3.70 kHz | 2.60 to 2.94 kHz | 4.12 to 4.77 kHz | schematic, `bias_noise`, three loads |
 | band_latch | holds and loads | holds and loads | holds and loads | holds and loads | schematic, `band_dac` |
 | carry_overshoot | ≤ 0.25 LSB | 0 LSB | 0 LSB | 0 LSB | schematic, `fine_carry` |
 | divider_sequence | 0 states | 0 | 0 | 0 | schematic, `divider` |
 | tdc_monotonic | 0 steps | 0 | 0, outside CI | 0, outside CI | schematic, `tdc_sweep` |
 | tdc_whole_cycle | 0 edges | 0 | 0, outside CI | 0, outside CI | schematic, `tdc_sweep` |
-| band_hop_excursion | ≤ 62 ps | 50.3 ps | | | RTL around the model, `logic` |
+| band_hop_excursion | ≤ 62 ps | 44.9 ps | | | RTL around the model, `logic` |
 
 Rows not met or not run in CI stand in `signoff/pending` with their reasons. In short: the DCO's own
 benches run at two to eighteen times their CPU budgets, so `dco`, `fine` and `phases` run outside CI and are
-recorded in `doc/dco_benches.rst`; the model's loop sits near 5 MHz instead of 0.7 to 1.4 MHz, because the
-bias's and the vbn diode's flicker force a large tracking gain (`doc/notes/logic_tracking_gear_noise.rst`);
-the whole transistor loop now takes about two hours at tt and runs outside CI (`make loop`,
-`doc/loop_tt.rst`), and its two-run form for every corner is not built.
+recorded in `doc/dco_benches.rst`. The model's loop sits near 5 MHz instead of 0.7 to 1.4 MHz after three
+recorded attempts, the last with a quieter bias filter and vbn branch: no start value of the tracking gain
+gives the bandwidth row at tt and ss together (`doc/notes/model_tracking_bandwidth_quiet_supply.rst`). The
+`loop` bench closes the loop in the specification's two-run form (`doc/loop.rst`) and meets its rows at tt
+and ss, but at ff its transistor run stops converging and the bench does not finish within its 30 minutes
+(`doc/notes/loop_ff_run_time.rst`).
 
 Block figures at tt, ss and ff are in the datasheet (`doc/datasheet.rst`), the crossings in
 `doc/crossings.rst`, the TDC sweep in `doc/tdc_sweep.rst` and the model's figures and plots in
@@ -82,7 +90,8 @@ code):
 
     make test
 
-Run the whole transistor loop at the typical corner (about two hours on one core):
+Run the whole transistor loop at the typical corner (about two hours on one core; `doc/loop_tt.rst`
+records the previous revision's run):
 
     make loop
 
