@@ -175,10 +175,10 @@ Cases from the review of the first loop
    * - F5
      - Flicker of the vbn diode and of short N starve devices.
      - serious
-     - The vbn diode is 14/1 µm and the N starve devices 48/1 µm, and the model takes the vbn diode's .noise.
-     - The model's jitter row at ss is met (8.1 to 9.9 ps). The vbn diode is still the largest source in a
-       1 MHz loop (8 to 10 ps at ss), and a branch four times wider is proposed in
-       ``doc/notes/model_supply_noise_budget.rst``.
+     - The vbn diode is 56/1 µm at twice the starve diode's current and the N starve devices 48/1 µm, and
+       the model takes the vbn diode's .noise.
+     - The model's jitter row at ss is met (6.1 to 7.7 ps). The wider vbn branch cut the diode's share in a
+       1 MHz loop at ss from 7.9 to 9.9 ps to 4.0 to 5.0 ps (``doc/notes/model_supply_noise_budget.rst``).
    * - F6
      - Comparator windows ran long at ss, and the carry F = 103 to 104 stepped 0.25 LSB.
      - serious

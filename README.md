@@ -109,10 +109,11 @@ The project is judged by `signoff`, a sign-off tool that this project needs and 
 `make test` and then `signoff run signoff/plevane.toml`, and prints `signoff/pending`, the list of rows,
 cells and faults not met or not built yet. Only a run whose last line reads SIGNOFF PASS is signed off.
 This revision ends in SIGNOFF OPEN, with every failing row on the pending list. On a clean clone of
-d33a88e, with an empty HOME on an 8-core machine, `.ci/run` took 24 min 22 s of wall time and 95 CPU-minutes
-(5625 s user, 79 s system). `make test` passed (243 pytest tests and both Icarus benches), 14 of the 34 items
-of the spec check passed and every other stands in `signoff/pending`, and both fault entries failed their
-rows.
+8518197, with an empty HOME on an 8-core machine, `.ci/run` took 47 min 21 s of wall time and 224 CPU-minutes
+(13241 s user, 188 s system). `make test` passed (290 pytest tests and both Icarus benches), 18 of the 36
+items of the spec check passed and every other stands in `signoff/pending`, and both fault entries failed
+their rows. The `loop` bench at ff ran into its 30-minute time-out, as `doc/notes/loop_ff_run_time.rst`
+describes.
 
 ## Layout of the repository
 
