@@ -41,7 +41,7 @@ STEP_RESET = 48
 GAIN_NUMERATOR = 3019899      # 0.18 * 2^24: Kp = 0.18 / Kdco in 2^-12 LSB per T/32, Kdco = K / 4096
 KI_SHIFT = 4                  # Ki = Kp / 16
 K_EXPECTED = {12: 393, 14: 459, 16: 524}
-P_START = {12: 35, 14: 38, 16: 40}   # keeps every tone gain of the model within 1.5 dB at each corner
+P_START = {12: 35, 14: 38, 16: 40}   # peaking within 1.5 dB at each corner on the model bench's seed, not on every seed
 INTEGRAL_RATIO = {12: 85, 14: 73, 16: 64}   # round(1024 / N): integral step p / (4 N) / 64 LSB
 COUNT_WORD = {12: 5462, 14: 4682, 16: 4096}  # ceil(2^16 / N): one trim count in the word's fraction
 
