@@ -180,6 +180,22 @@ def supply_power(t, v, i, t_start, t_stop):
     return energy / (t_stop - t_start)
 
 
+def integral(t, y, t_start, t_stop):
+    """Trapezoidal integral of y over [t_start, t_stop], with both ends interpolated."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.shape != y.shape or t.size < 2:
+        raise ValueError("time and signal must be of equal length, two samples at least")
+    if np.isnan(t).any() or np.isnan(y).any() or math.isnan(t_start) or math.isnan(t_stop):
+        raise ValueError("time, signal or window contains NaN")
+    if not (t[0] <= t_start < t_stop <= t[-1]):
+        raise ValueError(f"window {t_start}..{t_stop} is empty or outside the waveform")
+    inside = (t > t_start) & (t < t_stop)
+    grid = np.concatenate(([t_start], t[inside], [t_stop]))
+    samples = np.interp(grid, t, y)
+    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid)))
+
+
 # WORST CASE
 
 def worst(figures, key=abs):

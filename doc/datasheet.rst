@@ -16,7 +16,7 @@ ratio, trims the loop gain from two slopes, acquires phase with a PI gear and tr
 that hops bands as the temperature drifts. Its registers and sequence are in ``doc/logic.rst``.
 
 This revision is a schematic design. No block is drawn yet, the closed loop's two-run form does not
-finish at the fast corner, and the logic's flow is not built.
+finish within its time at the fast corner, and the logic's flow is not built.
 
 Operating conditions
 --------------------
@@ -64,19 +64,19 @@ another command is named.
 ======================  ===============  =======================  =======================  =======================  ========================
 row                     limit            tt                       ss                       ff                       source, bench
 ======================  ===============  =======================  =======================  =======================  ========================
-dco_bottom              ≤ 600 MHz        453 MHz                  438 MHz                  527 MHz (a)              schematic, ``dco``
-dco_top                 ≥ 800 MHz        1268 MHz                 1038 MHz                 1626 MHz (a)             schematic, ``dco``
-band_overlap            ≥ 3 %            4.29 %                   3.20 %                   3.29 % (a)               schematic, ``dco``
-fine_step               ≤ 250 kHz        171 kHz (two samples)    122 kHz (a)              189 kHz (a)              schematic, ``fine``
-fine_monotonic          ≥ 0 LSB          0.926 LSB                0.973 LSB (a)            0.877 LSB (a)            schematic, ``fine``
-fine_dnl                ≤ 1 LSB          0.107 LSB                0.030 LSB (a)            0.137 LSB (a)            schematic, ``fine``
-phase_spacing           ≤ 10 ps          2.50 ps (two samples)    3.16 ps (a)              4.27 ps (a)              schematic, ``phases``
-duty_low                ≥ 48 %           49.51 %                  50.08 % (a)              49.57 % (a)              schematic, ``phases``
-duty_high               ≤ 52 %           50.02 %                  50.69 % (a)              50.45 % (a)              schematic, ``phases``
-jitter (at ss)          ≤ 15 ps                                   6.14 to 7.72 ps                                   model, ``model``
-lock_time               ≤ 10 µs          7.38 to 7.46 µs          7.94 to 8.58 µs          6.88 to 7.44 µs          model, ``model``
-bandwidth               0.7 to 1.4 MHz   5.20 to 5.29 MHz         4.96 to 5.13 MHz         4.77 to 4.90 MHz         model, ``model``
-peaking                 ≤ 1.5 dB         1.15 to 1.18 dB          1.20 to 1.27 dB          1.17 to 1.47 dB          model, ``model``
+dco_bottom              ≤ 600 MHz        453 MHz                  438 MHz                  526 MHz                  schematic, ``dco``
+dco_top                 ≥ 800 MHz        1268 MHz                 1038 MHz                 1626 MHz                 schematic, ``dco``
+band_overlap            ≥ 3 %            4.29 %                   3.20 %                   3.63 %                   schematic, ``dco``
+fine_step               ≤ 250 kHz        171 kHz (a)              122 kHz (a)              189 kHz (a)              schematic, ``fine``
+fine_monotonic          ≥ 0 LSB          0.926 LSB (a)            0.973 LSB (a)            0.877 LSB (a)            schematic, ``fine``
+fine_dnl                ≤ 1 LSB          0.107 LSB (a)            0.030 LSB (a)            0.137 LSB (a)            schematic, ``fine``
+phase_spacing           ≤ 10 ps          2.50 ps (a)              3.41 ps                  4.27 ps (a)              schematic, ``phases``
+duty_low                ≥ 48 %           49.51 % (a)              50.08 %                  49.57 % (a)              schematic, ``phases``
+duty_high               ≤ 52 %           50.02 % (a)              50.69 %                  50.45 % (a)              schematic, ``phases``
+jitter (at ss)          ≤ 15 ps                                   6.21 to 7.82 ps                                   model, ``model``
+lock_time               ≤ 10 µs          7.38 to 7.50 µs          7.98 to 8.58 µs          7.08 to 7.30 µs          model, ``model``
+bandwidth               0.7 to 1.4 MHz   5.22 to 5.30 MHz         5.05 to 5.14 MHz         4.83 to 5.08 MHz         model, ``model``
+peaking                 ≤ 1.5 dB         1.23 to 1.32 dB          1.06 to 1.21 dB          1.35 to 1.62 dB          model, ``model``
 logic_bench             0 failures       0                                                                          RTL and model, ``logic``
 logic_calfail           ≥ 1 case         4                                                                          RTL and model, ``logic``
 logic_reset             0 bits           0                                                                          Icarus, ``logic``
@@ -87,22 +87,23 @@ carry_overshoot         ≤ 0.25 LSB       0 LSB                    0 LSB       
 tdc_monotonic           0 steps          0                        0                        0                        schematic, ``tdc_sweep``
 tdc_whole_cycle         0 edges          0                        0                        0                        schematic, ``tdc_sweep``
 band_hop_excursion      ≤ 62 ps          44.9 ps                                                                    RTL and model, ``logic``
-lock_tt, lock           ≤ 100 ppm        11.7 ppm                 4.4 ppm                  no figure (b)            schematic, ``loop``, settling run
-lock_tt_wander,         ≤ 100 ps         18.4 ps                  15.5 ps                  no figure (b)            schematic, ``loop``, settling run
+lock_tt, lock           ≤ 100 ppm        6.19 ppm                 2.92 ppm                 7.91 ppm (b)             schematic, ``loop``, settling run
+lock_tt_wander,         ≤ 100 ps         6.55 ps                  7.39 ps                  23.3 ps (b)              schematic, ``loop``, settling run
 lock_wander
-power                   ≤ 22 mW at tt    11.60 mW                 10.98 mW                 no figure (b)            schematic, ``loop``, transistor run
-model_agreement         ≤ 20 %           4.2 %                    7.3 %                    no figure (b)            schematic and model, ``loop``
-loop_count              0 cycles         0                        0                        no figure (b)            schematic, ``loop``, transistor run
-loop_correction         towards lock     1                        1                        no figure (b)            schematic, ``loop``, transistor run
+power                   ≤ 22 mW at tt    11.54 mW                 10.92 mW                 12.42 mW (b)             schematic, ``loop``, transistor run
+model_agreement         ≤ 20 %           4.30 %                   7.40 %                   6.76 % (b)               schematic and model, ``loop``
+loop_count              0 cycles         0                        0                        0 (b)                    schematic, ``loop``, transistor run
+loop_correction         towards lock     1                        1                        1 (b)                    schematic, ``loop``, transistor run
 ======================  ===============  =======================  =======================  =======================  ========================
 
-(a) Run on the previous vbn branch of the ring, before it was made four times wider, and not repeated. The
-reruns at tt moved dco_bottom by 0.1 MHz, band_overlap from 4.22 to 4.29 % and the phase spacing from 3.48
-to 2.50 ps, and the ss rerun of ``dco`` moved band_overlap from 3.19 to 3.20 %.
+(a) Run on an earlier revision and not repeated: the fine rows and the tt and ff phases rows before the
+TDC's dummy inputs became gate capacitors, which moves each phase's load by under 0.5 % of a flop's
+charge (``doc/notes/tdc_dummy_outputs.rst``), and the ff phases rows also before the ring's vbn branch was
+made four times wider.
 
-(b) At ff the ``loop`` bench does not finish within its 30 minutes. Its transistor run stops converging at
-9 ns (``doc/notes/loop_ff_run_time.rst``). Run outside CI with a longer time-out, the settling run gave
-5.8 ppm and 27.1 ps.
+(b) At ff the ``loop`` bench does not finish within its 30 minutes, so CI's run of it fails there
+(``doc/notes/loop_ff_run_time.rst``). The ff figures come from a run of the same script outside CI with a
+time-out of 100 minutes (``doc/loop.rst``).
 
 The ``dco``, ``fine`` and ``phases`` benches and the TDC sweep at ss and ff ran with ``signoff sim``
 outside CI (``doc/dco_benches.rst`` and ``doc/tdc_sweep.rst``). The bias rows hold at -40 and 125 °C and at
@@ -121,18 +122,19 @@ time counts from reset, with the bias's start-up at that corner.
 =============  =======================  =======================  =======================
 figure         tt, N = 12 / 14 / 16     ss                       ff
 =============  =======================  =======================  =======================
-lock time      7.38 / 7.46 / 7.38 µs    8.58 / 7.96 / 7.94 µs    6.88 / 7.44 / 7.34 µs
-jitter         8.85 / 7.91 / 7.28 ps    7.72 / 6.74 / 6.14 ps    14.3 / 12.1 / 10.8 ps
-bandwidth      5.20 / 5.29 / 5.23 MHz   5.11 / 5.13 / 4.96 MHz   4.77 / 4.81 / 4.90 MHz
-peaking        1.16 / 1.18 / 1.15 dB    1.20 / 1.20 / 1.27 dB    1.28 / 1.17 / 1.47 dB
+lock time      7.38 / 7.50 / 7.38 µs    8.58 / 7.98 / 8.20 µs    7.08 / 7.18 / 7.30 µs
+jitter         8.63 / 7.85 / 7.18 ps    7.82 / 6.85 / 6.21 ps    11.8 / 10.3 / 9.33 ps
+bandwidth      5.22 / 5.30 / 5.27 MHz   5.11 / 5.14 / 5.05 MHz   4.83 / 5.08 / 4.99 MHz
+peaking        1.24 / 1.23 / 1.32 dB    1.06 / 1.21 / 1.20 dB    1.62 / 1.49 / 1.35 dB
 =============  =======================  =======================  =======================
 
 Jitter is rms, integrated from 10 kHz to 25 MHz. The specification states it at ss. The bandwidth lies near
 5 MHz at every corner, outside the 0.7 to 1.4 MHz of the row. The bias filter and the vbn branch were
 rebuilt for lower noise, but no start value of the tracking gear's p gives the row at tt and ss together,
-so p starts where the peaking row is met (``doc/notes/model_tracking_bandwidth_quiet_supply.rst``, the
-third recorded attempt). The plots below were drawn from the model bench's runs before that change and
-were not redrawn.
+so p starts where the peaking row was met on the model's seed (``doc/notes/model_tracking_bandwidth_quiet_supply.rst``,
+the third recorded attempt). On this revision the peaking at ff is 1.62 dB at N = 12 on that seed and 1.68
+to 2.77 dB on three others, so the peaking row is missed at ff. The plots below are drawn by ``doc/figures/model_plots.py`` from this revision's
+model bench runs at tt and ss (``signoff sim signoff/plevane.toml model --corner tt``, likewise ss).
 
 .. image:: figures/model_tuning_tt.png
 
@@ -145,10 +147,10 @@ integrator and phase error from reset at N = 16, and the noise plot each source 
 behind the linear loop at 1.0 MHz. ``doc/figures/model_plots.py`` draws them, and the other corners, from a
 model bench run.
 
-The whole transistor loop at tt (schematic, ``make loop``, on the previous revision's vbn branch and bias
-filter) reached the tracking gear 1.67 µs after it closed and held its phase error within the two bins
-beside the lock point from there, but stopped before the microsecond of tracking that its rows measure over
-(``doc/loop_tt.rst``). It has not been run on this revision.
+The whole transistor loop at tt (schematic, ``make loop`` on this revision) closed with half a DCO cycle
+of phase error, reached the tracking gear 0.90 µs later and held its phase error within the two bins beside
+the lock point for the microsecond after, with 28.9 ppm of ratio error, 22.4 ps of wander and 11.62 mW
+(``doc/loop_tt.rst``).
 
 .. image:: figures/loop_lock_tt.png
 
@@ -179,16 +181,17 @@ divider settling of s           332 ps                      438 ps              
 divider power                   0.56 mW                     0.52 mW                     0.61 mW
 sense flop clock to q           148 ps                      200 ps                      116 ps
 sense flop aperture             16 ps                       24 ps                       14 ps
-split delay τs                  78.4 ps                     99.4 ps                     64.8 ps
+split delay τs                  78.2 ps                     99.4 ps                     64.8 ps
+dummy flop input charge error   0.17 %                      0.18 %                      0.45 %
 ==============================  ==========================  ==========================  ==========================
 
 Benches: ``bias``, ``band_dac``, ``fine_dac``, ``fine_carry``, ``ring`` (ideal starve current, every phase
-loaded as in the core), ``divider``, ``sa_flop`` and ``tdc``. The bias figures are at each corner's own
+loaded as in the core), ``divider``, ``sa_flop``, ``tdc`` and ``tdc_dummies``. The bias figures are at each corner's own
 temperature and supply, and ss runs at 125 °C and ff at -40 °C.
 
 Figures not yet measured
 ------------------------
 
-The closed loop's transistor run at ff, the reference spur, the logic's routed timing and every figure of an
-extracted layout are not measured yet. They stand in ``signoff/pending`` with their
+The reference spur, the logic's routed timing and every figure of an extracted layout are not measured
+yet. They stand in ``signoff/pending`` with their
 reasons.

@@ -11,6 +11,37 @@ definitions stood in ``signoff/plevane.toml``. A run named "no mismatch" used ``
 mismatch rows out of signoff's verdict, so its verdicts below are ours, against the specification's
 limits.
 
+Runs of this revision
+---------------------
+
+The TDC's dummy inputs became gate capacitors in this revision (``doc/notes/tdc_dummy_outputs.rst``), which
+changes the load on every phase by under 0.5 % of a flop's charge. These runs are on this revision's cells,
+with ``signoff sim -j 1 benches/long.toml BENCH --corner C`` (``--samples 2 -j 2`` for the phases at ss),
+beside three to seven other simulations. The tables further below hold the runs of earlier revisions.
+
+======  ===========  ===========  ===========  ============  ===========  =======
+corner  f_bottom     f_top        overlap_min  table_err     runs         CPU
+======  ===========  ===========  ===========  ============  ===========  =======
+tt      453.06 MHz   1268.09 MHz  4.292 %      0.144 %       8 in 6       17.8
+ss      437.61 MHz   1037.52 MHz  3.197 %      0.271 %       9 in 6       18.0
+ff      526.10 MHz   1626.31 MHz  3.629 %      0.386 %       8 in 6       24.2
+======  ===========  ===========  ===========  ============  ===========  =======
+
+Every dco row is met at every corner. The least overlap lies between bands 13 and 14 at tt, 48 and 49 at
+ss and 4 and 5 at ff. At tt the code (13, 255) and at ff both codes of the pair (4, 255) and (5, 0) were
+not run directly: the pair moved after the bench's last round, and the figure rests on the table, which
+the deciding runs matched within 0.144 and 0.386 %. At ss 3.197 % meets the row by 0.20 points.
+
+======  ======  ==============  ==============  ==============  ==========  ============  =======
+corner  sample  spacing_err     duty_min        duty_max        f_mhz       code          CPU
+======  ======  ==============  ==============  ==============  ==========  ============  =======
+tt      none    0.050 ps        49.685 %        49.701 %        801.67      36, F 116     7.4
+ss      1       3.409 ps        50.211 %        50.559 %        796.77      48, F 116     8.2
+ss      2       2.672 ps        50.075 %        50.691 %        801.29      47, F 108     7.4
+======  ======  ==============  ==============  ==============  ==========  ============  =======
+
+The phases rows are met in every run. The fine bench was not run on this revision.
+
 dco
 ---
 

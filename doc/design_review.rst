@@ -229,11 +229,15 @@ Cases from the review of the first loop
      - serious
      - The two-run form of the loop, a budget for each bench, and the whole loop as a make target.
      - Partly met. The ``loop`` bench is the two-run form in CI at every corner (``doc/loop.rst``). At tt
-       it took 23 minutes of wall time and 32 CPU-minutes, and at ss 21 and 31. At ff it exceeds its 30
-       minutes: the decks need three times tt's Newton iterations a time point, the settling run took 33
-       minutes, and the transistor run stopped converging at 9 ns (``doc/notes/loop_ff_run_time.rst``).
-       The whole loop at tt runs from ``make loop`` outside CI (``doc/loop_tt.rst``). The ``dco``, ``fine``
-       and ``phases`` benches run at two to eighteen times their budgets (``doc/dco_benches.rst``).
+       it took 23.5 minutes of wall time and 33 CPU-minutes, and at ss 21.6 and 31.5. At ff it exceeds its 30
+       minutes (``doc/notes/loop_ff_run_time.rst``). The TDC's dummy inputs, inverters with bare outputs,
+       tripled the Newton iterations of every ff deck that holds the phase loads. They are now gate
+       capacitors of the same charge (row ``dummy_charge``, ``doc/notes/tdc_dummy_outputs.rst``), which
+       brought the presets at ff from 20 to 6 minutes and the ``dco`` bench at ff from 46 to 24
+       CPU-minutes, but the settling and transistor runs, which hold the real TDC, still take about four
+       times tt's CPU a simulated nanosecond at ff. The whole loop at tt runs from ``make loop`` outside CI
+       (``doc/loop_tt.rst``). The ``dco``, ``fine`` and ``phases`` benches run at three to seven times
+       their budgets and stay outside CI (``doc/notes/bench_run_time.rst``, ``doc/dco_benches.rst``).
    * - F14
      - carry_overshoot read 0 when the step never reached the DAC, bad_steps read 0 for a stuck TDC, and the
        TDC rows' reason named runs that were not made.
@@ -251,8 +255,8 @@ Cases from the review of the first loop
        measured fine LSB to take back about two thirds of the +T/4 step in the run. The model runs from the
        same codes, gains and phase, with the frequency of the run's last divider cycle before the first
        acquisition code and the fine LSB of the preset runs, both at 50 points a cycle. Row
-       ``model_agreement``: 4.2 % at tt and 7.3 % at ss, and no figure at ff, where the transistor run did
-       not finish.
+       ``model_agreement``: 4.30 % at tt and 7.40 % at ss. At ff the bench runs into its 30 minutes in CI,
+       and a run outside CI gave 6.76 % (``doc/loop.rst``).
    * - F16
      - A white reference probe could not resolve bandwidth or peaking.
      - serious
@@ -266,8 +270,9 @@ Cases from the review of the first loop
      - Built in ``dco_fine_dac`` and the logic. The bandwidth row is not met after three recorded attempts,
        the last with the bias filter and vbn branch rebuilt for lower noise
        (``doc/notes/model_tracking_bandwidth_quiet_supply.rst``). No start value of p gives 0.7 to 1.4 MHz
-       at tt and ss together, so p starts at 35 to 40, the loop sits near 5 MHz and the peaking row is met
-       at every corner on the model bench's seed. The bandwidth row stands in ``signoff/pending``.
+       at tt and ss together, so p starts at 35 to 40 and the loop sits near 5 MHz. The peaking row is met
+       at tt and ss on the model bench's seed and missed at ff (1.62 dB at N = 12, and up to 2.77 dB on
+       other seeds). Both rows stand in ``signoff/pending``.
    * - F18
      - A fine unit fixed in µA failed band overlap after extraction.
      - serious

@@ -88,41 +88,38 @@ quarter cycle of phase at the third edge.
 Figures
 -------
 
-tt and ss were run with ``signoff sim signoff/plevane.toml loop --corner tt`` (and ss) on the schematic,
-with at most three of our simulations and up to five others on the 8-core machine. At ff the same script
-ran as a bench of a scratch configuration with a time-out of 100 minutes, because the ``loop`` bench at ff
-does not finish within its 30 (``doc/notes/loop_ff_run_time.rst``).
+tt and ss were run with ``signoff sim signoff/plevane.toml loop --corner tt`` (and ss) on the schematic of
+this revision, with the TDC's gate-capacitor dummies, beside four to six other simulations on the 8-core
+machine. At ff the same script ran as a bench of a scratch configuration with a time-out of 100 minutes,
+because the ``loop`` bench at ff does not finish within its 30 (``doc/notes/loop_ff_run_time.rst``).
 
 =============================  ==========  ==========  ==========  ========================
 figure                         tt          ss          ff          row
 =============================  ==========  ==========  ==========  ========================
-lock_ratio_ppm (settling)      11.7        4.4         5.8 *       lock, lock_tt ≤ 100
-lock_wander_ps (settling)      18.4        15.5        27.1 *      lock_wander ≤ 100
-power_mw (transistor)          11.60       10.98       none        power ≤ 22, tt
-count_errors (transistor)      0           0           none        loop_count ≤ 0
-correction_sign (transistor)   1           1           none        loop_correction ≥ 1
-model_err_pct (transistor)     4.2         7.3         none        model_agreement ≤ 20
-step taken back, transistor    71.9 %      69.9 %      none
-preset band, fine word         35, 162     45, 182     22, 143
-fine LSB at 25 ps              168.8 kHz   122.5 kHz   185.9 kHz
-DCO at the presets             799.912     799.922     none        MHz, last divider cycle
-tracking, lock (settling)      0.69, 1.33  0.85, 1.49  0.95, 1.59  µs from time zero
-CPU minutes, whole bench       31.8        30.9        76.2
-wall minutes, whole bench      22.9        20.6        53.0
+lock_ratio_ppm (settling)      6.19        2.92        7.91        lock, lock_tt ≤ 100
+lock_wander_ps (settling)      6.55        7.39        23.3        lock_wander ≤ 100
+power_mw (transistor)          11.54       10.92       12.42       power ≤ 22, tt
+count_errors (transistor)      0           0           0           loop_count ≤ 0
+correction_sign (transistor)   1           1           1           loop_correction ≥ 1
+model_err_pct (transistor)     4.30        7.40        6.76        model_agreement ≤ 20
+step taken back, transistor    72.0 %      69.9 %      59.3 %
+preset band, fine word         35, 162     45, 182     22, 146
+fine LSB at 25 ps              168.8 kHz   122.5 kHz   185.8 kHz
+DCO at the presets             799.912     799.919     800.134     MHz, last divider cycle
+tracking, lock (settling)      0.63, 1.27  0.85, 1.49  0.61, 1.25  µs from time zero
+CPU minutes, whole bench       32.9        31.5        83.4
+wall minutes, whole bench      23.5        21.6        61.8
 =============================  ==========  ==========  ==========  ========================
 
-The presets took 5.4 minutes at tt, 4.1 at ss and 20.3 at ff, the settling run 9.4, 11.7 and 32.6, and the
-transistor run 17.4 and 16.4 at tt and ss (wall time of each session, with the two runs side by side).
-
-At ff the transistor run stopped converging at its first stop (9 ns, "Too many iterations without
-convergence"), and after 20 more CPU-minutes without output it was stopped, so the bench printed nothing.
-The figures marked * were computed afterwards from the settling run's waveform with the bench's own
-``settle_figures``. A 12 ns run of the same deck without the stops converged, at 17 s of CPU a simulated
-nanosecond against 3.9 at tt, so the ten cycles alone would take over an hour at ff. The ff CPU time
-includes the stopped run.
+The presets took 5.1 minutes at tt, 4.9 at ss and 6.9 at ff, the settling run 11.7, 12.2 and 23.5, and the
+transistor run 18.4 and 16.7 at tt and ss and 54.6 at ff (wall time of each session, with the two runs
+side by side). At ff the transistor run took 12,440 time points with 983 rejected and 13.5
+Newton iterations a point, and its DCO ran 1.15 LSB over the preset runs' interpolation, which the model
+takes from the run itself. On the previous revision, with inverter dummies, the
+bench gave 11.7 ppm, 18.4 ps, 11.60 mW and 4.2 % at tt, and 4.4 ppm, 15.5 ps, 10.98 mW and 7.3 % at ss.
 
 The closing edge read θ = +1 at tt and ss, and every reference cycle held 16 rises of p0. The DCO's last
-divider cycle before the first acquisition code ran 0.24 LSB (tt) and 1.0 LSB (ss) under the preset runs'
+divider cycle before the first acquisition code ran 0.23 LSB (tt) and 1.01 LSB (ss) under the preset runs'
 interpolation.
 
 At tt the transistor run's lateness of the lock point and the model's, in ps, at the closing edge (0), the
@@ -131,13 +128,13 @@ stepped edge (2) and the last edge (10):
 ======  ===========  =======
 edge    transistor   model
 ======  ===========  =======
-0       -1.1         -1.1
-1       3.1          1.1
-2       -306.3       -308.3
-4       -291.3       -296.5
-6       -217.9       -228.4
-8       -139.0       -151.5
-10      -81.7        -94.7
+0       -0.9         -0.9
+1       3.3          1.3
+2       -306.1       -308.1
+4       -291.0       -296.3
+6       -217.4       -228.2
+8       -138.6       -151.3
+10      -81.1        -94.5
 ======  ===========  =======
 
 N = 12 at tt
@@ -160,7 +157,8 @@ What is not covered
 - The model's TDC has the ideal thresholds of ``model/corners``. The transistor TDC's own thresholds are
   measured by the TDC sweep, which the model does not take yet.
 - The settling run's DCO has no noise, so its wander is that of the loop's own limit cycle.
-- At ff the bench does not finish within its 30 minutes, and its transistor run gave no figure
-  (``doc/notes/loop_ff_run_time.rst``).
-- N = 14 was not run, and the whole loop has not been run with the gains and stop time of this bench.
+- At ff the bench does not finish within its 30 minutes, so CI's run of it fails there and its ff
+  figures come from the longer run above (``doc/notes/loop_ff_run_time.rst``).
+- N = 14 was not run. The whole loop ran once at tt with the gains and stop time of this bench
+  (``doc/loop_tt.rst``).
 - The reference spur row (``ref_spur``) has no bench. A transistor run locked with k = 4 was not built.

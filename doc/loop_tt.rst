@@ -9,16 +9,45 @@ row. CI closes the loop in the two-run form instead (``doc/loop.rst``).
 
 The logic runs with its overrides on. Since the two-run form was built, the bench sets them in Hz from the
 fine LSB that the preset runs measure: Kp of 500 kHz per T/32 with Ki = Kp/16 in the acquisition gear, and a
-proportional step of 75 kHz and an integral step of 7 kHz a cycle in the tracking gear. The bench has not
-been run with these gains. The runs below used the fixed overrides 0x68AD and 0x8810, which were chosen for
-the first loop's DCO, and a fixed stop at 2.6 µs.
+proportional step of 75 kHz and an integral step of 7 kHz a cycle in the tracking gear.
 
-Runs of this revision
----------------------
+Run of this revision
+--------------------
 
-The cells of this revision hold some 10,350 equations in the DCO alone, and the loop deck runs at about
-5 s of CPU a simulated nanosecond on a loaded machine, against 2 s for the first loop's deck. The whole run
-therefore takes about two hours, over CI's 60 minutes, and the loop now runs outside CI.
+``make loop`` on this revision's cells (schematic), with the TDC's gate-capacitor dummies, took 98 minutes
+of wall time and 93.7 CPU-minutes, beside four to seven other simulations on the 8-core machine.
+
+=============================  ==============  =====================
+figure                         value           row it would meet
+=============================  ==============  =====================
+lock_ratio_ppm                 28.9            lock_tt ≤ 100
+lock_wander_ps                 22.4            lock_tt_wander ≤ 100
+power_mw                       11.62           power ≤ 22
+presets                        band 35, F 218  171.1 kHz a fine LSB
+gains                          0x6CAC, 0x8A1E  GAIN0, GAIN1
+loop closed                    37.64 ns
+tracking gear from             0.938 µs
+=============================  ==============  =====================
+
+The loop closed with half a DCO cycle of phase error. In the acquisition gear the phase error swung
+between -1000 and +200 ps over the first 0.15 µs and then rang down by about 0.7 µs (read from the plot),
+and the gear shifted to tracking 45 reference cycles after closing. In the 50 tracking
+cycles to the stop at 1.94 µs, theta read +1 in 38 and -1 in 12, so the phase never left the two bins beside
+the lock point. The plot shows p0's edge against the reference edge once a cycle (``benches/plot_loop.py``
+on the run's waveform). Its level near -410 ps is the lock point's place in the divider cycle, T/16 before
+p4's rise in state N/2, seen from p0. The two-run form at tt on the same cells gave 6.19 ppm, 6.55 ps
+and 11.54 mW (``doc/loop.rst``).
+
+.. image:: figures/loop_lock_tt.png
+
+Earlier runs
+------------
+
+The runs below were made on the previous revision's cells with the fixed overrides 0x68AD and 0x8810, which
+were chosen for the first loop's DCO, and a fixed stop at 2.6 µs. Those cells hold some 10,350 equations in
+the DCO alone, and the loop deck ran at about 5 s of CPU a simulated nanosecond on a loaded machine, against
+2 s for the first loop's deck. The whole run therefore takes over an hour and a half, over CI's 60 minutes,
+and the loop runs outside CI.
 
 - The presets came out as band 37 and F = 106, with 5.57 MHz a band and 193 kHz a fine LSB near 800 MHz. The
   first loop's DCO had 114 kHz a fine LSB, so the acquisition gain of the override is some 1.7 times the
@@ -34,12 +63,8 @@ therefore takes about two hours, over CI's 60 minutes, and the loop now runs out
   the loop closed. In the 46 cycles of tracking that followed, theta read -1 in 31 and +1 in 15, so the
   phase error never left the two bins beside the lock point. The deck stops at 2.6 µs, 0.93 µs into
   tracking, and the bench gives no figure when it has less than the microsecond of tracking that the rows
-  measure over, so lock_tt, lock_tt_wander and power have no figure from this run. Its phase error, the p0 edge against
-  the reference edge once a cycle, is plotted below (``benches/plot_loop.py`` on the run's waveform). It
-  moved by about 50 ps over the 0.93 µs of tracking, read from the plot and not measured by the bench.
-
-.. image:: figures/loop_lock_tt.png
-
+  measure over, so lock_tt, lock_tt_wander and power have no figure from this run. Its phase error moved by about 50 ps
+  over the 0.93 µs of tracking, read from a plot of its waveform and not measured by the bench.
 
 The acquisition gear's gains came from the override, so in this DCO they acted 1.7 times more strongly than
 in the first loop's, where the logic's own gain trim would have scaled them by the measured K. We took this

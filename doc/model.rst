@@ -292,6 +292,23 @@ resolved by one run. With seeds 2 and 3 of the model's noise (the rows use seed 
 2.04 dB at tt, 1.09 to 1.47 dB at ss and 1.54 to 3.27 dB at ff, so the peaking row is met at ss with
 margin and at tt and ff only on seed 1.
 
+On the revision with the TDC's dummy inputs made gate capacitors (note *Bare outputs of the TDC's dummy
+inputs*), the bench ran again at every corner (``signoff sim signoff/plevane.toml model --corner C``,
+without writing corner files, so ``model/corners/`` still holds the runs above). Its block runs took 7.8,
+7.3 and 8.0 CPU-minutes, ff no longer over tt's, and it printed:
+
+=========================  ====================  ====================  ====================
+row figure, N = 12/14/16   tt                    ss                    ff
+=========================  ====================  ====================  ====================
+lock_time_us               7.38, 7.50, 7.38      8.58, 7.98, 8.20      7.08, 7.18, 7.30
+jitter_ps                  8.63, 7.85, 7.18      7.82, 6.85, 6.21      11.8, 10.3, 9.33
+bw_mhz                     5.22, 5.30, 5.27      5.11, 5.14, 5.05      4.83, 5.08, 4.99
+peaking_db                 1.24, 1.23, 1.32      1.06, 1.21, 1.20      1.62, 1.49, 1.35
+=========================  ====================  ====================  ====================
+
+The peaking at ff, N = 12, now reads 1.62 dB on seed 1, and 1.68, 2.77 and 2.42 dB on seeds 2 to 4, so
+the peaking row is missed at ff and stands in ``signoff/pending``.
+
 Two block figures at ss need a look outside the model. The 800 MHz band at ss is band 47 (532 uA), where
 the trim cells read 0.925 LSB a count with 0.054 LSB between the two cells and the quarter cell 0.225 LSB.
 One band lower (band 46, 526 uA, in an earlier run at ss) they read 0.965, 0 and 0.232. The ISF of that
@@ -333,9 +350,10 @@ Plots
 - ``model_noise_C.png``: the phase noise of each source group behind the linear loop at 1.0 MHz;
 - ``model_proposal_C.png`` with ``--proposal``: the note *Supply noise against the jitter budget*.
 
-The committed plots are ``model_tuning_tt.png``, ``model_lock_tt_n16.png``, ``model_noise_ss.png`` and
-``model_proposal_ss.png``, drawn on the logic named in each title from the block runs before the bias and
-vbn change. They were not drawn again from the runs above. The other
+The committed plots are ``model_tuning_tt.png``, ``model_lock_tt_n16.png`` and ``model_noise_ss.png``,
+drawn from the model bench's runs at tt and ss on the revision with the TDC's gate-capacitor dummies, and
+``model_proposal_ss.png``, drawn from the block runs before the bias and vbn change for the note it
+belongs to. The other
 corners and ratios are drawn by the same command. They come from the model, and the noise plots are
 estimates from simulated sensitivities and device noise.
 

@@ -320,13 +320,13 @@ TDC = """\
 .subckt tdc VDD VSS p0 p1
 * DUMMY FLOP INPUTS
 * the text of the dummies
-xdf0p dfb0 p0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15
-xdf0n dfb0 p0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15
-xdf1p dfb1 p1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15
+xdf0p VDD p0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+xdf0n VSS p0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.38 l=0.15
+xdf1p VDD p1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
 
 * DUMMY DIVIDER INPUTS
-xdd1p dd1 p1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-xdd1n dd1 p1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xdd1p VDD p1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.9 l=0.15
+xdd1n VSS p1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.95 l=0.15
 .ends tdc
 """
 

@@ -277,3 +277,21 @@ def test_supply_power_rejects_nan(where):
         stop = np.nan
     with pytest.raises(ValueError):
         measure.supply_power(t, v, i, start, stop)
+
+
+def test_integral_of_a_ramp_with_interpolated_ends():
+    t = np.linspace(0, 1, 11)
+    assert measure.integral(t, 2 * t, 0.25, 0.75) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("start, stop", [(0.5, 0.5), (0.6, 0.4), (-0.1, 0.5), (float("nan"), 0.5)])
+def test_integral_rejects_bad_windows(start, stop):
+    with pytest.raises(ValueError):
+        measure.integral(np.linspace(0, 1, 11), np.ones(11), start, stop)
+
+
+def test_integral_rejects_nan_samples():
+    y = np.ones(11)
+    y[3] = np.nan
+    with pytest.raises(ValueError):
+        measure.integral(np.linspace(0, 1, 11), y, 0, 1)

@@ -22,10 +22,10 @@ evaluation takes three quarters of the CPU time, and KLU's factor and solve most
 - The first benches waited 12 to 30 ns after the operating point before each window, as long as the
   window itself (``bench_starve_settling.rst``), and started every run in a session of its own.
 - The first charge deck took 18,792 steps of 25 ps with 1,360 rejected, at default tolerances: 20 minutes.
-- At ff and -40 C the runs take 14 to 25 iterations a point and reject a tenth of their steps. In a run
-  of the first benches, the TDC flop dummies cost most of that: without them the same run took 6.5
-  iterations a point. Their inverter outputs carry no capacitance but their own junctions. They stay,
-  because they are the TDC's own.
+- At ff and -40 C the runs took 14 to 25 iterations a point and rejected a tenth of their steps. The
+  TDC's dummy inputs cost most of that: they were inverters whose outputs carried no capacitance but
+  their own junctions. They are now gate capacitors of the same charge, and the ff decks of the dco
+  bench and the loop bench's presets run at 4.7 to 6.7 iterations a point (``tdc_dummy_outputs.rst``).
 
 What was changed
 ----------------
@@ -76,3 +76,28 @@ The rows define the windows, so a run cannot be shorter than its window at the m
   CPU-minutes, and the charge deck 4 to 7 more.
 - phases: one divider cycle at 200 steps a DCO cycle is 3,200 points, about 3 CPU-minutes, before the
   anchors and the DC deck.
+
+Runs on the gate-capacitor dummies
+----------------------------------
+
+Measured with ``signoff sim`` on the schematic, with four to eight of our simulations on the 8-core
+machine (CPU-minutes):
+
+======  ================  ======  ==========================================================
+bench   run               CPU     note
+======  ================  ======  ==========================================================
+dco     tt                17.8    8 runs in 6 sessions, DC deck 43 s
+dco     ff                24.2    8 runs in 6 sessions, DC deck 125 s, against 46.4 before
+phases  tt, no mismatch   7.4     DC deck 0.6, anchors 1.8, the run of 4,501 points 5.0
+model   ff, block runs    8.0     against 19.6 in CI's run of the previous revision
+======  ================  ======  ==========================================================
+
+The dco bench now costs three to four times its budget at every corner, some 60 CPU-minutes for three
+corners. CI's last run took 224 CPU-minutes, so the CPU would fit, but the wall time would not. signoff
+starts the benches in the order of the rows, and the dco rows come first, so the three dco runs would
+take three of the eight slots for 18 to 24 minutes from the start. The loop bench at ff and the logic
+bench would then start some 15 minutes in, and the loop bench at ff, which still runs into its 30
+minutes (``loop_ff_run_time.rst``), would end near minute 45. With the TDC sweep behind it, the fault runs
+and the tests, CI would end near its 60 minutes. So the dco bench stays outside CI until the loop bench at
+ff ends within its time.
+

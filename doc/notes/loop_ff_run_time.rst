@@ -4,8 +4,10 @@ Loop bench over its time at ff
 At ff (-40 °C, 1.89 V) the ``loop`` bench does not finish within its 30 minutes, so CI's run of it at ff
 fails by time-out. Run with a time-out of 100 minutes outside CI, its two preset runs took 20.3 minutes,
 against 5.4 at tt and 4.1 at ss, and its settling run 32.6 against 9.4 and 11.7. Its transistor run
-stopped converging at its first stop, at 9 ns ("Too many iterations without convergence"), wrote nothing
-for 20 more CPU-minutes and was stopped, so the bench gave no figure (``doc/loop.rst``).
+printed "Too many iterations without convergence" at its first stop, at 9 ns, wrote nothing for 20 more
+CPU-minutes and was stopped, so the bench gave no figure. The message follows the control script's change
+of the reference source at that stop. CI's transistor run at ss printed it once as well and went on, and
+the runs at ff of this revision print it and go on.
 
 Cause
 -----
@@ -17,15 +19,25 @@ a point. A 12 ns run of the transistor deck without the control script's stops c
 57 points a nanosecond, 15.8 iterations a point and 17 s of CPU a simulated nanosecond against 3.9 s at tt,
 so its ten reference cycles alone would take over an hour. The operating point at ff needs true gmin
 stepping after dynamic gmin stepping fails, which it does not at tt or ss, but that takes under a minute.
-The circuit that needs the extra iterations was not found. The ``dco`` bench shows the same at ff
-(46 CPU-minutes against 15 to 18 at tt and ss, ``doc/dco_benches.rst``).
+The ``dco`` bench showed the same at ff (46 CPU-minutes against 15 to 18 at tt and ss,
+``doc/dco_benches.rst``).
 
 Fix
 ---
 
-None yet, and the row figures of the transistor run at ff are missing. The bench's parts that the corner
-does not set are already short: the presets settle 20 ns and measure one divider cycle, and the
-transistor run closes 30 to 45 ns after time zero and runs the ten reference cycles that the
-specification asks for. Why the first stop does not converge at ff was not found either. The settling
-run's lock figures at ff in ``doc/loop.rst`` come from its waveform, read afterwards with the bench's own
-measurement.
+Most of the extra iterations came from the TDC's dummy inputs, inverters whose outputs carried only their
+own junctions. They are now gate capacitors of the same charge (``tdc_dummy_outputs.rst``), and the preset
+session at ff took 5.6 minutes and 5.6 iterations a point. The settling and transistor runs hold the real
+TDC as well, and they are still slow at ff. A 400 ns run of the settling deck at ff took 12,691 time
+points with 735 rejected, 9.4 iterations a point, against 3.5 at tt over its whole run, where the 50 ps
+step gives 8,000 points. With 1 fF on db in every sa_flop it took 12,286 points and 8.5 iterations a
+point, so db is not the cause. The same 400 ns at ff with the models at 27 °C took 10,519 points with 12
+rejected and 3.7 iterations a point, so it is the cold corner's faster devices that stiffen some node of
+the real TDC, and a shunt of 10¹² or 10¹⁰ Ω on every node changed nothing. The node was not found. The transistor
+run reached 61 ns in its first 19 minutes at ff.
+
+So the bench still runs into its 30 minutes at ff in CI. Run outside CI with a time-out of 100 minutes
+(``doc/loop.rst``), it took 61.8 minutes of wall time and 83.4 CPU-minutes: presets 6.9 minutes, the
+settling run 23.5 and the transistor run 54.6, with 12,440 time points, 983 rejected and 13.5 iterations a
+point. It gave 7.91 ppm, 23.3 ps, 12.42 mW, 6.76 % of model error, no cycle counted wrong and the
+correction towards lock, each within its row's limit.

@@ -110,6 +110,13 @@ was 1.48 to 2.04 dB at tt (four of six runs over 1.5 dB), 1.09 to 1.47 dB at ss 
 (all six over). At ff the tone at 350 or 500 kHz sets the figure. The peaking row therefore holds with
 margin at ss only, and at tt and ff it depends on the noise's seed.
 
+With the TDC's dummy inputs made gate capacitors (``tdc_dummy_outputs.rst``), the fitted parameters at ff
+moved a little, and the row's seed now gives 1.62, 1.49 and 1.35 dB at ff for N = 12, 14 and 16
+(``signoff sim signoff/plevane.toml model --corner ff``). Seeds 2, 3 and 4 at N = 12 gave 1.68, 2.77 and
+2.42 dB (``plevane.tracking_figures`` on that run's ``parameters.toml``). So the peaking row is missed at
+ff, as the scatter above foretold, and it stands in ``signoff/pending`` beside the bandwidth row. At tt
+and ss the row's seed gave 1.23 to 1.32 and 1.06 to 1.21 dB.
+
 Open
 ----
 

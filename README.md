@@ -30,32 +30,32 @@ revision ran the same benches for the rows it judges.
 
 Rows of the specification and of the project's own configuration. Three figures for the model are N = 12, 14
 and 16. The `tdc_sweep` at ss and ff and the `dco`, `fine` and `phases` benches ran with `signoff sim`,
-outside CI (`doc/tdc_sweep.rst`, `doc/dco_benches.rst`). The vbn branch of the ring was made four times
-wider in this revision. The `dco` bench at tt and ss, and `fine` and `phases` at tt, ran again on it; the
-figures marked (a) were run on the previous vbn branch and were not repeated.
+outside CI (`doc/tdc_sweep.rst`, `doc/dco_benches.rst`). In this revision the TDC's dummy inputs became gate
+capacitors of the same charge. The `dco` bench at every corner and `phases` at tt and ss ran again on it;
+the figures marked (a) were run on earlier revisions and were not repeated.
 
 | row | limit | tt | ss | ff | source and run |
 |---|---|---|---|---|---|
-| dco_bottom | ≤ 600 MHz | 453 MHz | 438 MHz | 527 MHz (a) | schematic, `dco`, outside CI |
-| dco_top | ≥ 800 MHz | 1268 MHz | 1038 MHz | 1626 MHz (a) | schematic, `dco`, outside CI |
-| band_overlap | ≥ 3 % | 4.29 % | 3.20 % | 3.29 % (a) | schematic, `dco`, outside CI |
-| fine_step | ≤ 250 kHz | 171 kHz, two samples | 122 kHz, no mismatch (a) | 189 kHz, three samples (a) | schematic, `fine`, outside CI |
-| fine_monotonic | ≥ 0 LSB | 0.926 LSB, two samples | 0.973 LSB, no mismatch (a) | 0.877 LSB, three samples (a) | schematic, `fine`, outside CI |
-| fine_dnl | ≤ 1 LSB | 0.107 LSB, two samples | 0.030 LSB, no mismatch (a) | 0.137 LSB, three samples (a) | schematic, `fine`, outside CI |
-| phase_spacing | ≤ 10 ps | 2.50 ps, two samples | 3.16 ps, two samples (a) | 4.27 ps, five samples (a) | schematic, `phases`, outside CI |
-| duty_low | ≥ 48 % | 49.51 %, two samples | 50.08 %, two samples (a) | 49.57 %, five samples (a) | schematic, `phases`, outside CI |
-| duty_high | ≤ 52 % | 50.02 %, two samples | 50.69 %, two samples (a) | 50.45 %, five samples (a) | schematic, `phases`, outside CI |
-| jitter | ≤ 15 ps at ss | | 7.72, 6.74, 6.14 ps | | model, `model` |
-| jitter_stretch | ≤ 11 ps at ss | | 7.72, 6.74, 6.14 ps | | model, `model` |
-| lock_time | ≤ 10 µs | 7.38, 7.46, 7.38 µs | 8.58, 7.96, 7.94 µs | 6.88, 7.44, 7.34 µs | model, `model` |
-| bandwidth | 0.7 to 1.4 MHz | 5.20, 5.29, 5.23 MHz, missed | 5.11, 5.13, 4.96 MHz, missed | 4.77, 4.81, 4.90 MHz, missed | model, `model` |
-| peaking | ≤ 1.5 dB | 1.16, 1.18, 1.15 dB | 1.20, 1.20, 1.27 dB | 1.28, 1.17, 1.47 dB | model, `model` |
-| lock_tt, lock | ≤ 100 ppm | 11.7 ppm | 4.4 ppm | no figure, time-out | schematic, `loop`, settling run |
-| lock_tt_wander, lock_wander | ≤ 100 ps | 18.4 ps | 15.5 ps | no figure, time-out | schematic, `loop`, settling run |
-| power | ≤ 22 mW at tt | 11.60 mW | 10.98 mW | no figure, time-out | schematic, `loop`, transistor run |
-| model_agreement | ≤ 20 % | 4.2 % | 7.3 % | no figure, time-out | schematic and model, `loop`, transistor run |
-| loop_count | 0 cycles | 0 | 0 | no figure, time-out | schematic, `loop`, transistor run |
-| loop_correction | towards lock | 1 | 1 | no figure, time-out | schematic, `loop`, transistor run |
+| dco_bottom | ≤ 600 MHz | 453 MHz | 438 MHz | 526 MHz | schematic, `dco`, outside CI |
+| dco_top | ≥ 800 MHz | 1268 MHz | 1038 MHz | 1626 MHz | schematic, `dco`, outside CI |
+| band_overlap | ≥ 3 % | 4.29 % | 3.20 % | 3.63 % | schematic, `dco`, outside CI |
+| fine_step | ≤ 250 kHz | 171 kHz, two samples (a) | 122 kHz, no mismatch (a) | 189 kHz, three samples (a) | schematic, `fine`, outside CI |
+| fine_monotonic | ≥ 0 LSB | 0.926 LSB, two samples (a) | 0.973 LSB, no mismatch (a) | 0.877 LSB, three samples (a) | schematic, `fine`, outside CI |
+| fine_dnl | ≤ 1 LSB | 0.107 LSB, two samples (a) | 0.030 LSB, no mismatch (a) | 0.137 LSB, three samples (a) | schematic, `fine`, outside CI |
+| phase_spacing | ≤ 10 ps | 2.50 ps, two samples (a) | 3.41 ps, two samples | 4.27 ps, five samples (a) | schematic, `phases`, outside CI |
+| duty_low | ≥ 48 % | 49.51 %, two samples (a) | 50.08 %, two samples | 49.57 %, five samples (a) | schematic, `phases`, outside CI |
+| duty_high | ≤ 52 % | 50.02 %, two samples (a) | 50.69 %, two samples | 50.45 %, five samples (a) | schematic, `phases`, outside CI |
+| jitter | ≤ 15 ps at ss | | 7.82, 6.85, 6.21 ps | | model, `model` |
+| jitter_stretch | ≤ 11 ps at ss | | 7.82, 6.85, 6.21 ps | | model, `model` |
+| lock_time | ≤ 10 µs | 7.38, 7.50, 7.38 µs | 8.58, 7.98, 8.20 µs | 7.08, 7.18, 7.30 µs | model, `model` |
+| bandwidth | 0.7 to 1.4 MHz | 5.22, 5.30, 5.27 MHz, missed | 5.11, 5.14, 5.05 MHz, missed | 4.83, 5.08, 4.99 MHz, missed | model, `model` |
+| peaking | ≤ 1.5 dB | 1.24, 1.23, 1.32 dB | 1.06, 1.21, 1.20 dB | 1.62, 1.49, 1.35 dB, missed | model, `model` |
+| lock_tt, lock | ≤ 100 ppm | 6.19 ppm | 2.92 ppm | time-out in CI; 7.91 ppm outside | schematic, `loop`, settling run |
+| lock_tt_wander, lock_wander | ≤ 100 ps | 6.55 ps | 7.39 ps | time-out in CI; 23.3 ps outside | schematic, `loop`, settling run |
+| power | ≤ 22 mW at tt | 11.54 mW | 10.92 mW | 12.42 mW outside CI | schematic, `loop`, transistor run |
+| model_agreement | ≤ 20 % | 4.30 % | 7.40 % | time-out in CI; 6.76 % outside | schematic and model, `loop`, transistor run |
+| loop_count | 0 cycles | 0 | 0 | time-out in CI; 0 outside | schematic, `loop`, transistor run |
+| loop_correction | towards lock | 1 | 1 | time-out in CI; 1 outside | schematic, `loop`, transistor run |
 | logic_bench | 0 failures | 0 | | | RTL around the model, `logic` |
 | logic_calfail | ≥ 1 case | 4 cases | | | RTL around the model, `logic` |
 | logic_reset | 0 bits | 0 bits | | | Icarus, `logic` |
@@ -68,16 +68,19 @@ figures marked (a) were run on the previous vbn branch and were not repeated.
 | divider_sequence | 0 states | 0 | 0 | 0 | schematic, `divider` |
 | tdc_monotonic | 0 steps | 0 | 0, outside CI | 0, outside CI | schematic, `tdc_sweep` |
 | tdc_whole_cycle | 0 edges | 0 | 0, outside CI | 0, outside CI | schematic, `tdc_sweep` |
+| dummy_charge | ≤ 1 % | 0.17 % | 0.18 % | 0.45 % | schematic, `tdc_dummies` |
 | band_hop_excursion | ≤ 62 ps | 44.9 ps | | | RTL around the model, `logic` |
 
 Rows not met or not run in CI stand in `signoff/pending` with their reasons. In short: the DCO's own
-benches run at two to eighteen times their CPU budgets, so `dco`, `fine` and `phases` run outside CI and are
-recorded in `doc/dco_benches.rst`. The model's loop sits near 5 MHz instead of 0.7 to 1.4 MHz after three
-recorded attempts, the last with a quieter bias filter and vbn branch: no start value of the tracking gain
-gives the bandwidth row at tt and ss together (`doc/notes/model_tracking_bandwidth_quiet_supply.rst`). The
-`loop` bench closes the loop in the specification's two-run form (`doc/loop.rst`) and meets its rows at tt
-and ss, but at ff its transistor run stops converging and the bench does not finish within its 30 minutes
-(`doc/notes/loop_ff_run_time.rst`).
+benches run at three to seven times their CPU budgets, so `dco`, `fine` and `phases` run outside CI and are
+recorded in `doc/dco_benches.rst`; CI has the CPU for `dco` but not the wall time while the `loop` bench
+at ff runs into its 30 minutes (`doc/notes/bench_run_time.rst`). The model's loop sits near 5 MHz instead
+of 0.7 to 1.4 MHz after three recorded attempts, the last with a quieter bias filter and vbn branch: no
+start value of the tracking gain gives the bandwidth row at tt and ss together, and the peaking row, met
+on the model's seed at tt and ss, is missed at ff (`doc/notes/model_tracking_bandwidth_quiet_supply.rst`).
+The `loop` bench closes the loop in the specification's two-run form (`doc/loop.rst`) and meets its rows
+at tt and ss. At ff it still does not finish within its 30 minutes: the TDC's dummy inputs no longer slow
+the ff decks, but the real TDC does at -40 °C (`doc/notes/loop_ff_run_time.rst`).
 
 Block figures at tt, ss and ff are in the datasheet (`doc/datasheet.rst`), the crossings in
 `doc/crossings.rst`, the TDC sweep in `doc/tdc_sweep.rst` and the model's figures and plots in
@@ -90,8 +93,8 @@ code):
 
     make test
 
-Run the whole transistor loop at the typical corner (about two hours on one core; `doc/loop_tt.rst`
-records the previous revision's run):
+Run the whole transistor loop at the typical corner (about 100 minutes on one core; `doc/loop_tt.rst`
+records its run on this revision):
 
     make loop
 
