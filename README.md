@@ -112,11 +112,11 @@ The project is judged by `signoff`, a sign-off tool that this project needs and 
 `make test` and then `signoff run signoff/plevane.toml`, and prints `signoff/pending`, the list of rows,
 cells and faults not met or not built yet. Only a run whose last line reads SIGNOFF PASS is signed off.
 This revision ends in SIGNOFF OPEN, with every failing row on the pending list. On a clean clone of
-8518197, with an empty HOME on an 8-core machine, `.ci/run` took 47 min 21 s of wall time and 224 CPU-minutes
-(13241 s user, 188 s system). `make test` passed (290 pytest tests and both Icarus benches), 18 of the 36
+de67165, with an empty HOME on an 8-core machine, `.ci/run` took 45 min 47 s of wall time and 191 CPU-minutes
+(11254 s user, 188 s system). `make test` passed (299 pytest tests and both Icarus benches), 18 of the 37
 items of the spec check passed and every other stands in `signoff/pending`, and both fault entries failed
-their rows. The `loop` bench at ff ran into its 30-minute time-out, as `doc/notes/loop_ff_run_time.rst`
-describes.
+their rows. The `loop` bench took 26.8 minutes of wall time at tt and 24.6 at ss, and at ff it ran into its
+30-minute time-out, as `doc/notes/loop_ff_run_time.rst` describes.
 
 ## Layout of the repository
 
