@@ -168,16 +168,9 @@ def supply_power(t, v, i, t_start, t_stop):
         t_start = t[0]
     if t[-1] < t_stop <= t[-1] + slack:
         t_stop = t[-1]
-    if not (t[0] <= t_start < t_stop <= t[-1]):
-        raise ValueError(f"window {t_start}..{t_stop} is empty or outside the waveform")
 
     # ngspice reports current into the + terminal, so a delivering supply is negative
-    power = -v * i
-    inside = (t > t_start) & (t < t_stop)
-    grid = np.concatenate(([t_start], t[inside], [t_stop]))
-    samples = np.interp(grid, t, power)
-    energy = np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid))
-    return energy / (t_stop - t_start)
+    return integral(t, -v * i, t_start, t_stop) / (t_stop - t_start)
 
 
 def integral(t, y, t_start, t_stop):
