@@ -4,9 +4,14 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import dco_common as common  # noqa: E402
+import code_search  # noqa: E402
+import dco_cells  # noqa: E402
+import dco_deck  # noqa: E402
 import dco_figures as figures  # noqa: E402
-from dco_common import SimulationError  # noqa: E402
+import dco_waves  # noqa: E402
+import ring_supplies  # noqa: E402
+import simulation  # noqa: E402
+from simulation import SimulationError  # noqa: E402
 
 N = 16
 LOWER, UPPER = 600e6, 800e6
@@ -48,29 +53,29 @@ def run_codes(env, cores, codes, guesses, current_of, shift, settle_cycles, marg
 
     margin bounds how far the guessed frequency may lie above the real one."""
     vdd = env["vdd"]
-    supplies = common.stage_supplies(common.read_cell("dco_core"), common.read_cell("dco_ring"))
+    supplies = ring_supplies.stage_supplies(dco_cells.read_cell("dco_core"), dco_cells.read_cell("dco_ring"))
     sessions = {}
     for group in sessions_by_current(codes, current_of):
         runs = []
         for band, fine in group:
             guess = guesses[(band, fine)]
             step = f"{1 / (STEPS * guess):.4g}"
-            edges = common.edges_to_stop(settle_cycles / guess, guess, N, margin)
-            runs.append(common.Run(f"dco_b{band}_f{fine}", band, fine, N, step,
-                                   common.count_stops(edges, 3 * edges / guess, vdd=vdd)(step)))
+            edges = dco_waves.edges_to_stop(settle_cycles / guess, guess, N, margin)
+            runs.append(dco_deck.Run(f"dco_b{band}_f{fine}", band, fine, N, step,
+                                     dco_waves.count_stops(edges, 3 * edges / guess, vdd=vdd)(step)))
         current = np.exp(np.mean([np.log(current_of[code]) for code in group]))
-        text = common.ring_session(env, cores, runs, variant="sensed",
-                                   saves=["v(p0)", "i(vsense)"] + common.supply_saves(supplies),
-                                   start=common.supply_start(supplies, shift(current), vdd))
+        text = dco_deck.ring_session(env, cores, runs, variant="sensed",
+                                     saves=["v(p0)", "i(vsense)"] + ring_supplies.supply_saves(supplies),
+                                     start=ring_supplies.supply_start(supplies, shift(current), vdd))
         sessions[f"dco_b{group[0][0]}_f{group[0][1]}_session"] = (text, [run.name for run in runs])
-    waves = common.run_sessions(env["folder"], sessions, parallel=1)
+    waves = simulation.run_sessions(env["folder"], sessions, parallel=1)
     results = {}
     for band, fine in codes:
         wave = waves[f"dco_b{band}_f{fine}"]
         settle = settle_cycles / (guesses[(band, fine)] / margin)
-        frequency, window = common.whole_cycle_frequency(wave, vdd, settle, 1)
-        current = common.window_mean(wave, "i(vsense)", window)
-        shift.add(current, *common.running_shift(wave, supplies, window, vdd))
+        frequency, window = dco_waves.whole_cycle_frequency(wave, vdd, settle, 1)
+        current = dco_waves.window_mean(wave, "i(vsense)", window)
+        shift.add(current, *ring_supplies.running_shift(wave, supplies, window, vdd))
         results[(band, fine)] = (frequency, current)
     return results
 
@@ -85,8 +90,8 @@ def deciding_codes(f_low, f_high, simulated):
     within TARGET_PCT of it, stands for the code nearest the target.
     """
     f_bottom, f_top, _, worst = figures.band_coverage(f_low, f_high, LOWER, UPPER)
-    entries = {(band, 0): f_low[band] for band in range(common.BANDS)}
-    entries.update({(band, 255): f_high[band] for band in range(common.BANDS)})
+    entries = {(band, 0): f_low[band] for band in range(dco_deck.BANDS)}
+    entries.update({(band, 255): f_high[band] for band in range(dco_deck.BANDS)})
     groups = []
     if worst >= 0:
         groups.append(((worst, 255), (worst + 1, 0)))
@@ -104,27 +109,27 @@ def deciding_codes(f_low, f_high, simulated):
 # MAIN
 
 def main():
-    env = common.corner()
+    env = simulation.corner()
     folder = env["folder"]
-    cores = common.write_support(folder)
+    cores = dco_cells.write_support(folder)
 
-    currents = common.dac_currents(env, cores, "dc", common.DC_CODES, (0, 31))
-    model = common.CurrentModel(currents, common.DC_CODES, N)
+    currents = code_search.dac_currents(env, cores, "dc", code_search.DC_CODES, (0, 31))
+    model = code_search.CurrentModel(currents, code_search.DC_CODES, N)
     print(f"DC fit of the band DAC: largest residual {model.residual * 100:.4f} %", file=sys.stderr)
-    low_current = np.array([model(band, 0) for band in range(common.BANDS)])
-    high_current = np.array([model(band, 255) for band in range(common.BANDS)])
-    current_of = {(band, 0): low_current[band] for band in range(common.BANDS)}
-    current_of.update({(band, 255): high_current[band] for band in range(common.BANDS)})
+    low_current = np.array([model(band, 0) for band in range(dco_deck.BANDS)])
+    high_current = np.array([model(band, 255) for band in range(dco_deck.BANDS)])
+    current_of = {(band, 0): low_current[band] for band in range(dco_deck.BANDS)}
+    current_of.update({(band, 255): high_current[band] for band in range(dco_deck.BANDS)})
 
     # The ends of the range and the code nearest 800 MHz by the ring bench's law anchor the law of the
     # ring, and the codes that decide the figures by that law follow. Several pairs of bands overlap
     # within a few hundredths of a percent, so the least pair may still move once it is in the law; the
     # check of the deciding runs against the others bounds the table's error there instead.
-    ends = [(0, 0), (common.BANDS - 1, 255)]
-    middle = min(current_of, key=lambda code: abs(common.guess_frequency(current_of[code]) / 1.15 - UPPER))
+    ends = [(0, 0), (dco_deck.BANDS - 1, 255)]
+    middle = min(current_of, key=lambda code: abs(code_search.guess_frequency(current_of[code]) / 1.15 - UPPER))
     anchors = ends + [middle]
-    shift = common.SupplyShift()
-    direct = run_codes(env, cores, anchors, {code: common.guess_frequency(current_of[code]) for code in anchors},
+    shift = ring_supplies.SupplyShift()
+    direct = run_codes(env, cores, anchors, {code: code_search.guess_frequency(current_of[code]) for code in anchors},
                        current_of, shift, FIRST_SETTLE_CYCLES, 1.3)
     for attempt in range(2):
         law = law_through(direct, current_of)
@@ -132,7 +137,7 @@ def main():
         if not missing:
             break
         direct.update(run_codes(env, cores, missing, {code: float(law(current_of[code])) for code in missing},
-                                current_of, shift, common.SETTLE_CYCLES))
+                                current_of, shift, code_search.SETTLE_CYCLES))
     law = law_through(direct, current_of)
     f_low, f_high = law(low_current), law(high_current)
     missing, groups = deciding_codes(f_low, f_high, direct)
@@ -157,14 +162,14 @@ def main():
 
     f_bottom, f_top, overlap, pair = figures.band_coverage(f_low, f_high, LOWER, UPPER)
     print(f"least overlap between bands {pair} and {pair + 1}", file=sys.stderr)
-    print(f"CPU of the simulations: {common.children_cpu_minutes():.2f} minutes", file=sys.stderr)
-    np.savetxt(folder / "band_table.txt", np.column_stack([np.arange(common.BANDS), f_low, f_high]),
+    print(f"CPU of the simulations: {simulation.children_cpu_minutes():.2f} minutes", file=sys.stderr)
+    np.savetxt(folder / "band_table.txt", np.column_stack([np.arange(dco_deck.BANDS), f_low, f_high]),
                fmt="%d %.6e %.6e", header="band f(F=0) f(F=255)")
-    common.print_figures(dict(
+    simulation.print_figures(dict(
         f_bottom_mhz=f_bottom / 1e6,
         f_top_mhz=f_top / 1e6,
         overlap_min_pct=overlap,
-        f_max_mhz=direct[(common.BANDS - 1, 255)][0] / 1e6,
+        f_max_mhz=direct[(dco_deck.BANDS - 1, 255)][0] / 1e6,
         table_err_pct=worst,
     ))
     if worst > AGREEMENT_PCT:

@@ -4,10 +4,15 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import dco_common as common  # noqa: E402
+import code_search  # noqa: E402
+import dco_cells  # noqa: E402
+import dco_deck  # noqa: E402
 import dco_figures as figures  # noqa: E402
+import dco_waves  # noqa: E402
 import measure  # noqa: E402
-from dco_common import SimulationError  # noqa: E402
+import ring_supplies  # noqa: E402
+import simulation  # noqa: E402
+from simulation import SimulationError  # noqa: E402
 
 N = 16
 TARGET = 800e6
@@ -22,7 +27,7 @@ EDGE = 100e-12
 # 25 points a clock cycle, with the ring decks' tolerances. Over the PWM counts of N = 16 at tt this read
 # the DNL 0.004 LSB under the 25 ps step with default tolerances, in 0.6 of its CPU time.
 CHARGE_STEP = "50p"
-CHARGE_TOLERANCES = common.TOLERANCES
+CHARGE_TOLERANCES = dco_deck.TOLERANCES
 # Counts of (m, j, u): the PWM windows of N = 16 with the trims and the quarter LSB as at N = 16, then
 # the PWM, trim and quarter counts of N = 12 and 14 that N = 16 does not use.
 SETS_16 = [(m, 8, 8) for m in range(0, 16, 2)]
@@ -35,23 +40,23 @@ def ring_frequencies(env, cores, band, law, model, shift):
     """f(F = 0) and f(F = 255), each over four whole divider cycles at 50 steps a DCO cycle, in one
     session whose stage supplies start near their running state."""
     vdd = env["vdd"]
-    supplies = common.stage_supplies(common.read_cell("dco_core"), common.read_cell("dco_ring"))
+    supplies = ring_supplies.stage_supplies(dco_cells.read_cell("dco_core"), dco_cells.read_cell("dco_ring"))
     runs = []
     for fine in (0, 255):
         guess = float(law(model(band, fine)))
         step = f"{1 / (STEPS * guess):.4g}"
-        edges = common.edges_to_stop(common.SETTLE_CYCLES / guess, guess, RING_CYCLES * N)
-        runs.append(common.Run(f"ring_b{band}_f{fine}", band, fine, N, step,
-                               common.count_stops(edges, 3 * edges / guess, vdd=vdd)(step)))
+        edges = dco_waves.edges_to_stop(code_search.SETTLE_CYCLES / guess, guess, RING_CYCLES * N)
+        runs.append(dco_deck.Run(f"ring_b{band}_f{fine}", band, fine, N, step,
+                                 dco_waves.count_stops(edges, 3 * edges / guess, vdd=vdd)(step)))
     current = np.sqrt(model(band, 0) * model(band, 255))
-    text = common.ring_session(env, cores, runs, saves=["v(p0)"] + common.supply_saves(supplies),
-                               start=common.supply_start(supplies, shift(current), vdd))
-    waves = common.run_sessions(env["folder"], {f"ring_b{band}": (text, [run.name for run in runs])})
+    text = dco_deck.ring_session(env, cores, runs, saves=["v(p0)"] + ring_supplies.supply_saves(supplies),
+                                 start=ring_supplies.supply_start(supplies, shift(current), vdd))
+    waves = simulation.run_sessions(env["folder"], {f"ring_b{band}": (text, [run.name for run in runs])})
     frequencies = []
     for fine, run in zip((0, 255), runs):
-        settle = common.SETTLE_CYCLES / float(law(model(band, fine)))
-        frequency, window = common.whole_cycle_frequency(waves[run.name], vdd, settle, RING_CYCLES)
-        shift.add(model(band, fine), *common.running_shift(waves[run.name], supplies, window, vdd))
+        settle = code_search.SETTLE_CYCLES / float(law(model(band, fine)))
+        frequency, window = dco_waves.whole_cycle_frequency(waves[run.name], vdd, settle, RING_CYCLES)
+        shift.add(model(band, fine), *ring_supplies.running_shift(waves[run.name], supplies, window, vdd))
         frequencies.append(frequency)
     return frequencies
 
@@ -60,7 +65,7 @@ def nearest_band(band, f_low, f_high, model, fine=128):
     """The band whose F = 128 lies nearest the target, by the power law through this band's two ends."""
     i_low, i_high = model(band, 0), model(band, 255)
     exponent = np.log(f_high / f_low) / np.log(i_high / i_low)
-    currents = np.array([model(other, fine) for other in range(common.BANDS)])
+    currents = np.array([model(other, fine) for other in range(dco_deck.BANDS)])
     predicted = f_low * (currents / i_low) ** exponent
     return int(np.argmin(np.abs(predicted - TARGET))), predicted[band]
 
@@ -90,7 +95,7 @@ def schedule_control(sets, vdd, stop_limit, tmax):
     so that set s is loaded at the s-th load after the first and acts in the cycle after it."""
     half = vdd / 2
     cycle = N * CLOCK_PERIOD
-    before, after = common.first_load(vdd)
+    before, after = dco_waves.first_load(vdd)
     lines = before + [f"tran {tmax} {stop_limit:.4e} 0 {tmax}"] + after
     for index in range(1, len(sets)):
         lines += [f"let change{index} = tfb + {(index - 1) * cycle + N / 2 * CLOCK_PERIOD:.6e}",
@@ -109,21 +114,21 @@ def schedule_control(sets, vdd, stop_limit, tmax):
 
 def charge_deck(env, cores, band, sets, cells, gates, tmax):
     vdd = env["vdd"]
-    levels = common.code_levels(band, 255, N)
+    levels = dco_deck.code_levels(band, 255, N)
     fixed = {node: level for node, level in levels.items() if node[0] in "bt" or node.startswith("nsel")}
     fixed.update(dco_en=1, bias_en=1)
-    drivers, nets = common.static_drivers(fixed, vdd)
+    drivers, nets = dco_deck.static_drivers(fixed, vdd)
     cycle_count = len(sets) + 2
     probes = ["i(vsense)", "v(fb)", "v(clk4)"] + [f"i(vcell_{cell})" for cell in cells]
     probes += [f"v({net})" for on, off in gates for net in (on, off)]
-    lines = common.header_lines(env, f"plevane fine DAC charge per divider cycle, band {band}", cores["charge"])
+    lines = dco_deck.header_lines(env, f"plevane fine DAC charge per divider cycle, band {band}", cores["charge"])
     lines += [
         f".options method=trap klu {CHARGE_TOLERANCES}",
         f"vdd vdd 0 {vdd}",
         *drivers,
         *code_sources(sets, vdd),
         f"xbias vdd 0 {nets['bias_en']} nbias ready bias_bmult",
-        *common.core_instance(cores, nets, "charge"),
+        *dco_deck.core_instance(cores, nets, "charge"),
         *[f"vcell_{cell} dacout cell_{cell} 0" for cell in cells],
         "* DIVIDER CLOCK",
         f"vclock clock_s 0 pulse(0 {vdd} 0.5n {EDGE} {EDGE} {CLOCK_PERIOD / 2 - EDGE} {CLOCK_PERIOD})",
@@ -157,7 +162,7 @@ def cycle_charges(wave, vdd, signals, count):
     A cycle runs from the middle of one load state to the middle of the next, where neither the windows
     nor the thermometer move.
     """
-    loads = common.load_edges(wave, vdd, CLOCK_PERIOD)
+    loads = dco_waves.load_edges(wave, vdd, CLOCK_PERIOD)
     if loads.size < count + 1:
         raise SimulationError(f"{loads.size} loads of the divider, expected {count + 1}")
     bounds = loads[:count + 1] + CLOCK_PERIOD / 2
@@ -165,7 +170,7 @@ def cycle_charges(wave, vdd, signals, count):
         raise SimulationError("the run ends inside the last divider cycle")
     charges = {}
     for signal in signals:
-        charges[signal] = np.array([common.window_mean(wave, signal, (a, b)) * (b - a)
+        charges[signal] = np.array([dco_waves.window_mean(wave, signal, (a, b)) * (b - a)
                                     for a, b in zip(bounds[:-1], bounds[1:])])
     return charges, bounds
 
@@ -197,14 +202,14 @@ def window_counts(counts, n=N):
 
 def charge_figures(env, cores, band, sets):
     vdd = env["vdd"]
-    fine_text = common.read_cell("dco_fine_dac")
-    _, cells = common.fine_cells(fine_text)
-    order, windows = common.cell_roles(fine_text)
+    fine_text = dco_cells.read_cell("dco_fine_dac")
+    _, cells = dco_cells.fine_cells(fine_text)
+    order, windows = dco_cells.cell_roles(fine_text)
     # The first cycle repeats the first set and is dropped, because a window that the operating point
     # left on only turns off in it.
-    gates = common.window_nets(fine_text, windows)
+    gates = dco_cells.window_nets(fine_text, windows)
     deck = charge_deck(env, cores, band, sets[:1] + sets, cells, gates, CHARGE_STEP)
-    wave = common.run_all(env["folder"], {"charge": deck})["charge"]
+    wave = simulation.run_all(env["folder"], {"charge": deck})["charge"]
     signals = [f"i(vcell_{cell})" for cell in cells]
     charges, bounds = cycle_charges(wave, vdd, signals, len(sets) + 1)
     charges = {signal: values[1:] for signal, values in charges.items()}
@@ -250,11 +255,11 @@ def charge_figures(env, cores, band, sets):
         print(f"{kind} count {count}: {np.mean(values) / lsb:.4f} LSB at N = 16", file=sys.stderr)
     pwm_all = {counts[0]: charge for counts, charge in zip(sets, pwm)}
     for n in (12, 14):
-        needed = {common.fine_codes(fine, n)[1:] for fine in range(256)}
+        needed = {dco_deck.fine_codes(fine, n)[1:] for fine in range(256)}
         if all(m in pwm_all and ("trim", j) in trims and ("quarter", u) in trims for m, j, u in needed):
             totals = np.array([n / N * np.sum(units[:fine >> 3]) + pwm_all[m] + np.mean(trims[("trim", j)])
                                + np.mean(trims[("quarter", u)])
-                               for fine in range(256) for m, j, u in [common.fine_codes(fine, n)[1:]]])
+                               for fine in range(256) for m, j, u in [dco_deck.fine_codes(fine, n)[1:]]])
             step, worst_dnl, at = figures.fine_linearity(totals)
             print(f"ratio {n}: smallest step {step:.3f} LSB, largest |DNL| {worst_dnl:.3f} LSB at F = {at}",
                   file=sys.stderr)
@@ -264,13 +269,13 @@ def charge_figures(env, cores, band, sets):
 # MAIN
 
 def main():
-    env = common.corner()
-    cores = common.write_support(env["folder"])
+    env = simulation.corner()
+    cores = dco_cells.write_support(env["folder"])
 
-    currents = common.dac_currents(env, cores, "dc", common.DC_CODES, (0, 31))
-    model = common.CurrentModel(currents, common.DC_CODES, N)
-    shift = common.SupplyShift()
-    band, law = common.find_band(env, cores, model, TARGET, shift, N)
+    currents = code_search.dac_currents(env, cores, "dc", code_search.DC_CODES, (0, 31))
+    model = code_search.CurrentModel(currents, code_search.DC_CODES, N)
+    shift = ring_supplies.SupplyShift()
+    band, law = code_search.find_band(env, cores, model, TARGET, shift, N)
 
     # ring at both ends of the fine word; another band if its F = 128 lies nearer 800 MHz
     f_low, f_high = ring_frequencies(env, cores, band, law, model, shift)
@@ -292,8 +297,8 @@ def main():
     # the charge of every code in LSB, which the sweep of all codes on the ring compares with
     np.savetxt(env["folder"] / "fine_charges.txt", np.column_stack([np.arange(256), codes]), fmt="%d %.6f",
                header=f"band {band} f0 {f_low:.6e} f255 {f_high:.6e}")
-    print(f"CPU of the simulations: {common.children_cpu_minutes():.2f} minutes", file=sys.stderr)
-    common.print_figures(dict(
+    print(f"CPU of the simulations: {simulation.children_cpu_minutes():.2f} minutes", file=sys.stderr)
+    simulation.print_figures(dict(
         step_khz=(f_high - f_low) / 255 / 1e3,
         min_step_lsb=min_step,
         dnl_abs_lsb=dnl,

@@ -6,10 +6,13 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import dco_common as common  # noqa: E402
+import dco_cells  # noqa: E402
+import dco_deck  # noqa: E402
 import dco_figures as figures  # noqa: E402
+import dco_waves  # noqa: E402
 import measure  # noqa: E402
-from dco_common import SimulationError  # noqa: E402
+import simulation  # noqa: E402
+from simulation import SimulationError  # noqa: E402
 
 N = 16
 STEPS = 50
@@ -26,16 +29,16 @@ def sweep_deck(env, cores, band, codes, guess, vdd):
     """The DCO with its fine word stepped through codes, one change in the middle of every HOLD cycles."""
     period = 1 / guess
     cycle = N * period
-    first = common.code_levels(band, codes[0], N)
+    first = dco_deck.code_levels(band, codes[0], N)
     static = {node: level for node, level in first.items() if node[0] in "bju" or node.startswith("nsel")}
     static.update(dco_en=1, bias_en=1)
-    drivers, nets = common.static_drivers(static, vdd)
+    drivers, nets = dco_deck.static_drivers(static, vdd)
     changing = [node for node in first if node not in static]
-    lines = common.header_lines(env, f"plevane fine sweep, band {band}, F = {codes[0]} to {codes[-1]}",
-                                cores["plain"])
+    lines = dco_deck.header_lines(env, f"plevane fine sweep, band {band}, F = {codes[0]} to {codes[-1]}",
+                                  cores["plain"])
     lines += [
         f".include {env['folder'] / 'phase_dummies.sp'}",
-        f".options method=trap klu {common.TOLERANCES}",
+        f".options method=trap klu {dco_deck.TOLERANCES}",
         f"vdd vdd 0 {vdd}",
         *drivers,
     ]
@@ -44,12 +47,12 @@ def sweep_deck(env, cores, band, codes, guess, vdd):
         lines += [f"vcode_{node} {node}_s 0 pwl(0 {value} 1 {value})",
                   f"xcode_{node} {node}_s 0 0 vdd vdd {node} sky130_fd_sc_hd__buf_1"]
     stop = (LEAD + HOLD * len(codes) + 3) * cycle * 1.1
-    before, after = common.first_load(vdd)
+    before, after = dco_waves.first_load(vdd)
     control = before + [f"tran {period / STEPS:.4g} {stop:.4e} 0 {period / STEPS:.4g}"] + after
     for index in range(1, len(codes)):
         at = (LEAD + HOLD * index - 1) * cycle + cycle / 2
         control += [f"let change{index} = tfb + {at:.6e}", f"let settled{index} = change{index} + {EDGE:.3e}"]
-    levels = [common.code_levels(band, fine, N) for fine in codes]
+    levels = [dco_deck.code_levels(band, fine, N) for fine in codes]
     for node in changing:
         points = [f"0 {vdd if levels[0][node] else 0}"]
         for index in range(1, len(codes)):
@@ -61,9 +64,9 @@ def sweep_deck(env, cores, band, codes, guess, vdd):
                 "stop when time = $&tend", "resume"]
     lines += [
         f"xbias vdd 0 {nets['bias_en']} nbias ready bias_bmult",
-        *common.core_instance(cores, nets, "plain"),
-        *common.phase_lines(),
-        *common.divider_lines(nets),
+        *dco_deck.core_instance(cores, nets, "plain"),
+        *dco_deck.phase_lines(),
+        *dco_deck.divider_lines(nets),
         f".ic v(fb)={vdd} v(r0)=0 v(r4)={vdd}",
         ".control",
         "set num_threads=1",
@@ -84,7 +87,7 @@ def code_frequencies(wave, vdd, count):
     The loads count from the first whole one after the release of fb, which the control script waits for.
     """
     t = wave["time"]
-    loads = common.load_edges(wave, vdd, 1 / 1.2e9)
+    loads = dco_waves.load_edges(wave, vdd, 1 / 1.2e9)
     p0 = measure.edges(t, wave["v(p0)"], vdd / 2)
     frequencies = []
     for index in range(count):
@@ -116,14 +119,14 @@ def main():
     os.environ["SPICE_USERINIT_DIR"] = str(folder.parents[2] / "spice")
     env = dict(name="tt", vdd=float(os.environ.get("SIGNOFF_VDD", "1.8")), header=folder / "header.spice",
                netlist=folder / "cells.spice", folder=folder / "sweep")
-    cores = common.write_support(env["folder"])
+    cores = dco_cells.write_support(env["folder"])
 
     decks = {}
     groups = [list(range(start, min(start + GROUP, args.codes))) for start in range(0, args.codes, GROUP)]
     for codes in groups:
         guess = f_low + (f_high - f_low) * np.mean(codes) / 255
         decks[f"sweep_{codes[0]:03d}"] = sweep_deck(env, cores, band, codes, guess, env["vdd"])
-    waves = common.run_all(env["folder"], decks, args.parallel)
+    waves = simulation.run_all(env["folder"], decks, args.parallel)
     frequencies = np.concatenate([code_frequencies(waves[name], env["vdd"], len(codes))
                                   for name, codes in zip(decks, groups)])
 
@@ -140,7 +143,7 @@ def main():
     steps = np.diff(swept) - np.diff(expected)
     print(f"ring less charge: largest step difference {np.max(np.abs(steps)):.3f} LSB at F = "
           f"{int(np.argmax(np.abs(steps)))}, largest code difference {np.max(np.abs(swept - expected)):.3f} LSB")
-    print(f"CPU of the simulations: {common.children_cpu_minutes():.1f} minutes")
+    print(f"CPU of the simulations: {simulation.children_cpu_minutes():.1f} minutes")
 
 
 if __name__ == "__main__":

@@ -12,16 +12,20 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
-import dco_common  # noqa: E402
+import dco_cells  # noqa: E402
+import dco_deck  # noqa: E402
+import dco_waves  # noqa: E402
 import logic  # noqa: E402
 import measure  # noqa: E402
 import model as model_bench  # noqa: E402
 import plevane  # noqa: E402
+import ring_supplies  # noqa: E402
+import simulation  # noqa: E402
 
-SimulationError = dco_common.SimulationError
+SimulationError = simulation.SimulationError
 F_REF = plevane.F_REF
 T_REF = 1 / F_REF
-NSEL_OF_N = dco_common.NSEL_OF_N
+NSEL_OF_N = dco_deck.NSEL_OF_N
 LOGIC_SOURCES = sorted(str(path.relative_to(ROOT)) for path in (ROOT / "rtl").glob("*.sv"))
 CORNER_FOLDER = ROOT / "model" / "corners"
 
@@ -121,7 +125,7 @@ def cosim(inputs, outputs, vvp):
 # NGSPICE
 
 def run_spice(folder, name, text):
-    return dco_common.finish(folder, dco_common.start(folder, name, text))
+    return simulation.finish(folder, simulation.start(folder, name, text))
 
 
 def elapsed_minutes(folder, name):
@@ -136,7 +140,7 @@ def elapsed_minutes(folder, name):
 # Two runs of the DCO alone (bias, dco_core with an ammeter on its DACs, phase buffers with their loads, and
 # the divider) at a band from the corner's model table, with fine words 64 apart and k = 0, at the run's
 # time step. The codes reach the DAC latches at the operating point, and the stage supplies start near their
-# running levels (dco_common), so the frequency settles with the starve node's pole alone.
+# running levels (ring_supplies), so the frequency settles with the starve node's pole alone.
 PRESET_SETTLE = 20e-9
 PRESET_CURRENT = 0.5e-3            # guess for the first run's start
 PRESET_SPAN = 64
@@ -155,24 +159,24 @@ def fine_value(parameters, fine, n):
 def preset_runs(env, band, fines, n, step, shift):
     """Frequency and DAC current of each fine word. Each run's running shift of the stage supplies goes
     into shift, for the start of the runs that follow."""
-    cores = dco_common.write_support(env["folder"])
-    supplies = dco_common.stage_supplies(dco_common.read_cell("dco_core"), dco_common.read_cell("dco_ring"))
+    cores = dco_cells.write_support(env["folder"])
+    supplies = ring_supplies.stage_supplies(dco_cells.read_cell("dco_core"), dco_cells.read_cell("dco_ring"))
     stop = PRESET_SETTLE + 1.12 * T_REF
-    runs = [dco_common.Run(f"preset_b{band}_f{fine}", band, fine, n, step,
-                           [f"tran {step} {stop:.4e} 0 {step}"]) for fine in fines]
-    start = dco_common.supply_start(supplies, shift(PRESET_CURRENT), env["vdd"])
-    text = dco_common.ring_session(env, cores, runs, variant="sensed",
-                                   saves=["v(p0)", "i(vsense)"] + dco_common.supply_saves(supplies), start=start,
-                                   title=f"plevane DCO presets, band {band}")
-    waves = dco_common.run_sessions(env["folder"], {f"presets_b{band}": (text, [run.name for run in runs])})
+    runs = [dco_deck.Run(f"preset_b{band}_f{fine}", band, fine, n, step,
+                         [f"tran {step} {stop:.4e} 0 {step}"]) for fine in fines]
+    start = ring_supplies.supply_start(supplies, shift(PRESET_CURRENT), env["vdd"])
+    text = dco_deck.ring_session(env, cores, runs, variant="sensed",
+                                 saves=["v(p0)", "i(vsense)"] + ring_supplies.supply_saves(supplies), start=start,
+                                 title=f"plevane DCO presets, band {band}")
+    waves = simulation.run_sessions(env["folder"], {f"presets_b{band}": (text, [run.name for run in runs])})
     found = []
     for run in runs:
         wave = waves[run.name]
-        frequency, window = dco_common.whole_cycle_frequency(wave, env["vdd"], PRESET_SETTLE, 1, n=n)
-        current = dco_common.window_mean(wave, "i(vsense)", window)
+        frequency, window = dco_waves.whole_cycle_frequency(wave, env["vdd"], PRESET_SETTLE, 1, n=n)
+        current = dco_waves.window_mean(wave, "i(vsense)", window)
         if not current > 0:
             raise SimulationError(f"run {run.name} reads {current * 1e6:.1f} uA of DAC current")
-        shift.add(current, *dco_common.running_shift(wave, supplies, window, env["vdd"]))
+        shift.add(current, *ring_supplies.running_shift(wave, supplies, window, env["vdd"]))
         found.append((frequency, current))
     return found
 
@@ -182,7 +186,7 @@ def find_presets(env, parameters, n, target, step, runs=preset_runs):
     word outside 16..239 or far outside the pair moves the band or the pair and runs again."""
     dco = plevane.Dco(parameters)
     band, word = dco.word_for(target, n)
-    shift = dco_common.SupplyShift()
+    shift = ring_supplies.SupplyShift()
     tried = []
     for _ in range(3):
         low, high = preset_pair(word)
@@ -342,7 +346,7 @@ PROBES = ["ref", "xcore.xtdc.ck", "xcore.p0", "xcore.p4", "xcore.fb"] + [f"xcore
 def code_initial(presets, n, vdd):
     """Node voltages that put the preset codes and the enables on the blocks' inputs at the operating
     point, with the DAC latches open (fb high), as if the logic had driven them before time zero."""
-    levels = dco_common.code_levels(presets["band"], presets["fine"], n)
+    levels = dco_deck.code_levels(presets["band"], presets["fine"], n)
     names = {f"b{bit}": f"b_i{bit}" for bit in range(7)}
     names.update(nsel1="nsel1_i", nsel0="nsel0_i")
     initial = {}
@@ -356,7 +360,7 @@ def code_initial(presets, n, vdd):
 
 def core_supplies():
     """The ring's stage supplies as plevane_core names them, and their running start."""
-    supplies = dco_common.stage_supplies(dco_common.read_cell("dco_core"), dco_common.read_cell("dco_ring"))
+    supplies = ring_supplies.stage_supplies(dco_cells.read_cell("dco_core"), dco_cells.read_cell("dco_ring"))
     return [(f"xcore.{vp}", f"xcore.{vn}") for vp, vn in supplies]
 
 
@@ -368,7 +372,7 @@ def transistor_deck(env, vvp, n, presets, control, saves=()):
     sources = [f"vbandp{bit} bandp{bit} 0 dc {vdd if presets['band'] >> bit & 1 else 0}" for bit in range(7)]
     sources += [f"vfinep{bit} finep{bit} 0 dc {vdd if presets['fine'] >> bit & 1 else 0}" for bit in range(8)]
     initial = code_initial(presets, n, vdd)
-    initial.update(dco_common.supply_start(core_supplies(), presets["shift"], vdd))
+    initial.update(ring_supplies.supply_start(core_supplies(), presets["shift"], vdd))
     lines = [
         "plevane closed loop",
         f".include {env['header']}",
@@ -376,7 +380,7 @@ def transistor_deck(env, vvp, n, presets, control, saves=()):
         f".include {ROOT}/cells/tdc.sp",
         f".include {ROOT}/cells/dco_core.sp",
         f".include {ROOT}/cells/plevane_core.sp",
-        f".options method=trap klu {dco_common.TOLERANCES}",
+        f".options method=trap klu {dco_deck.TOLERANCES}",
         f"vdda vdda 0 {vdd}",
         "* 50 ohm reference source with 100 ps edges: two probe edges, then silent until the loop is closed",
         probe_source(vdd),
@@ -442,7 +446,7 @@ def settle_build(folder, parameters):
 
 def write_starve(folder):
     path = folder / "plevane_starve.sp"
-    path.write_text(model_bench.starve_network(dco_common.read_cell("dco_ring")))
+    path.write_text(model_bench.starve_network(dco_cells.read_cell("dco_ring")))
     return path
 
 
@@ -457,7 +461,7 @@ def settle_deck(env, vvp, presets, tau, control):
         f".include {ROOT}/cells/tdc.sp",
         f".include {ROOT}/benches/scaffold/dco_fitted.sp",
         f".include {write_starve(env['folder'])}",
-        f".options method=trap klu {dco_common.TOLERANCES}",
+        f".options method=trap klu {dco_deck.TOLERANCES}",
         f"vdd vdd 0 {vdd}",
         probe_source(vdd),
         "rrefsrc refsrc refin 50",
@@ -714,7 +718,7 @@ def start_transistor(env, n, presets, gain0, gain1):
     control = (closing_control(env["vdd"], n, TRANSISTOR_SETTLE, 0.0, period, CORE_NODES, tran(n, STEPS, stop))
                + step_control(env["vdd"], STEP_CYCLES, STEP_SHARE))
     text = transistor_deck(env, vvp, n, presets, control)
-    return dco_common.start(folder, "transistor", text)
+    return simulation.start(folder, "transistor", text)
 
 
 def start_settling(env, n, presets, parameters, gain0, gain1):
@@ -725,7 +729,7 @@ def start_settling(env, n, presets, parameters, gain0, gain1):
                                window=(WINDOW_LEAD, WINDOW_WIDTH))
                + tracking_control(env["vdd"], MEASURE, "lock"))
     text = settle_deck(env, vvp, presets, parameters.tau, control)
-    return dco_common.start(folder, "settle", text)
+    return simulation.start(folder, "settle", text)
 
 
 def flag_end(results, wave, run, flag="tracking"):
@@ -795,7 +799,7 @@ def two_runs(env, n):
     started = [start_transistor(env, n, presets, gain0, gain1),
                start_settling(env, n, presets, parameters, settle_gain0, gain1)]
     try:
-        settle_wave = dco_common.finish(folder, started[1])
+        settle_wave = simulation.finish(folder, started[1])
         settle_results = control_results(folder, "settle")
         t_end = flag_end(settle_results, settle_wave, "settling run", "lock")
         figures = settle_figures(settle_wave, presets, n, env["vdd"], t_end)
@@ -804,7 +808,7 @@ def two_runs(env, n):
             f"{shift * 1e6:.3f} us, lock from {settle_results['lock_from'] * 1e6:.3f} us, "
             f"{elapsed_minutes(folder, 'settle'):.1f} minutes")
 
-        wave = dco_common.finish(folder, started[0])
+        wave = simulation.finish(folder, started[0])
     finally:
         for _, log_file, job in started:
             if job.poll() is None:
@@ -971,7 +975,7 @@ def main():
     parser.add_argument("--n", type=int, default=16, choices=sorted(NSEL_OF_N))
     parser.add_argument("--stop", type=float, default=None, help="longest run, in seconds")
     args = parser.parse_args()
-    env = dco_common.corner()
+    env = simulation.corner()
 
     if args.scaffold:
         figures = scaffold(env, args.n, args.scaffold, args.stop or 2.6e-6)
@@ -979,8 +983,8 @@ def main():
         figures = whole_loop(env, args.n, args.stop or WHOLE_CAP)
     else:
         figures = two_runs(env, args.n)
-    log(f"child CPU {dco_common.children_cpu_minutes():.1f} minutes")
-    dco_common.print_figures(figures)
+    log(f"child CPU {simulation.children_cpu_minutes():.1f} minutes")
+    simulation.print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -31,3 +31,9 @@ def subckt_body(text, name):
                 body.append(inner)
             raise ValueError(f"subcircuit {name} has no .ends")
     raise ValueError(f"no subcircuit {name}")
+
+
+def instance_model(tokens):
+    """The subcircuit that an x instance line calls (parameters come after it)."""
+    names = [token for token in tokens[1:] if "=" not in token]
+    return names[-1].lower()

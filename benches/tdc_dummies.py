@@ -2,9 +2,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import dco_common as common  # noqa: E402
+import dco_cells  # noqa: E402
 import measure  # noqa: E402
-from dco_common import SimulationError  # noqa: E402
+import simulation  # noqa: E402
+from simulation import SimulationError  # noqa: E402
 
 # Each pin is swung rail to rail by an ideal source, so that its current is the pin's charge alone. The
 # rising edge starts at 1 ns and the falling one at 3 ns, and each window takes 650 ps.
@@ -45,15 +46,15 @@ def mismatch_pct(dummy, real):
 
 
 def main():
-    env = common.corner()
+    env = simulation.corner()
     folder = env["folder"]
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "phase_dummies.sp").write_text(common.phase_dummies(common.read_cell("tdc")))
-    wave = common.run_all(folder, {"tdc_dummies": deck(env)}, parallel=1)["tdc_dummies"]
+    (folder / "phase_dummies.sp").write_text(dco_cells.phase_dummies(dco_cells.read_cell("tdc")))
+    wave = simulation.run_all(folder, {"tdc_dummies": deck(env)}, parallel=1)["tdc_dummies"]
     found = charges(wave)
     for name, (rise, fall) in found.items():
         print(f"{name}: {rise * 1e15:.3f} fC rising, {fall * 1e15:.3f} fC falling", file=sys.stderr)
-    common.print_figures(dict(
+    simulation.print_figures(dict(
         flop_charge_err_pct=mismatch_pct(found["flop_dummy"], found["flop"]),
         divider_charge_err_pct=mismatch_pct(found["divider_dummy"], found["divider"]),
     ))

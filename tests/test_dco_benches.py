@@ -6,8 +6,14 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import dco_common  # noqa: E402
+import code_search  # noqa: E402
+import dco_cells  # noqa: E402
+import dco_deck  # noqa: E402
 import dco_figures  # noqa: E402
+import dco_waves  # noqa: E402
+import netlist  # noqa: E402
+import ring_supplies  # noqa: E402
+import simulation  # noqa: E402
 
 DC_CODES = [0, 1, 2, 4, 8, 16, 32, 64, 31, 63, 95, 127]
 
@@ -253,23 +259,23 @@ def test_phase_figures_reject_garbled_edges(change):
 # FINE CODES
 
 def test_fine_codes_of_each_ratio():
-    assert dco_common.fine_codes(255, 16) == (31, 14, 8, 8)
-    assert dco_common.fine_codes(0, 16) == (0, 0, 8, 8)
+    assert dco_deck.fine_codes(255, 16) == (31, 14, 8, 8)
+    assert dco_deck.fine_codes(0, 16) == (0, 0, 8, 8)
     # k = 3 at N = 12: m = round(4.5) = 5 and j = 8 + 36 - 40 = 4
-    assert dco_common.fine_codes(3, 12) == (0, 5, 4, 6)
-    assert dco_common.fine_codes(7, 14) == (0, 12, 10, 7)
+    assert dco_deck.fine_codes(3, 12) == (0, 5, 4, 6)
+    assert dco_deck.fine_codes(7, 14) == (0, 12, 10, 7)
 
 
 @pytest.mark.parametrize("fine, n", [(256, 16), (-1, 16), (10, 13)])
 def test_fine_codes_reject_bad_words(fine, n):
     with pytest.raises(ValueError):
-        dco_common.fine_codes(fine, n)
+        dco_deck.fine_codes(fine, n)
 
 
 def test_window_share_of_the_ends():
     # F = 0: trims on for 4 + 4 cycles at 1/8 and the quarter LSB for 8, of 16
-    assert dco_common.window_share(0) == pytest.approx((8 / 8 + 8 / 32) / 16)
-    assert dco_common.window_share(255) == pytest.approx((14 + 8 / 8 + 8 / 32) / 16)
+    assert dco_deck.window_share(0) == pytest.approx((8 / 8 + 8 / 32) / 16)
+    assert dco_deck.window_share(255) == pytest.approx((14 + 8 / 8 + 8 / 32) / 16)
 
 
 # NETLIST REWRITES
@@ -295,8 +301,8 @@ xstage VDD VSS istarve vbn r0 dco_ring_stage
 
 
 def test_sensed_core_moves_both_dacs_behind_the_ammeter():
-    text = dco_common.sensed_core(CORE)
-    lines = dco_common.logical_lines(text)
+    text = dco_cells.sensed_core(CORE)
+    lines = netlist.logical_lines(text)
     assert lines[0].split()[-1] == "dacout"
     assert "istarve" not in lines[2].split() and "dacout" in lines[2].split()
     assert "istarve" not in lines[3].split() and "dacout" in lines[3].split()
@@ -305,15 +311,15 @@ def test_sensed_core_moves_both_dacs_behind_the_ammeter():
 
 def test_sensed_core_needs_both_dacs_on_istarve():
     with pytest.raises(ValueError):
-        dco_common.sensed_core(CORE.replace("b0 istarve icopy", "b0 other icopy"))
+        dco_cells.sensed_core(CORE.replace("b0 istarve icopy", "b0 other icopy"))
 
 
 def test_starve_load_keeps_the_diode_and_decap_only():
-    text = dco_common.starve_load(CORE, RING)
-    names = [line.split()[0] for line in dco_common.logical_lines(text)]
+    text = dco_cells.starve_load(CORE, RING)
+    names = [line.split()[0] for line in netlist.logical_lines(text)]
     assert "xdiode_ring" in names and "xdecap_ring" in names
     assert "xmirror_ring" not in names and "xstage_ring" not in names
-    assert "vbn" not in dco_common.logical_lines(text)[0].split()
+    assert "vbn" not in netlist.logical_lines(text)[0].split()
 
 
 TDC = """\
@@ -332,7 +338,7 @@ xdd1n VSS p1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.95 l=0.15
 
 
 def test_phase_dummies_take_the_p0_and_p1_devices():
-    text = dco_common.phase_dummies(TDC)
+    text = dco_cells.phase_dummies(TDC)
     flop, divider = text.split(".ends plevane_flop_dummy")
     assert flop.count("sky130_fd_pr") == 2 and " p " in flop
     assert divider.count("sky130_fd_pr") == 2 and "p1" not in divider
@@ -340,7 +346,7 @@ def test_phase_dummies_take_the_p0_and_p1_devices():
 
 def test_phase_dummies_need_their_sections():
     with pytest.raises(ValueError):
-        dco_common.phase_dummies(TDC.replace("* DUMMY DIVIDER INPUTS", "* SPARE"))
+        dco_cells.phase_dummies(TDC.replace("* DUMMY DIVIDER INPUTS", "* SPARE"))
 
 
 STAGES = RING.replace("xstage VDD VSS istarve vbn r0 dco_ring_stage\n",
@@ -357,7 +363,7 @@ xna outa ina vn VSS sky130_fd_pr__nfet_01v8 w=9.6 l=0.15
 
 
 def test_stage_supplies_are_the_starve_drains():
-    assert dco_common.stage_supplies(CORE, STAGES) == [
+    assert ring_supplies.stage_supplies(CORE, STAGES) == [
         ("xdco.xring.xstage0.vp", "xdco.xring.xstage0.vn"), ("xdco.xring.xstage1.vp", "xdco.xring.xstage1.vn")]
 
 
@@ -365,21 +371,21 @@ def test_stage_supplies_are_the_starve_drains():
 def test_stage_supplies_need_both_starve_devices(change):
     text = STAGES.replace(*change)
     if change[0].startswith("xstage0"):
-        assert len(dco_common.stage_supplies(CORE, text)) == 1
+        assert len(ring_supplies.stage_supplies(CORE, text)) == 1
     else:
         with pytest.raises(ValueError):
-            dco_common.stage_supplies(CORE, text)
+            ring_supplies.stage_supplies(CORE, text)
 
 
 def test_stage_supplies_need_a_stage():
     with pytest.raises(ValueError):
-        dco_common.stage_supplies(CORE, RING.replace("dco_ring_stage", "sky130_fd_pr__pfet_01v8"))
+        ring_supplies.stage_supplies(CORE, RING.replace("dco_ring_stage", "sky130_fd_pr__pfet_01v8"))
 
 
 # RUNNING STATE
 
 def test_supply_shift_before_and_after_runs():
-    shift = dco_common.SupplyShift()
+    shift = ring_supplies.SupplyShift()
     assert shift(0.5e-3) == pytest.approx((0.148, 0.162))
     assert shift(1e-3) == pytest.approx((0.148 * 2 ** -0.42, 0.162 * 2 ** -0.28))
     shift.add(0.4e-3, 0.1, 0.2)
@@ -396,7 +402,7 @@ def test_supply_shift_before_and_after_runs():
 def test_supply_shift_takes_the_nearest_runs_in_either_order():
     for points in ([(0.25e-3, 0.05, 0.05), (0.5e-3, 0.1, 0.1), (1.0e-3, 0.3, 0.3)],
                    [(1.0e-3, 0.3, 0.3), (0.5e-3, 0.1, 0.1), (0.25e-3, 0.05, 0.05)]):
-        shift = dco_common.SupplyShift()
+        shift = ring_supplies.SupplyShift()
         for point in points:
             shift.add(*point)
         assert shift(0.3e-3)[0] == pytest.approx(0.05 * 2 ** (np.log(1.2) / np.log(2)))
@@ -405,14 +411,14 @@ def test_supply_shift_takes_the_nearest_runs_in_either_order():
 
 @pytest.mark.parametrize("point", [(0.5e-3, math.nan, 0.1), (0.5e-3, 0.1, -0.01), (0.0, 0.1, 0.1)])
 def test_supply_shift_rejects_garbled_runs(point):
-    with pytest.raises(dco_common.SimulationError):
-        dco_common.SupplyShift().add(*point)
+    with pytest.raises(simulation.SimulationError):
+        ring_supplies.SupplyShift().add(*point)
 
 
 def test_supply_start_takes_the_share_of_the_shift():
-    start = dco_common.supply_start([("a.vp", "a.vn")], (0.2, 0.1), 1.8)
-    assert start == pytest.approx({"v(a.vp)": 1.8 - 0.2 * dco_common.START_SHARE,
-                                   "v(a.vn)": 0.1 * dco_common.START_SHARE})
+    start = ring_supplies.supply_start([("a.vp", "a.vn")], (0.2, 0.1), 1.8)
+    assert start == pytest.approx({"v(a.vp)": 1.8 - 0.2 * ring_supplies.START_SHARE,
+                                   "v(a.vn)": 0.1 * ring_supplies.START_SHARE})
 
 
 def test_running_shift_of_known_supplies():
@@ -420,7 +426,7 @@ def test_running_shift_of_known_supplies():
     ripple = 0.05 * np.sin(2 * np.pi * 1e9 * t)
     wave = {"time": t, "v(a.vp)": 1.6 + ripple, "v(a.vn)": 0.1 + ripple,
             "v(b.vp)": 1.7 - ripple, "v(b.vn)": 0.3 - ripple}
-    dp, dn = dco_common.running_shift(wave, [("a.vp", "a.vn"), ("b.vp", "b.vn")], (2e-9, 8e-9), 1.8)
+    dp, dn = ring_supplies.running_shift(wave, [("a.vp", "a.vn"), ("b.vp", "b.vn")], (2e-9, 8e-9), 1.8)
     assert dp == pytest.approx(0.15, abs=1e-4)
     assert dn == pytest.approx(0.2, abs=1e-4)
 
@@ -428,14 +434,14 @@ def test_running_shift_of_known_supplies():
 def test_running_shift_needs_its_nodes():
     t = np.linspace(0, 10e-9, 101)
     with pytest.raises(KeyError):
-        dco_common.running_shift({"time": t, "v(a.vp)": t}, [("a.vp", "a.vn")], (2e-9, 8e-9), 1.8)
+        ring_supplies.running_shift({"time": t, "v(a.vp)": t}, [("a.vp", "a.vn")], (2e-9, 8e-9), 1.8)
 
 
 # SESSIONS
 
 def test_session_drivers_share_steady_bits_and_alter_the_rest():
     levels = [dict(b0=1, b1=0, th0=0, th1=0, m0=1), dict(b0=1, b1=1, th0=1, th1=1, m0=0)]
-    lines, nets, changing = dco_common.session_drivers(levels, 1.8)
+    lines, nets, changing = dco_deck.session_drivers(levels, 1.8)
     assert nets["b0"] == "level_high"
     assert nets["th0"] == nets["th1"] == nets["b1"] != nets["m0"]
     assert changing == {f"v{nets['th0']}": [0, 1.8], f"v{nets['m0']}": [1.8, 0]}
@@ -461,21 +467,21 @@ def square(frequency, stop, points_per_cycle=200):
 
 def test_whole_cycle_frequency_of_a_sine():
     wave = square(800e6, 30e-9)
-    frequency, window = dco_common.whole_cycle_frequency(wave, 1.8, 2e-9, 1)
+    frequency, window = dco_waves.whole_cycle_frequency(wave, 1.8, 2e-9, 1)
     assert frequency == pytest.approx(800e6, rel=1e-6)
     assert window[1] - window[0] == pytest.approx(20e-9, rel=1e-6)
 
 
 def test_whole_cycle_frequency_needs_the_cycles():
-    with pytest.raises(dco_common.SimulationError):
-        dco_common.whole_cycle_frequency(square(800e6, 15e-9), 1.8, 2e-9, 1)
+    with pytest.raises(simulation.SimulationError):
+        dco_waves.whole_cycle_frequency(square(800e6, 15e-9), 1.8, 2e-9, 1)
 
 
 def test_whole_cycle_frequency_starts_after_the_settling():
     wave = square(800e6, 70e-9)
     wave["v(p0)"] = np.where(wave["time"] < 20e-9, 0.9 + 0.9 * np.sin(2 * np.pi * 400e6 * wave["time"]),
                              wave["v(p0)"])
-    frequency, window = dco_common.whole_cycle_frequency(wave, 1.8, 21e-9, 2)
+    frequency, window = dco_waves.whole_cycle_frequency(wave, 1.8, 21e-9, 2)
     assert frequency == pytest.approx(800e6, rel=1e-6)
     assert window[0] >= 21e-9
 
@@ -486,13 +492,13 @@ def test_load_edges_skip_a_glitch():
     fb[(t > 0.4e-9) & (t < 0.45e-9)] = 1.8
     for start in (5e-9, 25e-9):
         fb[(t > start) & (t < start + 1.25e-9)] = 1.8
-    edges = dco_common.load_edges({"time": t, "v(fb)": fb}, 1.8, 1.25e-9)
+    edges = dco_waves.load_edges({"time": t, "v(fb)": fb}, 1.8, 1.25e-9)
     assert edges == pytest.approx([5e-9, 25e-9], abs=2e-12)
 
 
 def test_window_mean_of_a_ramp():
     wave = {"time": np.linspace(0, 1, 11), "i(x)": np.linspace(0, 2, 11)}
-    assert dco_common.window_mean(wave, "i(x)", (0.25, 0.75)) == pytest.approx(1.0)
+    assert dco_waves.window_mean(wave, "i(x)", (0.25, 0.75)) == pytest.approx(1.0)
 
 
 GATES = [("xdco.xfine.pon", "xdco.xfine.poff")]
@@ -500,7 +506,7 @@ GATES = [("xdco.xfine.pon", "xdco.xfine.poff")]
 
 def test_read_dc_points():
     log = "dcpoint 0 0 2.5e-4 1e-6 1.8\ndcpoint 1 0 3.0e-4 1e-6 1.08\n"
-    found = dco_common.read_dc_points(log, [0, 64], (0,), GATES)
+    found = code_search.read_dc_points(log, [0, 64], (0,), GATES)
     assert found == {(0, 0): 2.5e-4, (64, 0): 3.0e-4}
 
 
@@ -510,8 +516,8 @@ def test_read_dc_points():
     "dcpoint 0 0 2.5e-4 1e-6 1.8\ndcpoint 1 0 3.0e-4 1e-6\n",
 ])
 def test_read_dc_points_rejects_missing_on_or_garbled_points(log):
-    with pytest.raises(dco_common.SimulationError):
-        dco_common.read_dc_points(log, [0, 64], (0,), GATES)
+    with pytest.raises(simulation.SimulationError):
+        code_search.read_dc_points(log, [0, 64], (0,), GATES)
 
 
 # FINE BENCH WINDOWS
@@ -554,7 +560,7 @@ def test_cycle_charges_need_their_loads():
     import fine
     t = np.linspace(0, 30e-9, 30001)
     wave = {"time": t, "v(fb)": np.zeros_like(t), "i(x)": np.ones_like(t)}
-    with pytest.raises(dco_common.SimulationError):
+    with pytest.raises(simulation.SimulationError):
         fine.cycle_charges(wave, 1.8, ["i(x)"], 2)
 
 
@@ -584,25 +590,25 @@ def fine_dac_text(trims=2):
 
 
 def test_cell_roles_order_the_units_by_their_inputs():
-    order, roles = dco_common.cell_roles(fine_dac_text())
+    order, roles = dco_cells.cell_roles(fine_dac_text())
     assert order[:4] == ["xcell0", "xcell1", "xcell2", "xcell3"] and order[-1] == "xcell30"
     assert roles == dict(pwm="xpwm", trima="xtrima", trimb="xtrimb", quarter="xquarter")
 
 
 def test_window_nets_follow_the_cells_own_gates():
     text = fine_dac_text().replace("xpwm nfine pon poff", "xpwm nfine poff pon")
-    _, roles = dco_common.cell_roles(text)
-    assert dco_common.window_nets(text, roles)[0] == ("xdco.xfine.poff", "xdco.xfine.pon")
+    _, roles = dco_cells.cell_roles(text)
+    assert dco_cells.window_nets(text, roles)[0] == ("xdco.xfine.poff", "xdco.xfine.pon")
 
 
 def test_cell_roles_need_every_window_cell():
     with pytest.raises(ValueError):
-        dco_common.cell_roles(fine_dac_text(trims=1))
+        dco_cells.cell_roles(fine_dac_text(trims=1))
 
 
 def test_fine_cells_give_every_cell_a_port():
-    text, cells = dco_common.fine_cells(fine_dac_text())
-    header = dco_common.logical_lines(text)[0].split()
+    text, cells = dco_cells.fine_cells(fine_dac_text())
+    header = netlist.logical_lines(text)[0].split()
     assert len(cells) == 35 and header[-1] == "cell_xquarter"
     assert "iout" in header
 
@@ -611,9 +617,9 @@ def test_ring_session_runs_every_code_in_order(tmp_path):
     core = tmp_path / "dco_core.sp"
     core.write_text(CORE)
     env = dict(vdd=1.8, header="header.spice", netlist="cells.spice", folder=tmp_path)
-    runs = [dco_common.Run("low", 3, 0, 16, "25p", ["tran 25p 20n"]),
-            dco_common.Run("high", 3, 255, 16, "20p", ["tran 20p 20n"])]
-    text = dco_common.ring_session(env, dict(plain=core), runs, start={"v(x.vp)": 1.7})
+    runs = [dco_deck.Run("low", 3, 0, 16, "25p", ["tran 25p 20n"]),
+            dco_deck.Run("high", 3, 255, 16, "20p", ["tran 20p 20n"])]
+    text = dco_deck.ring_session(env, dict(plain=core), runs, start={"v(x.vp)": 1.7})
     lines = text.splitlines()
     ic = next(line for line in lines if line.startswith(".ic "))
     assert "v(x.vp)=1.7" in ic and "v(fb)=1.8" in ic
@@ -647,8 +653,8 @@ def test_ring_session_puts_the_code_buffers_after_the_circuit(tmp_path):
     core.write_text(CORE)
     env = dict(vdd=1.8, header="header.spice", netlist="cells.spice", folder=tmp_path)
     for fines in ((0,), (0, 255)):
-        runs = [dco_common.Run(f"run{fine}", 3, fine, 16, "25p", ["tran 25p 20n"]) for fine in fines]
-        lines = dco_common.ring_session(env, dict(plain=core), runs).splitlines()
+        runs = [dco_deck.Run(f"run{fine}", 3, fine, 16, "25p", ["tran 25p 20n"]) for fine in fines]
+        lines = dco_deck.ring_session(env, dict(plain=core), runs).splitlines()
         names = [line.split()[0] for line in lines if line[:1] in "xv"]
         circuit = [index for index, name in enumerate(names) if not name.startswith(("xlevel", "vlevel"))]
         buffers = [index for index, name in enumerate(names) if name.startswith("xlevel")]

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import tdc_dummies  # noqa: E402
-from dco_common import SimulationError  # noqa: E402
+from simulation import SimulationError  # noqa: E402
 
 
 def test_mismatch_takes_the_worse_edge_in_both_orders():

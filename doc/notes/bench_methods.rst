@@ -6,8 +6,17 @@ codes come from DC levels through kit buffers, every ring node drives its ``phas
 carries the loads of ``plevane_core`` (a ``sky130_fd_sc_hd__clkbuf_16`` behind 50 fF, 15 fF of wire, two
 TDC flop inputs cut from the TDC's own dummies, and one divider input, real on ``p0`` and ``p4``). The
 divider (``div_tspc2`` on ``p0`` and ``div_mod68``) loads the codes with ``fb``, clocks the windows with
-``k4`` and gives them its state. All three are Python command benches around ngspice, with their shared
-code in ``benches/dco_common.py`` and the figures' arithmetic, with its tests, in ``benches/dco_figures.py``.
+``k4`` and gives them its state. All three are Python command benches around ngspice. The figures'
+arithmetic and its tests are in ``benches/dco_figures.py``, and the shared code is in these modules of
+``benches/``:
+
+- ``simulation.py`` runs ngspice decks and sessions, checks their logs and reads the corner.
+- ``dco_deck.py`` turns codes into levels and assembles the DCO decks.
+- ``dco_cells.py`` reads the cell netlists and cuts from them the variants of ``dco_core``, the phase
+  dummies and the fine DAC's cells.
+- ``ring_supplies.py`` starts the stage supplies near their running levels.
+- ``dco_waves.py`` holds the run stops and the windows that frequencies and currents are taken over.
+- ``code_search.py`` measures the DAC currents at DC and searches for a band.
 
 Ring runs
 ---------
