@@ -12,7 +12,13 @@ vbench vb 0 {vdd}
 * PHASES
 * One source feeds both phases. p4 takes an inverting path whose delay is matched to the p0 path at
 * tt by the trim capacitor on x4, so it rises half a cycle after p0 (within 15 ps at every corner).
-vclk src 0 pulse(0 {vdd} 0.5n 60p 60p {per/2-60p} {per})
+* The clock's edges are tanh-shaped, 48 ps from 10 to 90 %, because every PULSE corner is a breakpoint
+* that restarts the time step. 1.0986 is atanh(0.8). The clock holds low until a quarter cycle before
+* its first rise at 0.53 ns.
+.param tedge=48p
+.param kclk={1.0986123/sin(3.14159265*tedge*fclk)}
+.param wclk={6.28318531*fclk} tstart={0.53n-per/4}
+bclk src 0 v={vdd}/2*(1+tanh({kclk}*sin({wclk}*max(time-{tstart},0)-1.57079633))/tanh({kclk}))
 rsrc src srcr 50
 xp0a srcr 0 0 vb vb x0 sky130_fd_sc_hd__clkbuf_2
 xp0b x0 0 0 vb vb p0 sky130_fd_sc_hd__clkbuf_16

@@ -21,7 +21,14 @@ vsfine star ifine 0
 * PHASES
 * One source feeds both phases through kit clock buffers, as in the divider bench. p4 takes an inverting
 * path whose delay is matched to the p0 path by the trim capacitor, so it rises half a cycle after p0.
-vclk src 0 pulse(0 {vdd} 0.5n 60p 60p {tper/2-60p} {tper})
+* The clock and the code steps are tanh edges of 48 ps from 10 to 90 %, because every PULSE or PWL corner
+* is a breakpoint that restarts the time step. 1.0986 is atanh(0.8). The clock holds low until a quarter
+* cycle before its first rise at 0.53 ns.
+.param tedge=48p
+.param kclk={1.0986123/sin(3.14159265*tedge/tper)}
+.param tauedge={tedge/2/1.0986123}
+.param wclk={6.28318531/tper} tstart={0.53n-tper/4}
+bclk src 0 v={vdd}/2*(1+tanh({kclk}*sin({wclk}*max(time-{tstart},0)-1.57079633))/tanh({kclk}))
 rsrc src srcr 50
 xp0a srcr 0 0 vdd vdd x0 sky130_fd_sc_hd__clkbuf_2
 xp0b x0 0 0 vdd vdd p0 sky130_fd_sc_hd__clkbuf_16
@@ -61,13 +68,13 @@ ck4 k4 0 20f
 vhigh chigh 0 {vdd}
 xbhigh chigh 0 0 vdd vdd high sky130_fd_sc_hd__buf_2
 xblow 0 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
-vth12 cth12 0 pwl(0 {vdd*0} 50.76n {vdd*0} 50.82n {vdd*1} 90.76n {vdd*1} 90.82n {vdd*0})
+bth12 cth12 0 v={vdd}/2*(tanh((time-{50.79n})/{tauedge})-tanh((time-{90.79n})/{tauedge}))
 xbth12 cth12 0 0 vdd vdd th12 sky130_fd_sc_hd__buf_1
-vm3 cm3 0 pwl(0 {vdd*1} 50.76n {vdd*1} 50.82n {vdd*0} 90.76n {vdd*0} 90.82n {vdd*1})
+bm3 cm3 0 v={vdd}/2*(2-tanh((time-{50.79n})/{tauedge})+tanh((time-{90.79n})/{tauedge}))
 xbm3 cm3 0 0 vdd vdd m3 sky130_fd_sc_hd__buf_1
-vm2 cm2 0 pwl(0 {vdd*1} 50.76n {vdd*1} 50.82n {vdd*0} 90.76n {vdd*0} 90.82n {vdd*1})
+bm2 cm2 0 v={vdd}/2*(2-tanh((time-{50.79n})/{tauedge})+tanh((time-{90.79n})/{tauedge}))
 xbm2 cm2 0 0 vdd vdd m2 sky130_fd_sc_hd__buf_1
-vm1 cm1 0 pwl(0 {vdd*1} 50.76n {vdd*1} 50.82n {vdd*0} 90.76n {vdd*0} 90.82n {vdd*1})
+bm1 cm1 0 v={vdd}/2*(2-tanh((time-{50.79n})/{tauedge})+tanh((time-{90.79n})/{tauedge}))
 xbm1 cm1 0 0 vdd vdd m1 sky130_fd_sc_hd__buf_1
 
 * BLOCKS
@@ -85,7 +92,9 @@ cicopy icopy 0 10f
 .control
 option klu
 save i(vsfine) v(k4) v(fb) v(vdd)
-tran 25p 139.5n 0 50p
+* Without the clock's breakpoints the time points no longer fall at the same place in every cycle, and
+* at 50 ps the charges of equal codes differed by up to 0.1 LSB at ff. 25 ps holds them within 0.01 LSB.
+tran 25p 139.5n 0 25p
 meas tran vsup avg v(vdd) from=1n to=2n > /dev/null
 let vh = vsup/2
 let state = 1.25e-9

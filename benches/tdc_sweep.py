@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import measure  # noqa: E402
+import stimulus  # noqa: E402
 from logic import LOCK_OFFSET, decode_theta, slot_code  # noqa: E402
 
 N = 16
@@ -29,6 +30,7 @@ EDGES = POSITIONS
 WARMUP = 8
 FIRST_EDGE = 3.5e-9
 SAMPLING_OFFSET = 30e-12           # sampling point after the flop clock, from the sa_flop bench at tt
+EDGE = 80e-12                      # 10-90 % edge of the phases and the reference
 READ_DELAY = 0.6e-9                # q is read this long after the flop clock, before the next edge
 STATE_READ = 0.85 * PERIOD         # the divider state is read this long after p0 rises
 # Starve current that runs the ring at 800 MHz, from the ring bench's idac_800_ma (schematic)
@@ -66,13 +68,14 @@ def kit_cells(folder):
 def deck(header, netlist, cells, edges, starve_current, stride=STRIDE):
     step = PERIOD * stride / UNITS
     stop = FIRST_EDGE + (edges - 1) * step + 1.4e-9
-    # Ring-like 100 ps edges straight into phase_buf. A kit buffer in between moved the duty at ff, 125 C and
-    # 1.71 V and made the TDC bench read wrong levels.
+    # Ring-like edges straight into phase_buf. A kit buffer in between moved the duty at ff, 125 C and 1.71 V
+    # and made the TDC bench read wrong levels. The edges are smooth because every PULSE corner is a
+    # breakpoint, and the eight phases' 32 corners a cycle would set the time step.
     phases = []
     for index in range(8):
-        delay = 2e-9 + index * PERIOD / 8
+        rise = 2.05e-9 + index * PERIOD / 8
         phases += [
-            f"vp{index} ps{index} 0 PULSE(0 {{vdd}} {delay:.6e} 100p 100p 525p {PERIOD:.6e})",
+            stimulus.clock(f"bp{index}", f"ps{index}", PERIOD, rise, EDGE),
             f"xpb{index} vdd 0 ps{index} p{index} phase_buf",
             f"xphy{index} p{index} 0 0 vdd vdd phy{index} sky130_fd_sc_hd__clkbuf_16",
             f"cwp{index} p{index} 0 50f",
@@ -111,7 +114,7 @@ def deck(header, netlist, cells, edges, starve_current, stride=STRIDE):
         "cfb fb 0 40f",
         "",
         "* REFERENCE",
-        f"vref refsrc 0 PULSE(0 {{vdd}} {FIRST_EDGE - 50e-12:.6e} 100p 100p {step / 2 - 100e-12:.6e} {step:.6e})",
+        stimulus.clock("bref", "refsrc", step, FIRST_EDGE, EDGE),
         "rref refsrc refin 50",
         "xrefk refin 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_4",
         "",

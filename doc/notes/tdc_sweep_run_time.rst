@@ -21,5 +21,13 @@ outside signoff and with six other simulations on the machine, took 16 minutes a
 the 31-minute CI run at all 512 positions, matched by the reference's true position (the divider started in
 another state, so the edge numbers differ). Both runs print 0 bad steps and 0 whole-cycle errors.
 
+The T/50 limit still did not set the step, because the corners of the PULSE sources did. Each is a
+breakpoint where ngspice restarts at first order, and the eight phases alone put 32 of them in every DCO
+cycle. The phases and the reference are now smooth tanh clocks with the same 80 ps edges
+(``bench_smooth_edges.rst``). At tt the sweep then took 13,997 time points against 36,303, which is the
+T/50 limit throughout, and 7.6 CPU-minutes against 14.6 (``signoff sim signoff/plevane.toml tdc_sweep
+--corner tt``, schematic, the smooth run on the more loaded machine). Both runs decoded the same bin at all
+512 positions and print 0 bad steps and 0 whole-cycle errors.
+
 Fitting 5 minutes would need fewer positions or lighter phase loads, and neither checks the same thing.
-The bench's entry keeps a time limit of 60 minutes (its ``minutes`` key).
+The bench's entry keeps a time limit of 30 minutes (its ``minutes`` key).
