@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/plevane.toml
 
-.PHONY: build test test-logic test-python loop dco-benches loop-scaffold signoff synth crossings fine-sweep clean
+.PHONY: build test test-logic test-python loop dco-benches phases-ab loop-scaffold signoff synth crossings fine-sweep clean
 
 # BUILD
 build:
@@ -23,14 +23,22 @@ loop:
 	signoff sim benches/long.toml loop_whole --corner tt --out build/loop
 
 # DCO BENCHES
-# dco, fine (three mismatch samples) and phases (five) at the three corners, one run at a time, some five to
-# six CPU-hours in all. doc/dco_benches.rst holds their record.
-DCO_RUNS := dco:0 fine:3 phases:5
+# dco and fine (three mismatch samples) at the three corners, one run at a time, some five CPU-hours in all.
+# doc/dco_benches.rst holds their record. The phases bench runs in CI.
+DCO_RUNS := dco:0 fine:3
 dco-benches:
 	rm -rf build/dco_benches
 	for run in $(DCO_RUNS); do for corner in tt ss ff; do \
 	  signoff sim benches/long.toml $${run%%:*} --corner $$corner --samples $${run##*:} \
 	    --out build/dco_benches/$${run%%:*}_$$corner || exit 1; done; done
+
+# PHASES A/B
+# The phases bench's first two mismatch samples at each corner, their codes run again at 200 steps a DCO cycle and
+# with the PHY's real strobe drivers, some 8 CPU-minutes a corner. doc/dco_benches.rst holds the record.
+phases-ab:
+	rm -rf build/phases_ab
+	for corner in tt ss ff; do \
+	  signoff sim benches/long.toml phases_ab --corner $$corner --samples 2 --out build/phases_ab/$$corner || exit 1; done
 
 # BRING-UP LOOPS WITH A BEHAVIOURAL DCO
 STAGE ?= loop_scaffold

@@ -95,21 +95,42 @@ def core_instance(cores, nets, variant, ld="fb", ck="k4", state=("s43", "s42", "
     return lines
 
 
-def phase_lines():
-    """Phase buffers with the loads of plevane_core; the real divider inputs sit on p0 and p4."""
+def phase_lines(phy=True):
+    """Phase buffers with the loads of plevane_core; the real divider inputs sit on p0 and p4. With phy
+    False the PHY's strobe drivers are left out, for phy_lines to place, and their 50 fF stays."""
     lines = []
     for i in range(8):
         lines += [
             f"xbuf{i} vdd 0 r{i} p{i} phase_buf",
             f"cwire{i} p{i} 0 {WIRE_TDC}",
             f"cphy{i} p{i} 0 {WIRE_PHY}",
-            f"xphy{i} p{i} 0 0 vdd vdd pad{i} sky130_fd_sc_hd__clkbuf_16",
+        ]
+        if phy:
+            lines.append(f"xphy{i} p{i} 0 0 vdd vdd pad{i} sky130_fd_sc_hd__clkbuf_16")
+        lines += [
             f"xflopa{i} vdd 0 p{i} plevane_flop_dummy",
             f"xflopb{i} vdd 0 p{i} plevane_flop_dummy",
         ]
         if i not in (0, 4):
             lines.append(f"xdivin{i} vdd 0 p{i} plevane_divider_dummy")
     return lines
+
+
+# PHY LOADS
+# The PHY lies outside the IP, so where a row needs only the charge that its strobe driver takes from a
+# phase, a bench may load the phase with phy_load, the driver's input as gate capacitors of the same
+# charge (phy_load bench and its row phy_charge).
+PHY_KINDS = ("driver", "equivalent")
+PHY_EQUIVALENT = Path(__file__).resolve().parent / "phy_load.sp"
+
+
+def phy_lines(kind):
+    """The PHY's strobe driver on every phase: the kit's clkbuf_16 (driver) or phy_load (equivalent)."""
+    if kind == "driver":
+        return [f"xphy{i} p{i} 0 0 vdd vdd pad{i} sky130_fd_sc_hd__clkbuf_16" for i in range(8)]
+    if kind == "equivalent":
+        return [f"xphy{i} vdd 0 p{i} phy_load" for i in range(8)]
+    raise ValueError(f"PHY load {kind!r} is not one of {PHY_KINDS}")
 
 
 def divider_lines(nets):
@@ -145,13 +166,15 @@ def session_drivers(levels, vdd):
     return lines, nets, changing
 
 
-def ring_session(env, cores, runs, variant="plain", saves=("v(p0)",), start=None, title=None):
+def ring_session(env, cores, runs, variant="plain", saves=("v(p0)",), start=None, title=None, phy=None):
     """The DCO with static codes (bias, dco_core, phase buffers and loads, and the divider) for several
     runs in one ngspice session, which reads and expands the netlist once.
 
     Each run alters the code sources, solves its own operating point with fb held high, so that the DAC
     latches take the codes before the run starts, and with one ring node pair kicked, and writes
-    NAME.raw. start adds node voltages to the operating point.
+    NAME.raw. start adds node voltages to the operating point. phy None keeps the PHY's strobe drivers
+    among the phase loads; "driver" or "equivalent" places them, or their gate equivalent, after the
+    divider, so that both draw the same mismatch sample for every other device.
     """
     vdd = env["vdd"]
     levels = []
@@ -165,14 +188,17 @@ def ring_session(env, cores, runs, variant="plain", saves=("v(p0)",), start=None
     first = runs[0]
     lines = header_lines(env, title or f"plevane DCO at band {first.band}, F = {first.fine}, N = {first.n}",
                          cores[variant])
+    if phy == "equivalent":
+        lines.append(f".include {PHY_EQUIVALENT}")
     lines += [
         f".include {env['folder'] / 'phase_dummies.sp'}",
         f".options method=trap klu {TOLERANCES}",
         f"vdd vdd 0 {vdd}",
         f"xbias vdd 0 {nets['bias_en']} nbias ready bias_bmult",
         *core_instance(cores, nets, variant),
-        *phase_lines(),
+        *phase_lines(phy is None),
         *divider_lines(nets),
+        *(phy_lines(phy) if phy is not None else []),
         # Mismatch is drawn device by device in the order of the deck, and sessions differ in their
         # number of code buffers, so the buffers come last to give every session the same sample.
         *drivers,

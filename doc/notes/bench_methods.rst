@@ -3,8 +3,9 @@ The dco, fine and phases benches
 
 The three benches measure the DCO as the loop uses it: the real ``bias_bmult`` feeds ``dco_core``, the
 codes come from DC levels through kit buffers, every ring node drives its ``phase_buf``, and every phase
-carries the loads of ``plevane_core`` (a ``sky130_fd_sc_hd__clkbuf_16`` behind 50 fF, 15 fF of wire, two
-TDC flop inputs cut from the TDC's own dummies, and one divider input, real on ``p0`` and ``p4``). The
+carries the loads of ``plevane_core`` (a ``sky130_fd_sc_hd__clkbuf_16``, in the phases bench its gate
+equivalent, behind 50 fF, 15 fF of wire, two TDC flop inputs cut from the TDC's own dummies, and one
+divider input, real on ``p0`` and ``p4``). The
 divider (``div_tspc2`` on ``p0`` and ``div_mod68``) loads the codes with ``fb``, clocks the windows with
 ``k4`` and gives them its state. All three are Python command benches around ngspice. The figures'
 arithmetic and its tests are in ``benches/dco_figures.py``, and the shared code is in these modules of
@@ -28,8 +29,9 @@ Ring runs
   and with one ring node pair kicked. The supplies of the four stages start at 0.69 of their running
   shift from the rails (``bench_starve_settling.rst``), which each bench learns from its own runs. Codes
   whose currents differ by more than 15 % go into separate sessions for that reason.
-- Runs step at 50 points a DCO cycle (200 in the phases run), wait 3 DCO cycles (6 in the dco bench's
-  first round) and stop on the divider's ``d2`` once they have the cycles they need.
+- Runs step at 50 points a DCO cycle (100 in the phases run), wait 3 DCO cycles (6 in the dco bench's
+  first round, 2 in the phases run) and stop on the divider's ``d2`` once they have the cycles they need
+  (the phases bench counts the rises of ``p0``).
 
 Codes and currents
 ------------------
@@ -41,9 +43,9 @@ taken as linear, and the windowed cells are counted at their share of a unit. Th
 netlist from the ring runs, so under mismatch it draws other samples. The benches therefore use its
 currents only as ratios, through a law f(I) that ring runs fit.
 
-The fine and phases benches choose their band from two anchors at F = 128, three bands either side of
-the band that a prior law puts nearest 800 MHz, run in one session over four DCO cycles each. A power law
-through the two then picks the band.
+The fine bench chooses its band from two anchors at F = 128, three bands either side of the band that a
+prior law puts nearest 800 MHz, run in one session over four DCO cycles each. A power law through the two
+then picks the band.
 
 dco
 ---
@@ -81,7 +83,29 @@ fine
 phases
 ------
 
-- The anchors give the band, and F = 8t + 4 nearest 800 MHz by their law.
-- One divider cycle from the third DCO cycle runs at 200 steps a DCO cycle. Each phase's rises and falls
-  at VDD/2 on its loaded output give ``spacing_err_ps``, the worst mean slot against T/8, and
+The phases bench runs everything in one ngspice session in pipe mode (``simulation.Session``), which
+reads and expands the netlist once and takes its control lines run by run, so the bench can choose the
+code from the anchor's waveform without a second session.
+
+- The PHY's strobe drivers are ``phy_load``, their input as gate capacitors of the same charge
+  (``benches/phy_load.sp``), placed after the divider with the code drivers behind them. The
+  ``phy_load`` bench and its row ``phy_charge`` compare the charge of a full swing with the real
+  ``sky130_fd_sc_hd__clkbuf_16``'s input at both edges.
+- The band bits, the thermometer and the PWM count's top bit each have a source and a kit inverter of
+  their own, which the session alters between runs. The other bits share two buffers.
+- The operating point holds the ring's eight nodes, ``div_tspc2``'s output and the fine DAC's window
+  flops, and starts with gmin stepping (``bench_phases_operating_point.rst``).
+- Codes are compared by their nominal DAC currents: the band DAC's offset and bit sources in unit
+  devices, read from ``dco_band_dac``, and the fine unit's 0.254 % of the band current. No DC deck is
+  run.
+- The anchor runs F = 128 of the band that lay nearest 800 MHz at the process corner without mismatch
+  (tt 36, ss 46, ff 22), over four DCO cycles from the third at 50 steps a cycle. A power law of the
+  corner's exponent (0.72, 0.56, 0.76) through it picks the band whose F = 128 lies nearest 800 MHz
+  and F = 8t + 4 nearest 800 MHz in it. A band more than three from the anchor gets a second anchor,
+  and the law then runs through both.
+- One whole divider cycle from the second DCO cycle runs at 100 steps a DCO cycle. Each phase's rises
+  and falls at VDD/2 on its loaded output give ``spacing_err_ps``, the worst mean slot against T/8, and
   ``duty_min_pct`` and ``duty_max_pct``. ``f_mhz`` is the mean frequency of that cycle.
+- ``benches/phases.py --compare`` (the ``phases_ab`` bench of ``benches/long.toml``, ``make
+  phases-ab``) runs the chosen code again in the same sample at 200 steps a DCO cycle, and in a second
+  session with the real drivers, and prints the gaps.
