@@ -33,12 +33,13 @@ dco-benches:
 	    --out build/dco_benches/$${run%%:*}_$$corner || exit 1; done; done
 
 # PHASES A/B
-# The phases bench's first two mismatch samples at each corner, their codes run again at 200 steps a DCO cycle and
-# with the PHY's real strobe drivers, some 8 CPU-minutes a corner. doc/dco_benches.rst holds the record.
+# The phases bench's first two mismatch samples at each corner, each code run again at 200 steps a DCO
+# cycle and with the PHY's real strobe drivers, some 8 CPU-minutes a sample and two ngspice runs at a time.
+# doc/dco_benches.rst holds the record.
 phases-ab:
 	rm -rf build/phases_ab
 	for corner in tt ss ff; do \
-	  signoff sim benches/long.toml phases_ab --corner $$corner --samples 2 --out build/phases_ab/$$corner || exit 1; done
+	  signoff sim -j 1 benches/long.toml phases_ab --corner $$corner --samples 2 --out build/phases_ab/$$corner || exit 1; done
 
 # BRING-UP LOOPS WITH A BEHAVIOURAL DCO
 STAGE ?= loop_scaffold

@@ -172,8 +172,8 @@ def ring_session(env, cores, runs, variant="plain", saves=("v(p0)",), start=None
 
     Each run alters the code sources, solves its own operating point with fb held high, so that the DAC
     latches take the codes before the run starts, and with one ring node pair kicked, and writes
-    NAME.raw. start adds node voltages to the operating point. phy None keeps the PHY's strobe drivers
-    among the phase loads; "driver" or "equivalent" places them, or their gate equivalent, after the
+    NAME.raw. start adds node voltages to the operating point. With phy None the PHY's strobe drivers
+    stay among the phase loads. "driver" or "equivalent" places them, or their gate equivalent, after the
     divider, so that both draw the same mismatch sample for every other device.
     """
     vdd = env["vdd"]

@@ -245,6 +245,9 @@ def read_run(folder, name):
 # FIGURES
 
 def phase_result(wave, settle, vdd):
+    missing = [name for name in ["time"] + [f"v(p{i})" for i in range(8)] if name not in wave]
+    if missing:
+        raise SimulationError(f"the run's waveform lacks {missing}")
     t = wave["time"]
     rises = [measure.edges(t, wave[f"v(p{i})"], vdd / 2) for i in range(8)]
     falls = [measure.edges(t, wave[f"v(p{i})"], vdd / 2, rising=False) for i in range(8)]

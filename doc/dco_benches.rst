@@ -5,11 +5,83 @@ Every figure here comes from the schematic (``cells/*.sp`` of this revision, wit
 run through ``signoff sim`` on the 8-core machine while other simulations kept it loaded (load average 10
 to 14). CPU is the bench's own total of ngspice's CPU time, from the line ``CPU of the simulations`` in
 its log. The methods are in ``doc/notes/bench_methods.rst`` and the run time in
-``doc/notes/bench_run_time.rst``. The three benches are defined in ``benches/long.toml`` and run from
-``make dco-benches``, because they run over CI's budget. The runs below were made while the same
-definitions stood in ``signoff/plevane.toml``. A run named "no mismatch" used ``--samples 0``, which leaves the
+``doc/notes/bench_run_time.rst``. The dco and fine benches are defined in ``benches/long.toml`` and run
+from ``make dco-benches``, because they run over CI's budget. The phases bench runs in CI from
+``signoff/plevane.toml`` (section "Runs in CI form"), and its runs in the sections after that one were
+made with its earlier method, while it stood in ``benches/long.toml``. A run named "no mismatch" used ``--samples 0``, which leaves the
 mismatch rows out of signoff's verdict, so its verdicts below are ours, against the specification's
 limits.
+
+Runs in CI form
+---------------
+
+phases
+~~~~~~
+
+The phases bench as CI runs it, from ``signoff/plevane.toml`` on this revision's cells (schematic, with
+estimated wire loads), one ngspice session a run (``doc/notes/bench_methods.rst``). The machine was
+loaded by four to ten other simulations (load average 4.7 to 10.6 on 8 cores). ``signoff sim`` takes
+``--samples 0`` or 2 and more, not 1, so each corner ran its first two samples:
+``signoff sim -j 2 signoff/plevane.toml phases --corner C --samples 2``, then ``--samples 5`` at tt and
+``--corner ss --at temp=-40 --samples 5``. Code is band and fine word, "law" the frequency that the
+anchors' law gave it, and CPU the run's ngspice CPU in minutes (``CPU of the simulations``).
+
+==========  ======  ===========  ==========  ==========  ==========  ===========  ==========  =====
+corner      sample  spacing_err  duty_min    duty_max    f_mhz       code         law         CPU
+==========  ======  ===========  ==========  ==========  ==========  ===========  ==========  =====
+tt          1       2.792 ps     49.425 %    49.859 %    800.64      38, F 148    800.00      2.47
+tt          2       3.576 ps     49.353 %    49.980 %    800.47      36, F 140    799.57      2.37
+tt          3       2.795 ps     49.430 %    49.922 %    802.71      33, F 108    800.05      2.37
+tt          4       3.078 ps     49.359 %    49.844 %    800.60      35, F 124    799.42      2.11
+tt          5       2.973 ps     49.409 %    49.959 %    800.83      48, F 116    799.72      3.04
+ss          1       3.481 ps     50.069 %    50.556 %    800.10      49, F 108    799.79      2.32
+ss          2       4.212 ps     49.914 %    50.652 %    800.31      47, F 108    799.69      1.99
+ff          1       1.867 ps     49.621 %    50.110 %    800.33      25, F 124    799.63      2.55
+ff          2       3.212 ps     49.615 %    50.195 %    800.64      23, F 124    799.85      2.74
+ss -40 C    1       3.614 ps     48.313 %    48.796 %    801.63      53, F 116    799.90      3.40
+ss -40 C    2       3.657 ps     48.203 %    48.866 %    801.63      49, F 140    799.64      3.19
+ss -40 C    3       2.837 ps     48.366 %    48.748 %    800.82      43, F 124    799.67      2.40
+ss -40 C    4       3.229 ps     48.199 %    48.793 %    801.82      47, F 140    800.04      2.63
+ss -40 C    5       3.175 ps     48.271 %    48.847 %    802.11      69, F 140    799.52      3.20
+==========  ======  ===========  ==========  ==========  ==========  ===========  ==========  =====
+
+signoff met every row in every run: phase_spacing at 3.58 ps (tt, five samples), 4.21 ps (ss) and
+3.21 ps (ff), duty_low at 49.35, 49.91 and 49.62 %, duty_high at 49.98, 50.65 and 50.20 %. At ss and
+-40 C the same rows read 3.66 ps, 48.20 % and 48.87 %, which is the own row duty_low_cold at 0.2 points
+from its limit. The tt run of five samples repeated the first two samples' figures exactly. It took 12.4
+minutes of user CPU (signoff and Python with ngspice) and 7.7 minutes of wall time, and the five samples
+at ss and -40 C 14.8 and 8.9.
+
+A run costs 2.0 to 2.7 CPU-minutes with one anchor and 3.0 to 3.4 with two. The second anchor ran in
+tt sample 5 and ss -40 C samples 1 and 5, whose first anchor lay 10 to 15 % slow. Of each run, reading
+the netlist took 0.27 to 0.68 CPU-minutes, an anchor 0.34 to 0.90 and the divider cycle 1.21 to 1.74.
+The measured frequency lay 0.04 to 0.33 % above the law's, 0.16 % on the average. The anchor runs at
+about 57 steps a DCO cycle, where the ring runs a little slower than at 100, and from its third cycle,
+before the supplies have quite settled. A step of t moves the frequency by 0.12 to 0.17 %, so the chosen
+F = 8t + 4 lies up to two steps of t from the one nearest 800 MHz.
+
+PHY load charge
+~~~~~~~~~~~~~~~
+
+``signoff sim signoff/plevane.toml phy_load --corner C``: a full swing from an ideal source with 100 ps
+edges into the strobe driver's input and into its gate equivalent (``benches/phy_load.sp``), with the
+driver's output open as in ``plevane_core``. 0.03 to 0.05 CPU-minutes a corner.
+
+======  ======================  ======================  ============
+corner  clkbuf_16, rise / fall  equivalent, rise / fall  charge_err
+======  ======================  ======================  ============
+tt      12.314 / 12.314 fC      12.306 / 12.308 fC      0.064 %
+ss      11.742 / 11.742 fC      11.745 / 11.746 fC      0.034 %
+ff      13.040 / 13.040 fC      13.033 / 13.034 fC      0.053 %
+======  ======================  ======================  ============
+
+The driver's input takes the same charge on both edges, as a charge-conserving model must between two
+static states, so one scale serves both. In a scratch deck (the kit's ``.lib`` at each corner, no bench)
+the input devices alone as gate capacitors (4 um of HVT PMOS and 1.68 um of NMOS gate) took 10.95 fC at
+tt, and the real pin 12.2 to 12.4 % more at tt, ss and ff, the first inverter's Miller charge, which the
+equivalent's widths carry. A 10 ns ramp at tt in the same deck showed the real pin taking 1.64 fC
+between 0.90 and 1.05 V, where its first inverter switches, and the equivalent 1.07 fC. At VDD/2 the two
+had taken 6.88 and 6.98 fC.
 
 Runs of this revision
 ---------------------

@@ -162,6 +162,20 @@ def test_phase_result_of_known_edges():
     assert figures["f_200_mhz"] == pytest.approx(800, rel=1e-6)
 
 
+def test_phase_result_needs_every_phase_and_whole_cycles():
+    period, vdd = 1.25e-9, 1.8
+    t = np.linspace(0, 24 * period, 24 * 100 + 1)
+    wave = {"time": t}
+    for i in range(8):
+        wave[f"v(p{i})"] = ramps(t, period, i * period / 8, 0.5, 60e-12, vdd)
+    short = {name: values[:1500] for name, values in wave.items()}
+    with pytest.raises(ValueError):
+        phases.phase_result(short, 3 * period, vdd)
+    del wave["v(p6)"]
+    with pytest.raises(SimulationError):
+        phases.phase_result(wave, 3 * period, vdd)
+
+
 def test_differences_in_both_orders():
     one = dict(spacing=2e-12, duty=[0.5] * 8)
     other = dict(spacing=3.5e-12, duty=[0.5] * 7 + [0.503])

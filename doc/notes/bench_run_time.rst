@@ -101,3 +101,39 @@ minutes (``loop_ff_run_time.rst``), would end near minute 45. With the TDC sweep
 and the tests, CI would end near its 60 minutes. So the dco bench stays outside CI until the loop bench at
 ff ends within its time.
 
+
+The phases bench in CI form
+---------------------------
+
+The plan now gives the phases bench 3.5 CPU-minutes a sample at every corner. On this revision it took
+7.4 at tt without mismatch (the DC deck 0.6, the anchors' session 1.8 and a run of 4,501 points 5.0) and,
+on the revision before, 11 to 13 a sample at ff. It now takes 2.0 to 2.7 CPU-minutes a sample with one
+anchor and 3.0 to 3.4 with two, at tt, ss, ff and ss -40 C (``doc/dco_benches.rst``, "Runs in CI form"),
+on the machine loaded by four to ten other simulations.
+
+=============================================================  ==============================================
+change                                                         what it saved, measured
+=============================================================  ==============================================
+one ngspice session in pipe mode for the anchor and the run    the second reading of the netlist, 0.3 to 0.7
+                                                               CPU-minutes
+codes by nominal currents, no DC points                        the DC deck, 0.6 at tt
+one anchor from the process corner's prior, not two            1.8 for two anchors and their session against
+                                                               0.34 to 0.90 for one
+100 steps a DCO cycle, the window from the second cycle and    a run of 4,501 points against 1,887 to 1,889
+a stop at the last edge that the figures need
+PHY strobe drivers as gate equivalents, 16 transistors in      PHY_SAVING
+place of 320
+every ring node and div_tspc2's output held through the        at ff 18.6 s of analysis an operating point
+operating point, which starts with gmin stepping               against 65 (``bench_phases_operating_point.rst``)
+=============================================================  ==============================================
+
+The first session took the DAC currents as 24 operating points with the ring disabled. At tt they cost
+1.24 to 1.36 CPU-minutes, 3 s a point: an iteration of a transient's operating point took some 50 ms
+on this deck, against 11 ms in a plain ``op`` (we did not find why). At ff they went to true gmin
+stepping and four points took 6 minutes. The DC deck of the earlier bench draws another mismatch sample
+than the ring, so its currents were only ratios anyway. The nominal ratios of the DACs' unit sources
+now serve, and mismatch moves them by a small share of a band.
+
+What is left is the divider cycle itself, 1.2 to 1.7 CPU-minutes, and reading the netlist, 0.3 to 0.7.
+A second anchor, which a sample whose first anchor lies 10 to 15 % off needs, costs 0.4 to 0.6 more, so
+the worst run so far (ss -40 C sample 1, two anchors) took 3.40 of its 3.5.
