@@ -34,10 +34,10 @@ SETTLE_CYCLES = 2
 ANCHOR_FINE = 128
 ANCHOR_PERIODS = 4
 
-# f against the starve current near 800 MHz goes as I to the power of the exponent, which the two-anchor
-# runs read at each process corner. A code within ANCHOR_REACH bands of the anchor takes it. One further
-# away gets a second anchor at its own band, and the law then runs through both. Another corner takes
-# tt's prior, which may cost the second anchor.
+# f against the starve current near 800 MHz goes as I to the power of the exponent, which two-anchor runs
+# read at each process corner (0.712 at tt in the earlier bench, 0.555 at ss, 0.757 at ff). A code within
+# ANCHOR_REACH bands of the anchor takes it. One further away gets a second anchor at its own band, and the
+# law then runs through both. Another corner takes tt's prior, which may cost the second anchor.
 PRIORS = dict(tt=(36, 0.72), ss=(46, 0.56), ff=(22, 0.76))
 ANCHOR_REACH = 3
 
@@ -343,26 +343,29 @@ def main():
                                                   in zip(spent, [0] + [now for _, now in spent])) + " minutes",
               file=sys.stderr)
 
+        # the same code at 200 steps and with the real drivers
         if options.compare:
-            fine_control, fine_settle = phase_run(bits, "phases_fine", band, fine, predicted, COMPARE_STEPS, vdd)
+            reference_control, reference_settle = phase_run(bits, "phases_200", band, fine, predicted,
+                                                            COMPARE_STEPS, vdd)
             driver_control, _ = phase_run(Bits(vdd), "phases_driver_run", band, fine, predicted, STEPS, vdd)
             sessions[1].run(["set num_threads=1"])
             driver_read = sessions[1].cpu_seconds()
-            fine_start = session.cpu_seconds()
+            reference_start = session.cpu_seconds()
             sessions[1].send(driver_control)
-            session.send(fine_control)
+            session.send(reference_control)
             session.receive()
             sessions[1].receive()
-            print(f"CPU of the runs: {COMPARE_STEPS} steps {(session.cpu_seconds() - fine_start) / 60:.2f}, real PHY "
-                  f"drivers {(sessions[1].cpu_seconds() - driver_read) / 60:.2f} after {driver_read / 60:.2f} of "
-                  "reading, minutes", file=sys.stderr)
-            fine_result = phase_result(read_run(folder, "phases_fine"), fine_settle, vdd)
+            reference_cpu = (session.cpu_seconds() - reference_start) / 60
+            driver_cpu = (sessions[1].cpu_seconds() - driver_read) / 60
+            print(f"CPU of the runs: {COMPARE_STEPS} steps {reference_cpu:.2f}, real PHY drivers {driver_cpu:.2f} "
+                  f"after {driver_read / 60:.2f} of reading, minutes", file=sys.stderr)
+            reference = phase_result(read_run(folder, "phases_200"), reference_settle, vdd)
             driver_result = phase_result(read_run(folder, "phases_driver_run"), settle, vdd)
-            print(f"{COMPARE_STEPS} steps: {describe(fine_result)}", file=sys.stderr)
+            print(f"{COMPARE_STEPS} steps: {describe(reference)}", file=sys.stderr)
             print(f"real PHY drivers, {STEPS} steps: {describe(driver_result)}", file=sys.stderr)
-            shown.update(result_figures(fine_result, f"_{COMPARE_STEPS}"))
+            shown.update(result_figures(reference, f"_{COMPARE_STEPS}"))
             shown.update(result_figures(driver_result, "_driver"))
-            step_spacing, step_duty = differences(result, fine_result)
+            step_spacing, step_duty = differences(result, reference)
             phy_spacing, phy_duty = differences(result, driver_result)
             shown.update(step_spacing_ps=step_spacing * 1e12, step_duty_pct=100 * step_duty,
                          phy_spacing_ps=phy_spacing * 1e12, phy_duty_pct=100 * phy_duty)

@@ -52,13 +52,72 @@ from its limit. The tt run of five samples repeated the first two samples' figur
 minutes of user CPU (signoff and Python with ngspice) and 7.7 minutes of wall time, and the five samples
 at ss and -40 C 14.8 and 8.9.
 
-A run costs 2.0 to 2.7 CPU-minutes with one anchor and 3.0 to 3.4 with two. The second anchor ran in
-tt sample 5 and ss -40 C samples 1 and 5, whose first anchor lay 10 to 15 % slow. Of each run, reading
+A run costs 2.0 to 2.7 CPU-minutes with one anchor at tt, ss and ff, 2.4 to 3.2 at ss and -40 C, and
+3.0 to 3.4 with two. The second anchor ran in tt sample 5 and ss -40 C samples 1 and 5, whose first
+anchor lay 5 to 15 % slow. Of each run, reading
 the netlist took 0.27 to 0.68 CPU-minutes, an anchor 0.34 to 0.90 and the divider cycle 1.21 to 1.74.
 The measured frequency lay 0.04 to 0.33 % above the law's, 0.16 % on the average. The anchor runs at
 about 57 steps a DCO cycle, where the ring runs a little slower than at 100, and from its third cycle,
 before the supplies have quite settled. A step of t moves the frequency by 0.12 to 0.17 %, so the chosen
 F = 8t + 4 lies up to two steps of t from the one nearest 800 MHz.
+
+A/B runs of the step and the PHY load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make phases-ab`` (``signoff sim -j 1 benches/long.toml phases_ab --corner C --samples 2``) runs the
+bench with ``--compare``: after the bench's own run, the chosen code runs again in the same session at
+200 steps a DCO cycle, and at 100 steps in a second session whose deck holds the real
+``sky130_fd_sc_hd__clkbuf_16`` in place of each gate equivalent. The PHY loads and the code drivers come
+last in both decks, so every other device draws the same mismatch sample. The step's gap is
+``|spacing_err(100) - spacing_err(200)|`` and the largest gap of one phase's duty cycle, and the PHY load's
+gap the same against the real drivers. Spacing and duty_min are given as 100 steps / 200 steps / real
+drivers.
+
+======  ======  ===========  =======================  ==========================  ================  ================
+corner  sample  code         spacing_err (ps)         duty_min (%)                step gap          PHY load gap
+======  ======  ===========  =======================  ==========================  ================  ================
+tt      1       38, F 148    2.792 / 2.832 / 2.796    49.425 / 49.435 / 49.431    0.039 ps, 0.011   0.004 ps, 0.007
+tt      2       36, F 140    3.576 / 3.621 / 3.615    49.353 / 49.360 / 49.358    0.044 ps, 0.013   0.038 ps, 0.008
+ss      1       49, F 108    3.481 / 3.498 / 3.473    50.069 / 50.076 / 50.068    0.017 ps, 0.012   0.009 ps, 0.004
+ss      2       47, F 108    4.212 / 4.214 / 4.209    49.914 / 49.923 / 49.913    0.002 ps, 0.011   0.003 ps, 0.003
+ff      1       25, F 124    1.867 / 1.822 / 1.886    49.621 / 49.644 / 49.633    0.045 ps, 0.022   0.019 ps, 0.011
+ff      2       23, F 124    3.212 / 3.245 / 3.214    49.615 / 49.630 / 49.623    0.033 ps, 0.020   0.002 ps, 0.012
+======  ======  ===========  =======================  ==========================  ================  ================
+
+The duty gaps are in points. The 100-step runs are the CI runs' samples 1 and 2, figure for figure.
+
+- The step moves spacing_err by at most 0.045 ps and a duty cycle by at most 0.022 points, against a
+  limit of 10 ps and a margin of 1.3 points or more on either duty row at these corners (0.2 at ss and
+  -40 C, where no A/B run was made). 200 steps read the ring 0.04 to 0.07 % faster, as the anchors'
+  coarser steps read it slower.
+- The gate equivalents move spacing_err by at most 0.038 ps and a duty cycle by at most 0.012 points
+  against the real drivers, and the frequency by 0.006 to 0.014 %. Part of the gap is the real drivers'
+  own mismatch, which the gate equivalents draw differently.
+- The divider cycle with the real drivers took 1.72 to 2.54 CPU-minutes against 1.32 to 2.00 with the
+  gate equivalents, and reading the deck 0.45 to 0.56 against 0.35 to 0.43. At 200 steps it took 2.54
+  to 3.04. A run of ``phases_ab`` took 7.0 to 8.9 CPU-minutes a sample, two ngspice runs at a time at
+  its end, and 10.4 to 11.6 minutes of wall time a corner.
+
+Runs without mismatch
+~~~~~~~~~~~~~~~~~~~~~
+
+Before the runs above, the same command ran without mismatch as a bench of a scratch configuration that
+includes ``signoff/plevane.toml`` (``--samples 0``), with the window from the third DCO cycle and, at tt,
+without ``div_tspc2``'s output held. Their two-anchor searches set the priors of the first anchor: at tt
+band 36 read 802.8 MHz at F = 128, at ss bands 36 and 44 read 743.1 and 788.5 MHz (exponent 0.555) and
+the law chose band 46, and at ff bands 36 and 22 read 940.9 and 796.9 MHz (exponent 0.757).
+
+======  ============  ===========  ==================  ==========  =====
+corner  code          spacing_err  duty                f_mhz       CPU
+======  ============  ===========  ==================  ==========  =====
+tt      36, F 108     0.206 ps     49.661 to 49.684 %  800.35      2.82
+ss      46, F 132     0.347 ps     50.318 to 50.346 %  800.13      2.60
+ff      22, F 148     0.213 ps     49.884 to 49.913 %  801.57      3.19
+======  ============  ===========  ==================  ==========  =====
+
+From the same waveforms, a window from the second DCO cycle gave 0.196, 0.331 and 0.199 ps and moved
+no duty cycle by more than 0.003 points, so the bench now starts its window there. The earlier method
+gave 0.2495 ps and 49.678 to 49.702 % at tt on this revision, at 200 steps with the real drivers.
 
 PHY load charge
 ~~~~~~~~~~~~~~~
@@ -67,13 +126,13 @@ PHY load charge
 edges into the strobe driver's input and into its gate equivalent (``benches/phy_load.sp``), with the
 driver's output open as in ``plevane_core``. 0.03 to 0.05 CPU-minutes a corner.
 
-======  ======================  ======================  ============
-corner  clkbuf_16, rise / fall  equivalent, rise / fall  charge_err
-======  ======================  ======================  ============
-tt      12.314 / 12.314 fC      12.306 / 12.308 fC      0.064 %
-ss      11.742 / 11.742 fC      11.745 / 11.746 fC      0.034 %
-ff      13.040 / 13.040 fC      13.033 / 13.034 fC      0.053 %
-======  ======================  ======================  ============
+======  =======================  =======================  ============
+corner  clkbuf_16, rise / fall   equivalent, rise / fall  charge_err
+======  =======================  =======================  ============
+tt      12.314 / 12.314 fC       12.306 / 12.308 fC       0.064 %
+ss      11.742 / 11.742 fC       11.745 / 11.746 fC       0.034 %
+ff      13.040 / 13.040 fC       13.033 / 13.034 fC       0.053 %
+======  =======================  =======================  ============
 
 The driver's input takes the same charge on both edges, as a charge-conserving model must between two
 static states, so one scale serves both. In a scratch deck (the kit's ``.lib`` at each corner, no bench)

@@ -108,24 +108,23 @@ The phases bench in CI form
 The plan now gives the phases bench 3.5 CPU-minutes a sample at every corner. On this revision it took
 7.4 at tt without mismatch (the DC deck 0.6, the anchors' session 1.8 and a run of 4,501 points 5.0) and,
 on the revision before, 11 to 13 a sample at ff. It now takes 2.0 to 2.7 CPU-minutes a sample with one
-anchor and 3.0 to 3.4 with two, at tt, ss, ff and ss -40 C (``doc/dco_benches.rst``, "Runs in CI form"),
-on the machine loaded by four to ten other simulations.
+anchor at tt, ss and ff, 2.4 to 3.2 at ss and -40 C, and 3.0 to 3.4 with two anchors
+(``doc/dco_benches.rst``, "Runs in CI form"), on the machine loaded by four to ten other simulations.
 
-=============================================================  ==============================================
-change                                                         what it saved, measured
-=============================================================  ==============================================
-one ngspice session in pipe mode for the anchor and the run    the second reading of the netlist, 0.3 to 0.7
-                                                               CPU-minutes
-codes by nominal currents, no DC points                        the DC deck, 0.6 at tt
-one anchor from the process corner's prior, not two            1.8 for two anchors and their session against
-                                                               0.34 to 0.90 for one
-100 steps a DCO cycle, the window from the second cycle and    a run of 4,501 points against 1,887 to 1,889
-a stop at the last edge that the figures need
-PHY strobe drivers as gate equivalents, 16 transistors in      PHY_SAVING
-place of 320
-every ring node and div_tspc2's output held through the        at ff 18.6 s of analysis an operating point
-operating point, which starts with gmin stepping               against 65 (``bench_phases_operating_point.rst``)
-=============================================================  ==============================================
+Each change and what it saved, as measured:
+
+- One ngspice session in pipe mode for the anchor and the run, which saves the second reading of the
+  netlist, 0.3 to 0.7 CPU-minutes.
+- Codes by their nominal currents, with no DC points, which saves the DC deck, 0.6 at tt.
+- One anchor from the process corner's prior instead of two: 0.34 to 0.90 CPU-minutes against 1.8 for
+  the two anchors and their session.
+- 100 steps a DCO cycle, the window from the second cycle and a stop at the last edge that the figures
+  need: a run of 1,887 to 1,889 points against 4,501.
+- The PHY's strobe drivers as gate equivalents, 16 transistors in place of 320: the divider cycle took
+  1.32 to 2.00 CPU-minutes against 1.72 to 2.54 with the real drivers, and reading the deck 0.1 less
+  (the A/B runs in ``doc/dco_benches.rst``).
+- Every ring node and ``div_tspc2``'s output held through the operating point, which starts with gmin
+  stepping: at ff 18.6 s of analysis an operating point against 65 (``bench_phases_operating_point.rst``).
 
 The first session took the DAC currents as 24 operating points with the ring disabled. At tt they cost
 1.24 to 1.36 CPU-minutes, 3 s a point: an iteration of a transient's operating point took some 50 ms
@@ -135,5 +134,5 @@ than the ring, so its currents were only ratios anyway. The nominal ratios of th
 now serve, and mismatch moves them by a small share of a band.
 
 What is left is the divider cycle itself, 1.2 to 1.7 CPU-minutes, and reading the netlist, 0.3 to 0.7.
-A second anchor, which a sample whose first anchor lies 10 to 15 % off needs, costs 0.4 to 0.6 more, so
+A second anchor, which a sample whose first anchor lies 5 to 15 % off needs, costs 0.4 to 0.6 more, so
 the worst run so far (ss -40 C sample 1, two anchors) took 3.40 of its 3.5.
