@@ -8,9 +8,9 @@ its log. The methods are in ``doc/notes/bench_methods.rst`` and the run time in
 ``doc/notes/bench_run_time.rst``. The dco and fine benches are defined in ``benches/long.toml`` and run
 from ``make dco-benches``, because they run over CI's budget. The phases bench runs in CI from
 ``signoff/plevane.toml`` (section "Runs in CI form"), and its runs in the sections after that one were
-made with its earlier method, while it stood in ``benches/long.toml``. A run named "no mismatch" used ``--samples 0``, which leaves the
-mismatch rows out of signoff's verdict, so its verdicts below are ours, against the specification's
-limits.
+made with its earlier method, while it stood in ``benches/long.toml``. A run named "no mismatch" used
+``--samples 0``, which leaves the mismatch rows out of signoff's verdict, so its verdicts below are
+ours, against the specification's limits.
 
 Runs in CI form
 ---------------
@@ -47,15 +47,15 @@ ss -40 C    5       3.175 ps     48.271 %    48.847 %    802.11      69, F 140  
 
 signoff met every row in every run: phase_spacing at 3.58 ps (tt, five samples), 4.21 ps (ss) and
 3.21 ps (ff), duty_low at 49.35, 49.91 and 49.62 %, duty_high at 49.98, 50.65 and 50.20 %. At ss and
--40 C the same rows read 3.66 ps, 48.20 % and 48.87 %, which is the own row duty_low_cold at 0.2 points
-from its limit. The tt run of five samples repeated the first two samples' figures exactly. It took 12.4
-minutes of user CPU (signoff and Python with ngspice) and 7.7 minutes of wall time, and the five samples
-at ss and -40 C 14.8 and 8.9.
+-40 C the same rows read 3.66 ps, 48.20 % and 48.87 %. The own row duty_low_cold, added after these
+runs, judges the second of these, 0.2 points from its limit. The tt run of five samples repeated the
+first two samples' figures exactly. It took 12.4 minutes of user CPU (signoff and Python with ngspice)
+and 7.7 minutes of wall time, and the five samples at ss and -40 C 14.8 and 8.9.
 
 A run costs 2.0 to 2.7 CPU-minutes with one anchor at tt, ss and ff, 2.4 to 3.2 at ss and -40 C, and
 3.0 to 3.4 with two. The second anchor ran in tt sample 5 and ss -40 C samples 1 and 5, whose first
-anchor lay 5 to 15 % slow. Of each run, reading
-the netlist took 0.27 to 0.68 CPU-minutes, an anchor 0.34 to 0.90 and the divider cycle 1.21 to 1.74.
+anchor lay 5 to 15 % slow. Of each run, reading the netlist took 0.27 to 0.68 CPU-minutes, an anchor
+0.34 to 0.90 and the divider cycle 1.21 to 1.74.
 The measured frequency lay 0.04 to 0.33 % above the law's, 0.16 % on the average. The anchor runs at
 about 57 steps a DCO cycle, where the ring runs a little slower than at 100, and from its third cycle,
 before the supplies have quite settled. A step of t moves the frequency by 0.12 to 0.17 %, so the chosen
@@ -91,8 +91,10 @@ The duty gaps are in points. The 100-step runs are the CI runs' samples 1 and 2,
   -40 C, where no A/B run was made). 200 steps read the ring 0.04 to 0.07 % faster, as the anchors'
   coarser steps read it slower.
 - The gate equivalents move spacing_err by at most 0.038 ps and a duty cycle by at most 0.012 points
-  against the real drivers, and the frequency by 0.006 to 0.014 %. Part of the gap is the real drivers'
-  own mismatch, which the gate equivalents draw differently.
+  against the real drivers, and the frequency by 0.006 to 0.014 %. Without mismatch at tt the PHY
+  load's gap was 0.040 ps and 0.010 points and the step's 0.044 ps and 0.013 points (``signoff sim -j 1
+  benches/long.toml phases_ab --corner tt --samples 0``, 7.4 CPU-minutes), so the gap is not the real
+  drivers' own mismatch. The real pin takes more of its charge where its first inverter switches.
 - The divider cycle with the real drivers took 1.72 to 2.54 CPU-minutes against 1.32 to 2.00 with the
   gate equivalents, and reading the deck 0.45 to 0.56 against 0.35 to 0.43. At 200 steps it took 2.54
   to 3.04. A run of ``phases_ab`` took 7.0 to 8.9 CPU-minutes a sample, two ngspice runs at a time at
@@ -103,7 +105,7 @@ Runs without mismatch
 
 Before the runs above, the same command ran without mismatch as a bench of a scratch configuration that
 includes ``signoff/plevane.toml`` (``--samples 0``), with the window from the third DCO cycle and, at tt,
-without ``div_tspc2``'s output held. Their two-anchor searches set the priors of the first anchor: at tt
+without ``div_tspc2``'s output held or gmin stepping first. Their two-anchor searches set the priors of the first anchor: at tt
 band 36 read 802.8 MHz at F = 128, at ss bands 36 and 44 read 743.1 and 788.5 MHz (exponent 0.555) and
 the law chose band 46, and at ff bands 36 and 22 read 940.9 and 796.9 MHz (exponent 0.757).
 
