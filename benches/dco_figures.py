@@ -196,3 +196,107 @@ def phase_figures(rises, falls, start, cycles):
             raise ValueError(f"p{i} misses a fall in the window")
         duty.append(float(np.mean(high) / period))
     return float(spacing), duty, float(period)
+
+
+# DECIDING CODES
+
+def pair_exponents(direct, current_of):
+    """Local exponent of f against the DC current at each directly run pair: {b: (ln I, e)} for every b
+    whose codes (b, 255) and (b + 1, 0) were both run. direct maps a code to its frequency."""
+    found = {}
+    for band, fine in direct:
+        if fine != 255 or (band + 1, 0) not in direct:
+            continue
+        high, low = current_of[(band, 255)], current_of[(band + 1, 0)]
+        if high <= low:
+            raise ValueError(f"band {band} at F = 255 carries no more current than band {band + 1} at F = 0")
+        exponent = math.log(direct[(band, 255)] / direct[(band + 1, 0)]) / math.log(high / low)
+        found[band] = (0.5 * math.log(high * low), exponent)
+    return found
+
+
+def exponent_line(exponents):
+    """e(ln I) as the least-squares line through the run pairs' exponents {b: (ln I, e)}, or their one value."""
+    if not exponents:
+        raise ValueError("no pair was run, so there is no exponent to rank by")
+    x = np.array([point[0] for point in exponents.values()])
+    e = np.array([point[1] for point in exponents.values()])
+    if x.size == 1 or np.ptp(x) == 0:
+        return lambda log_current: np.full_like(np.asarray(log_current, dtype=float), float(np.mean(e)))
+    slope, offset = np.polyfit(x, e, 1)
+    return lambda log_current: offset + slope * np.asarray(log_current, dtype=float)
+
+
+def ranked_overlaps(ratios, currents, exponents):
+    """Overlap in percent that each pair's DC ratio I(b, 255)/I(b + 1, 0) gives with the exponent of f
+    against I at the pair's current, from the line through the run pairs' exponents.
+
+    The law's level error cancels in a ratio of two currents 4 % apart, so only the exponent enters. A
+    line keeps the keys smooth from band to band, where the run pairs' own exponents scatter by some
+    0.002 (0.01 points of overlap) with the settling of each run.
+    """
+    ratios = _finite(ratios, "DC ratios")
+    currents = _finite(currents, "pair currents")
+    if ratios.shape != currents.shape:
+        raise ValueError("ratios and currents differ in length")
+    return 100 * (ratios ** exponent_line(exponents)(np.log(currents)) - 1)
+
+
+def member_bands(f_low, f_high, direct_codes, frequency_error, lower, upper):
+    """Bands that may meet [lower, upper] and bands that surely do, with the table's relative frequency
+    error on every end of a band that was not run."""
+    bands = np.arange(len(f_low))
+    error_low = np.array([0.0 if (b, 0) in direct_codes else frequency_error for b in bands])
+    error_high = np.array([0.0 if (b, 255) in direct_codes else frequency_error for b in bands])
+    maybe = (f_high * (1 + error_high) >= lower) & (f_low * (1 - error_low) <= upper)
+    sure = (f_high * (1 - error_high) >= lower) & (f_low * (1 + error_low) <= upper)
+    return maybe, sure
+
+
+def deciding_pairs(keys, maybe, sure, overlap_error):
+    """Pairs that may hold the least overlap of bands that meet the range.
+
+    keys are the ranked overlaps of every pair, maybe and sure the member bands. The candidates are the
+    pairs of bands that may both meet the range. Every candidate whose key lies within overlap_error of
+    the least key of a sure pair decides, and so do the lowest and highest candidates: the DC ratio rises
+    with the band and the exponent falls, so either end may hold the least. Returns the deciding pairs,
+    lowest first.
+    """
+    keys = np.asarray(keys, dtype=float)
+    count = keys.size
+    if len(maybe) != count + 1 or len(sure) != count + 1:
+        raise ValueError("member flags must cover one band more than the pairs")
+    if not np.isfinite(keys).all():
+        raise ValueError("a ranked overlap is not finite")
+    candidates = [b for b in range(count) if maybe[b] and maybe[b + 1]]
+    if not candidates:
+        return []
+    least = min((keys[b] for b in candidates if sure[b] and sure[b + 1]), default=math.inf)
+    chosen = {b for b in candidates if keys[b] <= least + overlap_error}
+    chosen.update((candidates[0], candidates[-1]))
+    return sorted(chosen)
+
+
+def coverage_codes(f_low, f_high, lower, upper):
+    """The codes that set f_bottom and f_top: band b at F = 0 whose bottom is f_bottom and band b at
+    F = 255 whose top is f_top. Either is None where its figure is nan."""
+    f_bottom, f_top, _, _ = band_coverage(f_low, f_high, lower, upper)
+    codes = []
+    for value, table, fine in ((f_bottom, f_low, 0), (f_top, f_high, 255)):
+        codes.append(None if math.isnan(value) else (int(np.flatnonzero(table == value)[0]), fine))
+    return codes
+
+
+def agreement(points, current_of, checked):
+    """Largest gap in percent between each checked run and the law through all the other points, and the
+    gap of each. The worst starts from None and stays None where no run could be compared."""
+    worst = None
+    gaps = {}
+    for code in sorted(checked):
+        others = [other for other in points if other != code]
+        if code not in points or len(others) < 2:
+            continue
+        law = frequency_law([current_of[other] for other in others], [points[other] for other in others])
+        gaps[code] = abs(float(law(current_of[code])) / points[code] - 1) * 100
+        worst = gaps[code] if worst is None else max(worst, gaps[code])
+    return worst, gaps

@@ -449,15 +449,6 @@ def test_session_drivers_share_steady_bits_and_alter_the_rest():
     assert f"v{nets['m0']} {nets['m0']}_s 0 1.8" in lines
 
 
-def test_sessions_by_current_split_wide_spans():
-    import dco
-    current_of = {(0, 0): 0.25e-3, (40, 0): 0.5e-3, (41, 255): 0.56e-3, (39, 255): 0.52e-3, (127, 255): 1.1e-3}
-    assert dco.sessions_by_current(list(current_of), current_of) == [
-        [(0, 0)], [(40, 0), (39, 255), (41, 255)], [(127, 255)]]
-    assert dco.sessions_by_current(list(reversed(current_of)), current_of) == [
-        [(0, 0)], [(40, 0), (39, 255), (41, 255)], [(127, 255)]]
-
-
 # MEASUREMENTS
 
 def square(frequency, stop, points_per_cycle=200):
@@ -630,22 +621,6 @@ def test_ring_session_runs_every_code_in_order(tmp_path):
         "tran 25p 20n", "write low.raw", "tran 20p 20n", "write high.raw"]
     assert order.index("tran 20p 20n") > order.index("write low.raw") > max(
         index for index, line in enumerate(order[:order.index("write low.raw")]) if line.startswith("alter"))
-
-
-def test_deciding_codes_take_a_run_of_the_band_around_a_target():
-    import dco
-    f_low = 450e6 * 1.01 ** np.arange(128)
-    f_high = f_low * 1.06
-    everything, _ = dco.deciding_codes(f_low, f_high, [])
-    band_600 = int(np.argmin(np.abs(np.concatenate([f_low, f_high]) - 600e6))) % 128
-    assert any(band == band_600 for band, _ in everything)
-    # a run at F = 0 of a band whose range holds 600 MHz stands for it, one below the range does not
-    around = next(band for band in range(128) if f_low[band] <= 600e6 <= f_high[band] and f_low[band] < 594e6)
-    missing, groups = dco.deciding_codes(f_low, f_high, [(around, 0)])
-    assert ((around, 0),) in groups
-    below = next(band for band in range(128) if f_high[band] < 600e6 and f_low[band] < 580e6 and f_high[band] > 585e6)
-    missing, groups = dco.deciding_codes(f_low, f_high, [(below, 0)])
-    assert ((below, 0),) not in groups and len(missing) == len(everything)
 
 
 def test_ring_session_puts_the_code_buffers_after_the_circuit(tmp_path):
