@@ -230,9 +230,10 @@ def table_error(direct, current_of, keys, exponents, residual):
     return worst
 
 
-def decide(points, direct, current_of, frequency_error, overlap_error):
+def decide(points, direct, current_of, gaps, overlap_error):
     """Deciding codes by the present table: the codes of f_bottom and f_top, the codes of every pair that
-    may hold the least overlap, and those of any pair whose overlap may be a gap."""
+    may hold the least overlap, and those of any pair whose overlap may be a gap. gaps are the checked
+    runs' gaps from the law of the others, which set the table's frequency error near each of them."""
     f_low, f_high = table(points, current_of)
     codes = set(code for code in figures.coverage_codes(f_low, f_high, LOWER, UPPER) if code is not None)
     ratios = np.array([current_of[(b, 255)] / current_of[(b + 1, 0)] for b in range(dco_deck.BANDS - 1)])
@@ -243,7 +244,10 @@ def decide(points, direct, current_of, frequency_error, overlap_error):
         keys = figures.ranked_overlaps(ratios, mean, exponents)
     else:
         keys = 100 * (f_high[:-1] / f_low[1:] - 1)
-    maybe, sure = figures.member_bands(f_low, f_high, set(direct), frequency_error, LOWER, UPPER)
+    errors = figures.local_errors(list(current_of), current_of, gaps, set(direct))
+    bands = range(dco_deck.BANDS)
+    maybe, sure = figures.member_bands(f_low, f_high, np.array([errors[(b, 0)] for b in bands]),
+                                       np.array([errors[(b, 255)] for b in bands]), LOWER, UPPER)
     pairs = figures.deciding_pairs(keys, maybe, sure, overlap_error)
     gaps = [b for b in range(dco_deck.BANDS - 1) if keys[b] <= overlap_error]
     for band in sorted(set(pairs) | set(gaps)):
@@ -296,9 +300,9 @@ def main():
                                             current_of)
 
         # The first choice takes the table as exact. Each later one takes the errors measured so far.
-        frequency_error, overlap_error = 0.0, 0.0
+        gaps, overlap_error = {}, 0.0
         for round_index in range(MAX_ROUNDS):
-            codes, pairs, keys, exponents = decide(points, direct, current_of, frequency_error, overlap_error)
+            codes, pairs, keys, exponents = decide(points, direct, current_of, gaps, overlap_error)
             missing = sorted(codes - set(direct))
             if not missing:
                 break
@@ -307,15 +311,13 @@ def main():
             direct.update(run_codes(env, session, missing, guesses, MARGIN, supplies, shift, current_of))
             report_cpu(session, f"round {round_index + 2}")
             points.update({code: value[0] for code, value in direct.items()})
-            checked = [code for code in direct if code not in ends]
-            worst, _ = figures.agreement(points, current_of, checked)
-            frequency_error = (worst or 0.0) / 100
-            _, _, keys, exponents = decide(points, direct, current_of, frequency_error, overlap_error)
+            _, gaps = figures.agreement(points, current_of, [code for code in direct if code not in ends])
+            _, _, keys, exponents = decide(points, direct, current_of, gaps, overlap_error)
             overlap_error = table_error(direct, current_of, keys, exponents, model.residual)
-    finish(env, direct, points, current_of, ends, frequency_error, overlap_error)
+    finish(env, direct, points, current_of, ends, overlap_error)
 
 
-def finish(env, direct, points, current_of, ends, frequency_error, overlap_error):
+def finish(env, direct, points, current_of, ends, overlap_error):
     """Checks that every deciding code was run and that the runs agree with the law, and prints the
     figures, all of which come from direct runs."""
     frequencies = {code: value[0] for code, value in direct.items()}
@@ -325,9 +327,9 @@ def finish(env, direct, points, current_of, ends, frequency_error, overlap_error
     worst, gaps = figures.agreement(points, current_of, [code for code in direct if code not in ends])
     for code, gap in sorted(gaps.items()):
         print(f"band {code[0]}, F = {code[1]}: {gap:.3f} % from the law of the other runs", file=sys.stderr)
-    codes, pairs, keys, _ = decide(points, direct, current_of, frequency_error, overlap_error)
-    print(f"table's error: {frequency_error * 100:.3f} % of frequency, {overlap_error:.4f} points of overlap",
-          file=sys.stderr)
+    codes, pairs, keys, _ = decide(points, direct, current_of, gaps, overlap_error)
+    print(f"table's error: {worst if worst is not None else float('nan'):.3f} % of frequency at worst, "
+          f"{overlap_error:.4f} points of overlap", file=sys.stderr)
     print("deciding pairs: " + ", ".join(f"{b}-{b + 1} ({keys[b]:.3f} %)" for b in pairs), file=sys.stderr)
     print(f"CPU of the simulations: {simulation.children_cpu_minutes():.2f} minutes", file=sys.stderr)
     f_low, f_high = table(points, current_of)

@@ -242,15 +242,29 @@ def ranked_overlaps(ratios, currents, exponents):
     return 100 * (ratios ** exponent_line(exponents)(np.log(currents)) - 1)
 
 
-def member_bands(f_low, f_high, direct_codes, frequency_error, lower, upper):
+def member_bands(f_low, f_high, error_low, error_high, lower, upper):
     """Bands that may meet [lower, upper] and bands that surely do, with the table's relative frequency
-    error on every end of a band that was not run."""
-    bands = np.arange(len(f_low))
-    error_low = np.array([0.0 if (b, 0) in direct_codes else frequency_error for b in bands])
-    error_high = np.array([0.0 if (b, 255) in direct_codes else frequency_error for b in bands])
+    error at each band's bottom and top (0 where that code was run)."""
     maybe = (f_high * (1 + error_high) >= lower) & (f_low * (1 - error_low) <= upper)
     sure = (f_high * (1 - error_high) >= lower) & (f_low * (1 + error_low) <= upper)
     return maybe, sure
+
+
+def local_errors(codes, current_of, gaps, direct_codes):
+    """The table's relative frequency error at each code: 0 for a run code, otherwise the gap of the
+    checked run nearest in current. gaps maps a checked run to its gap in percent."""
+    if not gaps:
+        return {code: 0.0 for code in codes}
+    checked = list(gaps)
+    logs = np.log([current_of[code] for code in checked])
+    found = {}
+    for code in codes:
+        if code in direct_codes:
+            found[code] = 0.0
+            continue
+        nearest = checked[int(np.argmin(np.abs(logs - math.log(current_of[code]))))]
+        found[code] = gaps[nearest] / 100
+    return found
 
 
 def deciding_pairs(keys, maybe, sure, overlap_error):

@@ -43,17 +43,16 @@ def decide_until_closed(current_of, bend=0.12, rounds=5):
     law = dco_figures.frequency_law([current_of[code] for code in points], list(points.values()))
     for anchor in dco.anchor_codes(law, current_of):
         points[anchor] = float(ring(current_of[anchor], bend))
-    frequency_error = overlap_error = 0.0
+    gaps, overlap_error = {}, 0.0
     for _ in range(rounds):
-        codes, pairs, keys, _ = dco.decide(points, direct, current_of, frequency_error, overlap_error)
+        codes, pairs, keys, _ = dco.decide(points, direct, current_of, gaps, overlap_error)
         missing = sorted(codes - set(direct))
         if not missing:
-            return direct, points, frequency_error, overlap_error, pairs
+            return direct, points, overlap_error, pairs
         direct.update(runs(missing, current_of, bend))
         points.update({code: value[0] for code, value in direct.items()})
-        worst, _ = dco_figures.agreement(points, current_of, [code for code in direct if code not in ends])
-        frequency_error = worst / 100
-        _, _, keys, exponents = dco.decide(points, direct, current_of, frequency_error, overlap_error)
+        _, gaps = dco_figures.agreement(points, current_of, [code for code in direct if code not in ends])
+        _, _, keys, exponents = dco.decide(points, direct, current_of, gaps, overlap_error)
         overlap_error = dco.table_error(direct, current_of, keys, exponents, 5e-5)
     raise AssertionError("the decisions did not close")
 
@@ -92,13 +91,23 @@ def test_ranked_overlaps_need_a_run_pair():
         dco_figures.ranked_overlaps(np.array([1.06]), np.array([4e-4]), {})
 
 
-def test_member_bands_take_the_error_off_unrun_ends_only():
+def test_member_bands_take_the_error_of_each_end():
     f_low = np.array([560e6, 590e6, 795e6])
     f_high = np.array([597e6, 630e6, 830e6])
-    maybe, sure = dco_figures.member_bands(f_low, f_high, set(), 0.01, 600e6, 800e6)
+    error = np.full(3, 0.01)
+    maybe, sure = dco_figures.member_bands(f_low, f_high, error, error, 600e6, 800e6)
     assert list(maybe) == [True, True, True] and list(sure) == [False, True, False]
-    maybe, sure = dco_figures.member_bands(f_low, f_high, {(0, 255), (2, 0)}, 0.01, 600e6, 800e6)
+    maybe, sure = dco_figures.member_bands(f_low, f_high, np.array([0.01, 0.01, 0.0]),
+                                           np.array([0.0, 0.01, 0.01]), 600e6, 800e6)
     assert list(maybe) == [False, True, True] and list(sure) == [False, True, True]
+
+
+def test_local_errors_take_the_nearest_checked_run():
+    current_of = currents()
+    gaps = {(12, 255): 0.05, (37, 255): 0.3}
+    found = dco_figures.local_errors([(11, 255), (40, 0), (12, 255)], current_of, gaps, {(12, 255)})
+    assert found == {(11, 255): 0.0005, (40, 0): 0.003, (12, 255): 0.0}
+    assert dco_figures.local_errors([(11, 255)], current_of, {}, set()) == {(11, 255): 0.0}
 
 
 # DECIDING PAIRS
@@ -138,7 +147,7 @@ def test_deciding_pairs_reject_garbled_keys():
 def test_decisions_run_the_least_pair_at_either_end_of_the_range():
     current_of = currents()
     for bend in (0.12, 0.0):
-        direct, points, _, _, pairs = decide_until_closed(current_of, bend)
+        direct, points, _, pairs = decide_until_closed(current_of, bend)
         f_low = np.array([float(ring(current_of[(b, 0)], bend)) for b in range(128)])
         f_high = np.array([float(ring(current_of[(b, 255)], bend)) for b in range(128)])
         _, _, overlap, worst = dco_figures.band_coverage(f_low, f_high)
@@ -150,9 +159,8 @@ def test_decisions_run_the_least_pair_at_either_end_of_the_range():
 
 def test_finish_prints_figures_from_direct_runs(tmp_path, capsys):
     current_of = currents()
-    direct, points, frequency_error, overlap_error, _ = decide_until_closed(current_of)
-    dco.finish(dict(folder=tmp_path), direct, points, current_of, [(0, 0), (127, 255)], frequency_error,
-               overlap_error)
+    direct, points, overlap_error, _ = decide_until_closed(current_of)
+    dco.finish(dict(folder=tmp_path), direct, points, current_of, [(0, 0), (127, 255)], overlap_error)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["f_bottom_mhz"]) == pytest.approx(direct[(0, 0)][0] / 1e6, rel=1e-5)
     assert float(printed["f_top_mhz"]) == pytest.approx(direct[(127, 255)][0] / 1e6, rel=1e-5)
@@ -163,14 +171,13 @@ def test_finish_prints_figures_from_direct_runs(tmp_path, capsys):
 
 def test_finish_fails_when_a_deciding_pair_was_not_run(tmp_path, capsys):
     current_of = currents()
-    direct, points, frequency_error, overlap_error, pairs = decide_until_closed(current_of)
+    direct, points, overlap_error, pairs = decide_until_closed(current_of)
     dropped = pairs[-1]
     for code in ((dropped, 255), (dropped + 1, 0)):
         del direct[code]
         del points[code]
     with pytest.raises(SimulationError, match="not run"):
-        dco.finish(dict(folder=tmp_path), direct, points, current_of, [(0, 0), (127, 255)], frequency_error,
-                   overlap_error)
+        dco.finish(dict(folder=tmp_path), direct, points, current_of, [(0, 0), (127, 255)], overlap_error)
     assert "overlap_min_pct" not in capsys.readouterr().out
 
 
@@ -180,7 +187,7 @@ def test_finish_fails_with_nothing_to_compare(tmp_path, capsys):
     direct = runs(ends, current_of)
     points = {code: value[0] for code, value in direct.items()}
     with pytest.raises(SimulationError):
-        dco.finish(dict(folder=tmp_path), direct, points, current_of, ends, 0.0, 0.0)
+        dco.finish(dict(folder=tmp_path), direct, points, current_of, ends, 0.0)
     assert "f_bottom_mhz" not in capsys.readouterr().out
 
 
