@@ -343,18 +343,23 @@ def finish(env, direct, points, current_of, ends, overlap_error):
         raise SimulationError("no deciding run could be compared with the law of the other runs")
     if worst > AGREEMENT_PCT:
         raise SimulationError(f"a deciding run lies {worst:.3f} % from the law of the others, over {AGREEMENT_PCT} %")
-    f_bottom, f_top, overlap, pair = figures.band_coverage(f_low, f_high, LOWER, UPPER)
     bottom, top = figures.coverage_codes(f_low, f_high, LOWER, UPPER)
-    used = [code for code in (bottom, top) if code is not None]
-    if pair >= 0:
-        used += [(pair, 255), (pair + 1, 0)]
-    if any(code not in direct for code in used):
-        raise SimulationError(f"a figure's code was not run: {[code for code in used if code not in direct]}")
+    if any(code is not None and code not in direct for code in (bottom, top)):
+        raise SimulationError(f"a code of f_bottom or f_top was not run: {bottom}, {top}")
+
+    # the least overlap of the run pairs whose bands meet the range
+    meets = (f_high >= LOWER) & (f_low <= UPPER)
+    run_pairs = [band for band in range(dco_deck.BANDS - 1)
+                 if (band, 255) in direct and (band + 1, 0) in direct and meets[band] and meets[band + 1]]
+    overlaps = {band: 100 * (frequencies[(band, 255)] / frequencies[(band + 1, 0)] - 1) for band in run_pairs}
+    pair = min(overlaps, key=overlaps.get) if overlaps else -1
+    if pair < 0 and any(meets[band] and meets[band + 1] for band in range(dco_deck.BANDS - 1)):
+        raise SimulationError("no run pair meets the range")
     print(f"least overlap between bands {pair} and {pair + 1}", file=sys.stderr)
     simulation.print_figures(dict(
         f_bottom_mhz=frequencies[bottom] / 1e6 if bottom else np.nan,
         f_top_mhz=frequencies[top] / 1e6 if top else np.nan,
-        overlap_min_pct=100 * (frequencies[(pair, 255)] / frequencies[(pair + 1, 0)] - 1) if pair >= 0 else np.nan,
+        overlap_min_pct=overlaps[pair] if pair >= 0 else np.nan,
         f_max_mhz=frequencies[(dco_deck.BANDS - 1, 255)] / 1e6,
         table_err_pct=worst,
     ))
