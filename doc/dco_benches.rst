@@ -11,6 +11,41 @@ definitions stood in ``signoff/plevane.toml``. A run named "no mismatch" used ``
 mismatch rows out of signoff's verdict, so its verdicts below are ours, against the specification's
 limits.
 
+Runs in CI form
+---------------
+
+The dco bench now runs every ring code in one ngspice session and fails when a code that decides a figure
+was not run (``doc/notes/bench_methods.rst``). These runs are on the cells of this revision, without the
+estimated wires that the cells are getting, with ``signoff sim benches/long.toml dco --corner C`` and no
+mismatch, two at a time beside two to six other simulations (load average 4 to 8). The bench stays in
+``benches/long.toml``, because it does not meet its budget of 7 CPU-minutes a corner
+(``doc/notes/bench_run_time.rst``).
+
+======  ===========  ===========  ===========  ==========  =========  ================  =======
+corner  f_bottom     f_top        overlap_min  least pair  table_err  runs              CPU
+======  ===========  ===========  ===========  ==========  =========  ================  =======
+tt      452.89 MHz   1268.06 MHz  4.497 %      12 and 13   0.367 %    12 and 2 anchors  13.60
+ss      437.53 MHz   1037.88 MHz  3.301 %      47 and 48   0.027 %    12 and 2 anchors  17.91
+ff      526.14 MHz   1628.26 MHz  4.338 %      4 and 5     0.029 %    6 and 2 anchors   25.11
+======  ===========  ===========  ===========  ==========  =========  ================  =======
+
+Commands: ``signoff sim benches/long.toml dco --corner C --out build/dco_runs/C6`` for C = tt, ss and ff,
+no mismatch. Runs are whole-cycle runs of one divider cycle, anchors are law anchors of six DCO cycles,
+and CPU is in minutes. Every dco row is met at every corner, as signoff gave it.
+
+- At tt the run pairs overlap by 4.497 to 4.535 % (bands 12, 13, 15, 37 and 38). Pairs 13 and 15 ran
+  because their ranked overlaps lay within the table's error (0.0155 points) of the least, and pair 38 in
+  a later round. The largest gap from the law of the other runs, 0.367 % at band 13 at F = 255, comes from
+  the monotone cubic between runs 0.4 % apart in current. A power law through the two neighbouring runs
+  misses that run by 0.013 %.
+- At ss the least pair is bands 47 and 48 at 3.301 %, and pairs 46 and 48 (3.345 and 3.312 %) lie within
+  the table's error of 0.061 points, which the DC fit's residual of 0.037 % sets at ss. The lowest pair
+  that meets 600 MHz, bands 15 and 16, overlaps by 4.107 %. The exponent of f against I falls toward
+  800 MHz at ss, and that decides the least pair.
+- At ff the least pair is bands 4 and 5 at 4.338 %. The previous bench printed 3.629 % for the same pair
+  from its table without running it, 0.71 points low. The run pairs agree with the law of the other runs
+  within 0.029 %, and the bench closed after one round.
+
 Runs of this revision
 ---------------------
 

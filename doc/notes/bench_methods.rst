@@ -28,8 +28,8 @@ Ring runs
   and with one ring node pair kicked. The supplies of the four stages start at 0.69 of their running
   shift from the rails (``bench_starve_settling.rst``), which each bench learns from its own runs. Codes
   whose currents differ by more than 15 % go into separate sessions for that reason.
-- Runs step at 50 points a DCO cycle (200 in the phases run), wait 3 DCO cycles (6 in the dco bench's
-  first round) and stop on the divider's ``d2`` once they have the cycles they need.
+- Runs step at 50 points a DCO cycle (200 in the phases run), wait 3 DCO cycles (2 in the dco bench, whose
+  runs start as a load leaves the DCO) and stop on the divider's ``d2`` once they have the cycles they need.
 
 Codes and currents
 ------------------
@@ -48,15 +48,37 @@ through the two then picks the band.
 dco
 ---
 
-- The first round runs band 0 at F = 0, band 127 at F = 255 and the code nearest 800 MHz by the prior
-  law, one session each. They anchor the law f(I), a monotone cubic in log-log through every run.
-- The table of every band at F = 0 and F = 255 then names the codes that decide the figures: the pair of
-  bands with the least overlap and the codes nearest 600 and 800 MHz. A run of either end of a band whose
-  range holds 600 or 800 MHz, or a run within 1.5 % of it, stands for that target. These codes are run
-  and put into the law, once or twice.
-- Each run is one divider cycle, and its mean DAC current is printed beside the DC value.
-- ``table_err_pct`` is the largest gap between a deciding run and the law through all other runs. The bench
-  fails above 0.5 %.
+The dco bench keeps every ring run in one ngspice session in pipe mode (``benches/pipe_session.py``), so
+the deck is read and expanded once and the bench chooses each round from the runs before it.
+
+- The DC deck gives the currents of every band at F = 0 and F = 255, as above.
+- Each run starts as a load leaves the DCO. The divider's counter starts in its last state under ``.ic``,
+  and B-sources hold the stage supplies and the four window flops while the operating point is solved,
+  then let go after the first step (``bench_dco_run_start.rst``). The session alters the held levels, the
+  band code and the fine word from run to run.
+- The first round runs the ends, band 0 at F = 0 and band 127 at F = 255, over one divider cycle each.
+  Two law anchors follow at the bands at F = 0 that the power law through the ends puts nearest 600 and
+  800 MHz. An anchor averages six DCO cycles and only places the law f(I), a monotone cubic in log-log
+  through every run.
+- A pair is bands b and b + 1 that both meet 600 to 800 MHz, and its overlap is
+  f(b, 255)/f(b + 1, 0) - 1. Pairs are ranked by their DC ratio I(b, 255)/I(b + 1, 0), taken to the
+  exponent of f against I at the pair's current. Each run pair gives that exponent directly, and the
+  ranking takes the least-squares line in ln I through the run pairs' exponents. The exponent falls from
+  about 0.78 near 600 MHz to about 0.5 near 800 MHz at ss, so it decides the least pair there, while the
+  DC ratio rises with the band.
+- The codes that decide the figures are then run, both codes of a pair in the same session: the codes of
+  f_bottom and f_top (the ends, where the coverage has no gap), the lowest and highest pairs that may meet
+  the range, and every pair whose ranked overlap lies within the table's error of the least ranked
+  overlap. Rounds repeat until no deciding code is left unrun, at most six times.
+- The table's error has two parts, both measured and printed. Its frequency error is the largest gap
+  between a run other than the ends and the law through all other runs, and it widens the bands that may
+  meet 600 or 800 MHz. Its overlap error is the largest gap between a run pair's overlap and its ranked
+  overlap, and no less than the gap between the ratio of the mean DAC currents in the pair's two runs and
+  its DC ratio, plus twice the DC fit's largest residual. Both are taken as 0 for the first choice only.
+- A deciding code that was not run fails the bench with no figure printed. f_bottom_mhz, f_top_mhz and
+  overlap_min_pct come from direct runs, and the bench fails if the code of any of them was not run.
+- ``table_err_pct`` is the largest gap between a run other than the ends and the law through all other
+  runs. It starts from no value, and the bench fails if no run could be compared or the gap exceeds 0.5 %.
 
 fine
 ----

@@ -101,3 +101,45 @@ minutes (``loop_ff_run_time.rst``), would end near minute 45. With the TDC sweep
 and the tests, CI would end near its 60 minutes. So the dco bench stays outside CI until the loop bench at
 ff ends within its time.
 
+
+The dco bench in one session
+----------------------------
+
+The dco bench now keeps all its ring runs in one ngspice session in pipe mode (``bench_methods.rst``).
+Measured with ``signoff sim benches/long.toml dco`` on the schematic, beside two to six other
+simulations on the 8-core machine (load average 4 to 8), from the bench's own lines of CPU (minutes):
+
+=====================================  ============  ============  ============  =============================
+step                                   tt            ss            ff            note
+=====================================  ============  ============  ============  =============================
+DC deck, 24 points                     0.53 to 0.70  0.94 to 1.50  1.93 to 2.69  unchanged
+reading and expanding the ring deck    0.35 to 0.43  0.40          0.32 to 0.53  once, where it was read six
+                                                                                 times before
+one whole-cycle run                    0.85 to 1.47  0.86 to 3.59  2.14 to 4.08  19 to 20 DCO cycles with the
+                                                                                 operating point
+both anchors of six DCO cycles         0.9 to 1.0    about 1.4     about 4.6     no figure, they place the law
+whole bench                            13.60         17.91         25.11         runs and anchors in
+                                                                                 ``dco_benches.rst``
+=====================================  ============  ============  ============  =============================
+
+What each change did:
+
+- One session reads and expands the deck once instead of six times, which saves some 2 CPU-minutes a
+  corner at tt.
+- Runs timed from the third rise of p0, after a start as a load leaves the DCO
+  (``bench_dco_run_start.rst``), take 19 to 20 DCO cycles, where a run of the previous bench took 22 to
+  23 and its first round 26 to 27.
+- Taking the DC points in the ring session cost 298 CPU-seconds at tt against 32 to 42 for the DC deck
+  and gave two wrong points, so the DC deck stays.
+- The rule of the plan adds runs. The overlap at tt changes by only 0.01 to 0.02 points a band (4.50 to
+  4.54 % over bands 12 to 39), so pairs near 600 MHz within the table's error of the least run as well,
+  and the highest pair that meets 800 MHz runs, because the exponent falls toward it. The tt run took 12
+  whole-cycle runs and two anchors, against 8 runs before.
+- At ff each operating point went through source stepping after both kinds of gmin stepping failed, and
+  a run cost two to four times its cost at tt. At ss the first run of the session took 3.6 CPU-minutes
+  and the others about 0.9. The TDC's stiff bare nets (design review, case F21) are in these cells, and their
+  estimated wires are not.
+
+So the bench costs 13.6, 17.9 and 25.1 CPU-minutes at tt, ss and ff, two to four times its budget of 7
+(the previous bench 17.8, 18.0 and 24.2, at a load of 10 to 14), and it stays in ``benches/long.toml``. The PHY loads as gate equivalents (320 of the deck's 1,700 transistors) and the
+estimated wires at ff are not in these runs.
