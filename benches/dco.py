@@ -270,9 +270,7 @@ def open_session(env, cores):
 
 def main():
     env = simulation.corner()
-    folder = env["folder"]
-    vdd = env["vdd"]
-    cores = dco_cells.write_support(folder)
+    cores = dco_cells.write_support(env["folder"])
     currents = code_search.dac_currents(env, cores, "dc", code_search.DC_CODES, (0, dco_deck.UNITS))
     model = code_search.CurrentModel(currents, code_search.DC_CODES, N)
     print(f"DC fit of the band DAC: largest residual {model.residual * 100:.4f} %", file=sys.stderr)
@@ -285,7 +283,8 @@ def main():
         session.run(["echo loaded"])
         report_cpu(session, "reading and expanding the deck")
         shift = ring_supplies.SupplyShift()
-        # the prior law's guess of the first end, and the second end scaled by the first end's run
+        # The first end takes the prior law's guess, which is fast at every corner. The second takes it
+        # scaled by the first end's run and a tenth more, for the prior's exponent may be some 10 % off.
         first = code_search.guess_frequency(current_of[ends[0]])
         direct = run_codes(env, session, ends[:1], {ends[0]: first}, FIRST_MARGIN, supplies, shift, current_of)
         scale = direct[ends[0]][0] / first
@@ -299,7 +298,7 @@ def main():
                 points[anchor] = run_anchor(env, session, anchor, float(law(current_of[anchor])), supplies, shift,
                                             current_of)
 
-        # The first choice takes the table as exact. Each later one takes the errors measured so far.
+        # The first choice takes the table as exact, and each later one the errors measured so far.
         gaps, overlap_error = {}, 0.0
         for round_index in range(MAX_ROUNDS):
             codes, pairs, keys, exponents = decide(points, direct, current_of, gaps, overlap_error)

@@ -70,9 +70,9 @@ the deck is read and expanded once and the bench chooses each round from the run
   f_bottom and f_top (the ends, where the coverage has no gap), the lowest and highest pairs that may meet
   the range, and every pair whose ranked overlap lies within the table's error of the least ranked
   overlap. Rounds repeat until no deciding code is left unrun, at most six times.
-- The table's error has two parts, both measured and printed. Its frequency error is the largest gap
-  between a run other than the ends and the law through all other runs, and it widens the bands that may
-  meet 600 or 800 MHz. Its overlap error is the largest gap between a run pair's overlap and its ranked
+- The table's error has two parts, both measured and printed. Its frequency error at a code that was not
+  run is the gap between the run nearest in current (other than the ends) and the law through all other
+  runs, and it widens the bands that may meet 600 or 800 MHz. Its overlap error is the largest gap between a run pair's overlap and its ranked
   overlap, and no less than the gap between the ratio of the mean DAC currents in the pair's two runs and
   its DC ratio, plus twice the DC fit's largest residual. Both are taken as 0 for the first choice only.
 - A deciding code that was not run fails the bench with no figure printed. f_bottom_mhz, f_top_mhz and
