@@ -283,7 +283,7 @@ def main():
         session.run(["echo loaded"])
         report_cpu(session, "reading and expanding the deck")
         shift = ring_supplies.SupplyShift()
-        # The first end takes the prior law's guess, which is fast at every corner. The second takes it
+        # The first end takes the prior law's guess, which was fast at tt, ss and ff. The second takes it
         # scaled by the first end's run and a tenth more, for the prior's exponent may be some 10 % off.
         first = code_search.guess_frequency(current_of[ends[0]])
         direct = run_codes(env, session, ends[:1], {ends[0]: first}, FIRST_MARGIN, supplies, shift, current_of)
