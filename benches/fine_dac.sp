@@ -21,7 +21,10 @@ vsfine star ifine 0
 * PHASES
 * One source feeds both phases through kit clock buffers, as in the divider bench. p4 takes an inverting
 * path whose delay is matched to the p0 path by the trim capacitor, so it rises half a cycle after p0.
-vclk src 0 pulse(0 {vdd} 0.5n 60p 60p {tper/2-60p} {tper})
+* The source is a smooth tanh of a sine with 60 ps edges (10 to 90 %) that first crosses VDD/2 rising at
+* 0.53 ns, because every PULSE corner is a breakpoint where ngspice restarts at first order. The gain 7.313
+* gives that edge at tper = 1.25 ns (clock() in benches/fine.py).
+bclk src 0 v={vdd}/2*(1+tanh(7.31307042*sin(2*pi/tper*max(time-0.2175n,0)-pi/2))/tanh(7.31307042))
 rsrc src srcr 50
 xp0a srcr 0 0 vdd vdd x0 sky130_fd_sc_hd__clkbuf_2
 xp0b x0 0 0 vdd vdd p0 sky130_fd_sc_hd__clkbuf_16
