@@ -1,4 +1,7 @@
+import math
+import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -17,60 +20,441 @@ from simulation import SimulationError  # noqa: E402
 N = 16
 TARGET = 800e6
 STEPS = 50
-RING_CYCLES = 4
+SETTLE_CYCLES = code_search.SETTLE_CYCLES
+
+# The DAC current by its ratios, I(b, F) = STEP (OFFSET + b)(1 + UNIT s(F)) with s(F) the units and the
+# windowed cells' share at N = 16, fitted to the DC deck of code_search at tt (without mismatch and two
+# samples): the band DAC lies within 0.13 % of this line from band 0 to 127, and a unit carries 0.24 to
+# 0.26 % of the band's current. The bench uses it for ratios only, to guide the probes and to place
+# F = 128 between a band's two ends, so it needs no DC deck of its own.
+STEP = 6.53e-6
+OFFSET = 35.35
+UNIT = 0.0025
+# Start of the band search: f = f0 (I / i0)^exponent for each corner, and the stage supplies' running
+# shift (I, dp, dn) where the tt law of ring_supplies does not hold, from this bench's own runs. They only
+# pick the first band to run and its start.
+PRIOR = {"tt": (820e6, 0.5e-3, 0.68), "ss": (755e6, 0.5e-3, 0.51), "ff": (935e6, 0.5e-3, 0.78)}
+SHIFT_PRIOR = {"ss": (5.38e-4, 0.129, 0.149), "ff": (3.94e-4, 0.199, 0.206)}
+# A probe runs its first DCO cycles at F = 0 and pauses. It goes on to the whole divider cycle if its band
+# stands, and another band is probed otherwise, up to this many. A probe only names a band, which is a
+# step of about 0.8 %, so it waits and averages two DCO cycles each.
+PROBE_SETTLE = 2
+PROBE_PERIODS = 2
+PROBES = 4
 
 # CHARGE RUN
 # The divider runs at 800 MHz from a 50 ohm source with 100 ps edges, p0 through two kit clock buffers
 # and p4 through a kit inverter and buffer, as in the divider bench.
 CLOCK_PERIOD = 1.25e-9
 EDGE = 100e-12
-# 25 points a clock cycle, with the ring decks' tolerances. Over the PWM counts of N = 16 at tt this read
-# the DNL 0.004 LSB under the 25 ps step with default tolerances, in 0.6 of its CPU time.
-CHARGE_STEP = "50p"
+FIRST_RISE = 0.55e-9
+# At most 100 ps a step, with the ring decks' tolerances. Over the PWM counts of N = 16 at tt (band 36, no
+# mismatch) each window's charge lay within 0.021 LSB of a run at 10 ps with reltol 1e-4, which took
+# 4.7 times its CPU time; 50 ps took 0.003 LSB for 1.3 times the time of 100 ps.
+CHARGE_STEP = "100p"
 CHARGE_TOLERANCES = dco_deck.TOLERANCES
 # Counts of (m, j, u): the PWM windows of N = 16 with the trims and the quarter LSB as at N = 16, then
 # the PWM, trim and quarter counts of N = 12 and 14 that N = 16 does not use.
 SETS_16 = [(m, 8, 8) for m in range(0, 16, 2)]
-SETS_12_14 = [(3, 8, 6), (5, 4, 6), (9, 8, 6), (11, 4, 6), (7, 8, 7), (5, 10, 7), (9, 6, 7)]
+SETS_12_14 = [(3, 4, 6), (5, 6, 7), (7, 10, 6), (9, 4, 7), (11, 6, 6)]
+
+
+# SMOOTH CLOCK
+# The form of the clock writer of benches/stimulus.py, which is not on this branch yet.
+
+EDGE_LOW, EDGE_HIGH = 0.1, 0.9
+
+
+def clock_gain(frequency, edge):
+    """Gain k of v = (1 + tanh(k sin(wt)) / tanh(k)) / 2 whose 10-90 % edge lasts edge."""
+    if not (frequency > 0 and edge > 0 and math.isfinite(frequency) and math.isfinite(edge)):
+        raise ValueError(f"frequency {frequency} and edge {edge} must be positive and finite")
+    target = math.sin(math.pi * frequency * edge) if frequency * edge < 0.5 else 1.0
+    swing = EDGE_HIGH - EDGE_LOW
+    if target >= swing:
+        raise ValueError(f"an edge of {edge:.3e} s is too slow for a clock of {frequency:.3e} Hz")
+
+    def sine_at_edge(k):
+        return math.atanh(swing * math.tanh(k)) / k
+
+    low, high = 1e-6, 1e4
+    if sine_at_edge(high) > target:
+        raise ValueError(f"an edge of {edge:.3e} s is too fast for a clock of {frequency:.3e} Hz")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if sine_at_edge(middle) > target:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def clock(name, node, period, rise, edge, level="{vdd}"):
+    """B-source line of a 50 % clock from 0 to level that first crosses level/2 rising at rise.
+
+    The source holds low until a quarter period before that edge, where the sine is at its minimum, so it
+    starts without a kink. A B-source sets no breakpoints, unlike the corners of PULSE and PWL."""
+    if not name.lower().startswith("b") or len(name.split()) != 1:
+        raise ValueError(f"{name!r} is not the name of a B-source")
+    if not (period > 0 and math.isfinite(period)):
+        raise ValueError(f"period {period} must be positive and finite")
+    start = rise - period / 4
+    if not (start >= 0 and math.isfinite(rise)):
+        raise ValueError(f"the first rising edge at {rise} s comes before a quarter period")
+    gain = clock_gain(1 / period, edge)
+    omega = 2 * math.pi / period
+    return (f"{name} {node} 0 v={level}/2*(1+tanh({gain:.9g}*sin({omega:.9e}*max(time-{start:.9e},0)"
+            f"-{math.pi / 2:.9f}))/{math.tanh(gain):.9f})")
+
+
+# NGSPICE IN PIPE MODE
+
+class Session:
+    """One ngspice process in pipe mode, which reads and expands its deck once and then takes commands
+    batch by batch, so that a bench can choose its next run from the waveforms of the last.
+
+    Everything ngspice prints goes to NAME.log. A batch that prints an error line, or an end of the
+    process before the batch is done, fails the session and ends its process.
+    """
+
+    def __init__(self, folder, name, text):
+        self.folder, self.name = folder, name
+        self.deck = folder / f"{name}.sp"
+        self.deck.write_text(text.replace("{name}", name))
+        self.log = open(folder / f"{name}.log", "w")
+        self.batches = 0
+        self.job = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=folder, stdin=subprocess.PIPE,
+                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.run(["set noaskquit"])
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        if kind is not None:
+            self.abort()
+        elif self.job.poll() is None:
+            self.close()
+
+    def run(self, commands):
+        """Sends commands, waits until ngspice has done them all, and returns what it printed."""
+        self.batches += 1
+        marker = f"end of batch {self.batches} of {self.name}"
+        # Written from a thread, because ngspice stops reading while its output waits to be read.
+        text = "\n".join(list(commands) + [f"echo {marker}", ""])
+        writer = threading.Thread(target=self._write, args=(text,), daemon=True)
+        writer.start()
+        lines = []
+        done = False
+        for line in self.job.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                done = True
+                break
+            lines.append(line)
+        writer.join()
+        self.log.flush()
+        if not done:
+            self.abort()
+            raise SimulationError(f"ngspice stopped in session {self.deck}: {lines[-3:]}")
+        try:
+            simulation.check_log("".join(lines), 0, self.deck)
+            unknown = [line.strip() for line in lines if "no such command" in line]
+            if unknown:
+                raise SimulationError(f"ngspice failed on {self.deck}: {unknown[:3]}")
+        except SimulationError:
+            self.abort()
+            raise
+        return lines
+
+    def _write(self, text):
+        try:
+            self.job.stdin.write(text)
+            self.job.stdin.flush()
+        except (BrokenPipeError, OSError):
+            pass
+
+    def read(self, run):
+        path = self.folder / f"{run}.raw"
+        if not path.exists():
+            raise SimulationError(f"ngspice wrote no waveform for run {run} of {self.deck}")
+        return measure.read_raw(path)
+
+    def close(self):
+        self.run(["rusage all"])
+        self._write("quit\n")
+        rest = self.job.stdout.read()
+        self.log.write(rest)
+        self.job.wait()
+        self.log.close()
+        simulation.check_log(rest, self.job.returncode, self.deck)
+
+    def abort(self):
+        if self.job.poll() is None:
+            self.job.kill()
+        self.job.wait()
+        if not self.log.closed:
+            self.log.close()
 
 
 # RING
 
-def ring_frequencies(env, cores, band, law, model, shift):
-    """f(F = 0) and f(F = 255), each over four whole divider cycles at 50 steps a DCO cycle, in one
-    session whose stage supplies start near their running state."""
+def ring_drivers(vdd):
+    """Code sources of the ring session, each through a kit buffer: one for each band bit, one for the
+    bits that differ between F = 0 and F = 255 at N = 16, and one for each level of the rest.
+
+    Returns the lines and the net of each code bit."""
+    low, high = dco_deck.code_levels(0, 0, N), dco_deck.code_levels(0, 255, N)
+    nets = dict(dco_en="level_high", bias_en="level_high")
+    for node in low:
+        if node.startswith("b") and node[1:].isdigit():
+            nets[node] = f"band_{node}"
+        elif low[node] != high[node]:
+            nets[node] = "fine_word"
+        else:
+            nets[node] = "level_high" if low[node] else "level_low"
+    lines = []
+    for net in sorted(set(nets.values())):
+        level = vdd if net == "level_high" else 0
+        lines += [f"v{net} {net}_s 0 {level}", f"x{net} {net}_s 0 0 vdd vdd {net} sky130_fd_sc_hd__buf_1"]
+    return lines, nets
+
+
+def ring_levels(band, fine, vdd):
+    """alter lines that set the ring session's code sources to band and fine word (0 or 255)."""
+    if fine not in (0, 255):
+        raise ValueError(f"the ring session runs F = 0 and 255 only, not {fine}")
+    levels = dco_deck.code_levels(band, fine, N)
+    lines = [f"alter vband_b{bit} dc = {vdd if levels[f'b{bit}'] else 0}" for bit in range(7)]
+    return lines + [f"alter vfine_word dc = {vdd if fine else 0}"]
+
+
+def ring_deck(env, cores, start):
+    """The DCO with its loads and divider, with code sources that the session alters before each run."""
     vdd = env["vdd"]
-    supplies = ring_supplies.stage_supplies(dco_cells.read_cell("dco_core"), dco_cells.read_cell("dco_ring"))
-    runs = []
-    for fine in (0, 255):
-        guess = float(law(model(band, fine)))
+    drivers, nets = ring_drivers(vdd)
+    initial = {"v(fb)": vdd, "v(r0)": 0, "v(r4)": vdd}
+    initial.update(start)
+    lines = dco_deck.header_lines(env, "plevane DCO at F = 0 and 255, runs chosen one by one", cores["plain"])
+    lines += [
+        f".include {env['folder'] / 'phase_dummies.sp'}",
+        f".options method=trap klu {dco_deck.TOLERANCES}",
+        f"vdd vdd 0 {vdd}",
+        f"xbias vdd 0 {nets['bias_en']} nbias ready bias_bmult",
+        *dco_deck.core_instance(cores, nets, "plain"),
+        *dco_deck.phase_lines(),
+        *dco_deck.divider_lines(nets),
+        # Mismatch is drawn device by device in the order of the deck, so the buffers come last, as in the
+        # other ring decks.
+        *drivers,
+        ".ic " + " ".join(f"{node}={value:.6g}" for node, value in initial.items()),
+        ".control",
+        "set num_threads=1",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def p0_rises(count, half):
+    """Control lines that resume a paused run until p0 has risen count more times."""
+    lines = []
+    for _ in range(count):
+        lines += ["delete all", f"stop when v(p0) < {half}", "resume",
+                  "delete all", f"stop when v(p0) > {half}", "resume"]
+    return lines
+
+
+def edges_needed(periods, settle=SETTLE_CYCLES):
+    """Rises of p0 that a run needs: the first, settle periods and then periods."""
+    return 1 + settle + periods
+
+
+def settled_after(wave, vdd, settle):
+    """Time of the rise of p0 that ends the first settle periods, counted from its first rise, so that a
+    run whose ring leaves the operating point late still waits its periods."""
+    edges = measure.edges(wave["time"], wave["v(p0)"], vdd / 2)
+    if edges.size <= settle:
+        raise SimulationError(f"p0 rose {edges.size} times, fewer than the {settle} periods of settling")
+    return edges[settle]
+
+
+class RingSession:
+    """Runs of the DCO at F = 0 and 255 in one ngspice session, each from its own operating point with
+    the stage supplies started near their running state. A run pauses after a given count of rises of
+    p0 and may be resumed."""
+
+    def __init__(self, env, cores, model, shift, current):
+        self.model, self.shift = model, shift
+        self.vdd = env["vdd"]
+        self.supplies = ring_supplies.stage_supplies(dco_cells.read_cell("dco_core"),
+                                                     dco_cells.read_cell("dco_ring"))
+        self.start = shift(current)
+        start = ring_supplies.supply_start(self.supplies, self.start, self.vdd)
+        self.session = Session(env["folder"], "ring", ring_deck(env, cores, start))
+        self.rises = 0
+        self.shifts = {}
+        self.probed = None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        self.session.__exit__(kind, value, trace)
+
+    def begin(self, name, band, fine, guess, edges, limit):
+        """Starts a run of at most limit rises of p0 and pauses it after edges, writing NAME.raw."""
         step = f"{1 / (STEPS * guess):.4g}"
-        edges = dco_waves.edges_to_stop(code_search.SETTLE_CYCLES / guess, guess, RING_CYCLES * N)
-        runs.append(dco_deck.Run(f"ring_b{band}_f{fine}", band, fine, N, step,
-                                 dco_waves.count_stops(edges, 3 * edges / guess, vdd=vdd)(step)))
-    current = np.sqrt(model(band, 0) * model(band, 255))
-    text = dco_deck.ring_session(env, cores, runs, saves=["v(p0)"] + ring_supplies.supply_saves(supplies),
-                                 start=ring_supplies.supply_start(supplies, shift(current), vdd))
-    waves = simulation.run_sessions(env["folder"], {f"ring_b{band}": (text, [run.name for run in runs])})
-    frequencies = []
-    for fine, run in zip((0, 255), runs):
-        settle = code_search.SETTLE_CYCLES / float(law(model(band, fine)))
-        frequency, window = dco_waves.whole_cycle_frequency(waves[run.name], vdd, settle, RING_CYCLES)
-        shift.add(model(band, fine), *ring_supplies.running_shift(waves[run.name], supplies, window, vdd))
-        frequencies.append(frequency)
-    return frequencies
+        half = self.vdd / 2
+        saves = ["v(p0)"] + ring_supplies.supply_saves(self.supplies)
+        # A stop on a node before the run starts makes ngspice keep every vector, so the first stop is on
+        # time alone.
+        lines = ring_levels(band, fine, self.vdd) + [
+            "destroy all", "delete all", "save " + " ".join(saves),
+            "stop when time > 1e-12", f"tran {step} {1.5 * limit / guess:.4e} 0 {step}"]
+        self.rises = edges
+        (self.session.folder / f"{name}.raw").unlink(missing_ok=True)
+        self.probed = None
+        self.session.run(lines + p0_rises(edges, half) + [f"write {name}.raw"])
+        return self.session.read(name)
+
+    def extend(self, name, edges):
+        """Resumes the paused run until edges rises of p0 in all, and writes NAME.raw."""
+        lines = p0_rises(max(edges - self.rises, 0), self.vdd / 2)
+        self.rises = max(edges, self.rises)
+        (self.session.folder / f"{name}.raw").unlink(missing_ok=True)
+        self.session.run(lines + [f"write {name}.raw"])
+        return self.session.read(name)
+
+    def frequency(self, wave, band, fine, guess):
+        """Frequency over one whole divider cycle from the first rise of p0 after the settling."""
+        settled = settled_after(wave, self.vdd, SETTLE_CYCLES)
+        frequency, window = dco_waves.whole_cycle_frequency(wave, self.vdd, settled, 1)
+        dp, dn = ring_supplies.running_shift(wave, self.supplies, window, self.vdd)
+        self.shift.add(self.model(band, fine), dp, dn)
+        self.shifts[(band, fine)] = (dp, dn)
+        print(f"band {band}, F = {fine}: {frequency / 1e6:.3f} MHz over one divider cycle; stage supplies "
+              f"{dp * 1e3:.1f} and {dn * 1e3:.1f} mV inside the rails, started at {self.start[0] * 1e3:.1f} "
+              f"and {self.start[1] * 1e3:.1f} mV / {ring_supplies.START_SHARE}", file=sys.stderr)
+        return frequency
+
+    def run(self, band, fine, guess):
+        edges = edges_needed(N)
+        wave = self.begin(f"ring_b{band}_f{fine}", band, fine, guess, edges, edges)
+        return self.frequency(wave, band, fine, guess)
+
+    def probe(self, band, guess):
+        """Mean frequency over the first DCO cycles at F = 0, pausing the run there."""
+        wave = self.begin(f"probe_b{band}", band, 0, guess, edges_needed(PROBE_PERIODS, PROBE_SETTLE),
+                          edges_needed(N))
+        self.probed = band
+        settled = settled_after(wave, self.vdd, PROBE_SETTLE)
+        return dco_waves.mean_frequency(wave, self.vdd, settled, PROBE_PERIODS)[0]
+
+    def extend_end(self, band, guess):
+        """The paused probe of band, run on over the whole divider cycle as the end at F = 0."""
+        if self.probed != band:
+            raise SimulationError(f"the paused run is band {self.probed}, not band {band}")
+        self.probed = None
+        wave = self.extend(f"ring_b{band}_f0", edges_needed(N))
+        return self.frequency(wave, band, 0, guess)
 
 
-def nearest_band(band, f_low, f_high, model, fine=128):
-    """The band whose F = 128 lies nearest the target, by the power law through this band's two ends."""
-    i_low, i_high = model(band, 0), model(band, 255)
-    exponent = np.log(f_high / f_low) / np.log(i_high / i_low)
-    currents = np.array([model(other, fine) for other in range(dco_deck.BANDS)])
-    predicted = f_low * (currents / i_low) ** exponent
-    return int(np.argmin(np.abs(predicted - TARGET))), predicted[band]
+def dac_current(band, fine):
+    """I(band, F) at N = 16 from the DAC's design ratios."""
+    if not 0 <= band < dco_deck.BANDS:
+        raise ValueError(f"band {band} is outside 0..{dco_deck.BANDS - 1}")
+    units = dco_deck.fine_codes(fine, N)[0]
+    return STEP * (OFFSET + band) * (1 + UNIT * (units + dco_deck.window_share(fine, N)))
 
 
-# CHARGE
+def power_law(points, exponent=None):
+    """f(I) through the two points furthest apart in current, or through one with the given exponent."""
+    order = sorted(points)
+    (i0, f0), (i1, f1) = order[0], order[-1]
+    if i1 > i0:
+        exponent = np.log(f1 / f0) / np.log(i1 / i0)
+    if exponent is None or not 0.2 < exponent < 2:
+        raise SimulationError(f"no power law through {points} (exponent {exponent})")
+    return lambda current: f0 * (np.asarray(current) / i0) ** exponent
+
+
+def nearest(law, model, target=TARGET, fine=128):
+    """The band whose code `fine` lies nearest target by the law, and its frequency there."""
+    currents = np.array([model(band, fine) for band in range(dco_deck.BANDS)])
+    predicted = law(currents)
+    band = int(np.argmin(np.abs(predicted - target)))
+    return band, float(predicted[band])
+
+
+def ring_ends(env, cores, model, shift):
+    """The band whose F = 128 lies nearest the target, f(F = 0) and f(F = 255) in it, its frequency at
+    F = 128 by the power law through its ends, and the mean running shift of the stage supplies there.
+
+    Probes at F = 0 run a few DCO cycles and pause: the first in the band that the corner's prior puts
+    nearest, the next in the band that the last probe names with the prior's exponent. Two probes of
+    neighbouring bands give no exponent, because a band bit's mismatch can double one band's step. The
+    probe of the band that its own law names goes on over the whole divider cycle as the end at F = 0.
+
+    Once a band's ends have run, the neighbour on the side of the target is probed too (unless it was
+    probed already, or the ends' law puts it more than twice as far), and its F = 128 is taken from its
+    probe with the ends' exponent. A probe has not settled as far as a whole cycle from its third DCO
+    cycle (0.04 % apart at ss), so the neighbour's probe is scaled by the ratio of the band's end at F = 0
+    to its probe.
+    If the neighbour lies nearer, its ends are run and its own neighbour is checked in turn.
+    """
+    f_prior, i_prior, exponent = PRIOR.get(env["name"], PRIOR["tt"])
+    band, _ = nearest(power_law([(i_prior, f_prior)], exponent), model)
+    probes = {}
+    with RingSession(env, cores, model, shift, model(band, 0)) as ring:
+        law = power_law([(i_prior, f_prior)], exponent)
+        for _ in range(PROBES):
+            probes[band] = ring.probe(band, float(law(model(band, 0))))
+            law = power_law([(model(band, 0), probes[band])], exponent)
+            chosen, _ = nearest(law, model)
+            print(f"probe of band {band} at F = 0: {probes[band] / 1e6:.2f} MHz, which names band {chosen}",
+                  file=sys.stderr)
+            if chosen == band:
+                break
+            band = chosen
+            # a band probed before ends the search, and its end at F = 0 runs afresh
+            if band in probes:
+                break
+        else:
+            raise SimulationError(f"{PROBES} probes named {PROBES} different bands")
+
+        checked = {band}
+        while True:
+            if ring.probed == band:
+                f_low = ring.extend_end(band, probes[band])
+            else:
+                f_low = ring.run(band, 0, probes[band])
+            f_high = ring.run(band, 255, f_low * (model(band, 255) / model(band, 0)) ** exponent)
+            law = power_law([(model(band, 0), f_low), (model(band, 255), f_high)])
+            slope = np.log(f_high / f_low) / np.log(model(band, 255) / model(band, 0))
+            f_mid = float(law(model(band, 128)))
+            rival = band + (1 if f_mid < TARGET else -1)
+            if rival in checked or not 0 <= rival < dco_deck.BANDS:
+                break
+            checked.add(rival)
+            if rival not in probes:
+                if abs(float(law(model(rival, 128))) - TARGET) > 2 * abs(f_mid - TARGET):
+                    break
+                probes[rival] = ring.probe(rival, float(law(model(rival, 0))))
+            settled = f_low / probes[band]
+            f_rival = settled * probes[rival] * (model(rival, 128) / model(rival, 0)) ** slope
+            print(f"band {rival}: {f_rival / 1e6:.2f} MHz at F = 128 from its probe, times {settled:.5f} as in "
+                  f"band {band}, with the ends' exponent, against {f_mid / 1e6:.2f} MHz in band {band}",
+                  file=sys.stderr)
+            if abs(f_rival - TARGET) >= abs(f_mid - TARGET):
+                break
+            band = rival
+        shift = np.mean([ring.shifts[(band, 0)], ring.shifts[(band, 255)]], axis=0)
+    return band, f_low, f_high, f_mid, shift
+
+
+# CHARGE RUN
 
 def code_sources(sets, vdd):
     """PWL sources and kit buffers for the window counts, at the first set's levels until altered."""
@@ -93,7 +477,6 @@ def set_levels(counts):
 def schedule_control(sets, vdd, stop_limit, tmax):
     """Runs to the first load, then changes the counts in the middle of every following divider cycle,
     so that set s is loaded at the s-th load after the first and acts in the cycle after it."""
-    half = vdd / 2
     cycle = N * CLOCK_PERIOD
     before, after = dco_waves.first_load(vdd)
     lines = before + [f"tran {tmax} {stop_limit:.4e} 0 {tmax}"] + after
@@ -112,15 +495,15 @@ def schedule_control(sets, vdd, stop_limit, tmax):
     return lines
 
 
-def charge_deck(env, cores, band, sets, cells, gates, tmax):
+def charge_deck(env, cores, band, sets, cells, probes, tmax=CHARGE_STEP):
+    """The fine DAC in dco_core with the ring cut to its starve diode, an ammeter on every current cell,
+    and the divider clocked from a bench source, with the window counts of set s in the s-th cycle
+    after the first load. fb holds the latches open while the operating point is solved."""
     vdd = env["vdd"]
     levels = dco_deck.code_levels(band, 255, N)
     fixed = {node: level for node, level in levels.items() if node[0] in "bt" or node.startswith("nsel")}
     fixed.update(dco_en=1, bias_en=1)
     drivers, nets = dco_deck.static_drivers(fixed, vdd)
-    cycle_count = len(sets) + 2
-    probes = ["i(vsense)", "v(fb)", "v(clk4)"] + [f"i(vcell_{cell})" for cell in cells]
-    probes += [f"v({net})" for on, off in gates for net in (on, off)]
     lines = dco_deck.header_lines(env, f"plevane fine DAC charge per divider cycle, band {band}", cores["charge"])
     lines += [
         f".options method=trap klu {CHARGE_TOLERANCES}",
@@ -131,7 +514,7 @@ def charge_deck(env, cores, band, sets, cells, gates, tmax):
         *dco_deck.core_instance(cores, nets, "charge"),
         *[f"vcell_{cell} dacout cell_{cell} 0" for cell in cells],
         "* DIVIDER CLOCK",
-        f"vclock clock_s 0 pulse(0 {vdd} 0.5n {EDGE} {EDGE} {CLOCK_PERIOD / 2 - EDGE} {CLOCK_PERIOD})",
+        clock("bclock", "clock_s", CLOCK_PERIOD, FIRST_RISE, EDGE, vdd),
         "rclock clock_s clock 50",
         "xclk0a clock 0 0 vdd vdd clk0a sky130_fd_sc_hd__clkbuf_2",
         "xclk0b clk0a 0 0 vdd vdd clk0 sky130_fd_sc_hd__clkbuf_16",
@@ -146,7 +529,7 @@ def charge_deck(env, cores, band, sets, cells, gates, tmax):
         ".control",
         "set num_threads=1",
         "save " + " ".join(probes),
-        *schedule_control(sets, vdd, 0.5e-9 + cycle_count * N * CLOCK_PERIOD + 25e-9, tmax),
+        *schedule_control(sets, vdd, 0.5e-9 + (len(sets) + 2) * N * CLOCK_PERIOD + 25e-9, tmax),
         "rusage all",
         "write {name}.raw",
         ".endc",
@@ -154,6 +537,32 @@ def charge_deck(env, cores, band, sets, cells, gates, tmax):
         "",
     ]
     return "\n".join(lines)
+
+
+class ChargeCells:
+    """The fine DAC's current cells and window gates, as the charge run names them."""
+
+    def __init__(self, vdd):
+        self.vdd = vdd
+        fine_text = dco_cells.read_cell("dco_fine_dac")
+        _, self.cells = dco_cells.fine_cells(fine_text)
+        self.order, self.windows = dco_cells.cell_roles(fine_text)
+        self.gates = dco_cells.window_nets(fine_text, self.windows)
+        self.probes = ["i(vsense)", "v(fb)", "v(clk4)"] + [f"i(vcell_{cell})" for cell in self.cells]
+        self.probes += [f"v({net})" for on, off in self.gates for net in (on, off)]
+
+
+def charge_run(env, cores, band, sets, cells, tmax=CHARGE_STEP, name="charge"):
+    """Charge of every cell in each divider cycle, for each set of counts in turn.
+
+    The first cycle repeats the first set and is dropped: the divider passes its state 0 before the
+    first load from an operating point that the schematic never holds, and at ss a window that turned
+    on there stayed on into the first cycle after the load (the PWM unit read 0.37 LSB at m = 0)."""
+    deck = charge_deck(env, cores, band, sets[:1] + sets, cells.cells, cells.probes, tmax)
+    wave = simulation.run_all(env["folder"], {name: deck})[name]
+    signals = [f"i(vcell_{cell})" for cell in cells.cells]
+    charges, bounds = cycle_charges(wave, cells.vdd, signals, len(sets) + 1)
+    return wave, {signal: values[1:] for signal, values in charges.items()}, bounds[1:]
 
 
 def cycle_charges(wave, vdd, signals, count):
@@ -200,20 +609,20 @@ def window_counts(counts, n=N):
     return dict(pwm=m, trima=(j + 1) // 2, trimb=j // 2, quarter=n if u >= 16 else u)
 
 
-def charge_figures(env, cores, band, sets):
-    vdd = env["vdd"]
-    fine_text = dco_cells.read_cell("dco_fine_dac")
-    _, cells = dco_cells.fine_cells(fine_text)
-    order, windows = dco_cells.cell_roles(fine_text)
-    # The first cycle repeats the first set and is dropped, because a window that the operating point
-    # left on only turns off in it.
-    gates = dco_cells.window_nets(fine_text, windows)
-    deck = charge_deck(env, cores, band, sets[:1] + sets, cells, gates, CHARGE_STEP)
-    wave = simulation.run_all(env["folder"], {"charge": deck})["charge"]
-    signals = [f"i(vcell_{cell})" for cell in cells]
-    charges, bounds = cycle_charges(wave, vdd, signals, len(sets) + 1)
-    charges = {signal: values[1:] for signal, values in charges.items()}
-    bounds = bounds[1:]
+def ratio_totals(units, pwm, trims, quarters, n):
+    """Charge of every fine word at ratio n from the charges measured at N = 16: the units scaled to the
+    shorter cycle, and the PWM, trim and quarter windows of each count as they were measured."""
+    totals = []
+    for fine in range(256):
+        count, m, j, u = dco_deck.fine_codes(fine, n)
+        if m not in pwm or j not in trims or u not in quarters:
+            raise ValueError(f"no charge for the windows ({m}, {j}, {u}) of F = {fine} at N = {n}")
+        totals.append(n / N * np.sum(units[:count]) + pwm[m] + trims[j] + quarters[u])
+    return np.array(totals)
+
+
+def charge_figures(wave, charges, bounds, cells, sets, first_sample):
+    order, windows, gates = cells.order, cells.windows, cells.gates
 
     # thermometer units in the order they turn on, each averaged over every cycle
     units = np.array([np.mean(charges[f"i(vcell_{cell})"]) for cell in order])
@@ -222,11 +631,15 @@ def charge_figures(env, cores, band, sets):
           f"largest change over the cycles {spread * 100:.3f} % of a unit", file=sys.stderr)
 
     # windows: charge of each count, and its length at the switch gates
-    pwm = charges[f"i(vcell_{windows['pwm']})"]
-    window_charge = {}
-    for counts, charge in zip(sets, pwm):
-        if counts[1:] == (8, 8):
-            window_charge[counts[0]] = charge
+    pwm, trims, quarters = {}, {}, {}
+    for counts, p, a, b, q in zip(sets, *(charges[f"i(vcell_{windows[role]})"]
+                                          for role in ("pwm", "trima", "trimb", "quarter"))):
+        m, j, u = counts
+        pwm.setdefault(m, p)
+        trims.setdefault(j, []).append(a + b)
+        quarters.setdefault(u, []).append(q)
+    trims = {count: float(np.mean(values)) for count, values in trims.items()}
+    quarters = {count: float(np.mean(values)) for count, values in quarters.items()}
     worst = 0.0
     for role, (on, off) in zip(("pwm", "trima", "trimb", "quarter"), gates):
         lengths = window_lengths(wave, on, off, bounds)
@@ -237,30 +650,19 @@ def charge_figures(env, cores, band, sets):
             worst = max(worst, abs(length - expected))
             print(f"window {role} of {window_counts(counts)[role]} cycles: {length * 1e12:.1f} ps, "
                   f"{(length - expected) * 1e12:+.1f} ps", file=sys.stderr)
-    q = figures.fine_charges(units, window_charge, N)
+    q = figures.fine_charges(units, {m: pwm[m] for m, _, _ in SETS_16}, N)
     min_step, dnl, where = figures.fine_linearity(q)
     lsb = (q[-1] - q[0]) / 255
-    print("PWM window charges in LSB: " + ", ".join(f"m {m}: {window_charge[m] / lsb:.3f}"
-                                                  for m in sorted(window_charge)), file=sys.stderr)
+    print("PWM window charges in LSB: " + ", ".join(f"m {m}: {pwm[m] / lsb:.3f}" for m in sorted(pwm)),
+          file=sys.stderr)
     print(f"largest |DNL| at F = {where} to {where + 1}", file=sys.stderr)
-
-    # the other ratios, from the windows that the extra sets measured
-    trims = {}
-    for counts, a, b, quarter in zip(sets, charges[f"i(vcell_{windows['trima']})"],
-                                     charges[f"i(vcell_{windows['trimb']})"],
-                                     charges[f"i(vcell_{windows['quarter']})"]):
-        trims.setdefault(("trim", counts[1]), []).append(a + b)
-        trims.setdefault(("quarter", counts[2]), []).append(quarter)
-    for (kind, count), values in sorted(trims.items()):
-        print(f"{kind} count {count}: {np.mean(values) / lsb:.4f} LSB at N = 16", file=sys.stderr)
-    pwm_all = {counts[0]: charge for counts, charge in zip(sets, pwm)}
-    for n in (12, 14):
-        needed = {dco_deck.fine_codes(fine, n)[1:] for fine in range(256)}
-        if all(m in pwm_all and ("trim", j) in trims and ("quarter", u) in trims for m, j, u in needed):
-            totals = np.array([n / N * np.sum(units[:fine >> 3]) + pwm_all[m] + np.mean(trims[("trim", j)])
-                               + np.mean(trims[("quarter", u)])
-                               for fine in range(256) for m, j, u in [dco_deck.fine_codes(fine, n)[1:]]])
-            step, worst_dnl, at = figures.fine_linearity(totals)
+    for count in sorted(trims):
+        print(f"trim count {count}: {trims[count] / lsb:.4f} LSB at N = 16", file=sys.stderr)
+    for count in sorted(quarters):
+        print(f"quarter count {count}: {quarters[count] / lsb:.4f} LSB at N = 16", file=sys.stderr)
+    if first_sample:
+        for n in (12, 14):
+            step, worst_dnl, at = figures.fine_linearity(ratio_totals(units, pwm, trims, quarters, n))
             print(f"ratio {n}: smallest step {step:.3f} LSB, largest |DNL| {worst_dnl:.3f} LSB at F = {at}",
                   file=sys.stderr)
     return min_step, dnl, worst, (q - q[0]) / lsb
@@ -271,32 +673,23 @@ def charge_figures(env, cores, band, sets):
 def main():
     env = simulation.corner()
     cores = dco_cells.write_support(env["folder"])
+    # the counts that only N = 12 and 14 use are timed once a corner, in its first mismatch sample
+    first_sample = env["seed"] <= 1
+    sets = SETS_16 + (SETS_12_14 if first_sample else [])
 
-    currents = code_search.dac_currents(env, cores, "dc", code_search.DC_CODES, (0, 31))
-    model = code_search.CurrentModel(currents, code_search.DC_CODES, N)
     shift = ring_supplies.SupplyShift()
-    band, law = code_search.find_band(env, cores, model, TARGET, shift, N)
-
-    # ring at both ends of the fine word; another band if its F = 128 lies nearer 800 MHz
-    f_low, f_high = ring_frequencies(env, cores, band, law, model, shift)
-    nearest, f_mid = nearest_band(band, f_low, f_high, model)
-    if nearest != band:
-        print(f"band {nearest} lies nearer 800 MHz than band {band} ({f_mid / 1e6:.2f} MHz at F = 128)",
-              file=sys.stderr)
-        band = nearest
-        f_low, f_high = ring_frequencies(env, cores, band, law, model, shift)
-        nearest, f_mid = nearest_band(band, f_low, f_high, model)
-        if nearest != band:
-            raise SimulationError(f"bands {band} and {nearest} both lie nearest 800 MHz")
+    if env["name"] in SHIFT_PRIOR:
+        shift.add(*SHIFT_PRIOR[env["name"]])
+    band, f_low, f_high, f_mid, shift = ring_ends(env, cores, dac_current, shift)
     print(f"band {band}: {f_low / 1e6:.3f} MHz at F = 0, {f_high / 1e6:.3f} MHz at F = 255, "
           f"{f_mid / 1e6:.2f} MHz at F = 128 by the law", file=sys.stderr)
+    cells = ChargeCells(env["vdd"])
+    wave, charges, bounds = charge_run(env, cores, band, sets, cells)
+    min_step, dnl, window_err, codes = charge_figures(wave, charges, bounds, cells, sets, first_sample)
 
-    # windows of N = 12 and 14 are timed once a corner, in its first mismatch sample
-    sets = SETS_16 + (SETS_12_14 if env["seed"] <= 1 else [])
-    min_step, dnl, window_err, codes = charge_figures(env, cores, band, sets)
     # the charge of every code in LSB, which the sweep of all codes on the ring compares with
     np.savetxt(env["folder"] / "fine_charges.txt", np.column_stack([np.arange(256), codes]), fmt="%d %.6f",
-               header=f"band {band} f0 {f_low:.6e} f255 {f_high:.6e}")
+               header=f"band {band} f0 {f_low:.6e} f255 {f_high:.6e} dp {shift[0]:.6f} dn {shift[1]:.6f}")
     print(f"CPU of the simulations: {simulation.children_cpu_minutes():.2f} minutes", file=sys.stderr)
     simulation.print_figures(dict(
         step_khz=(f_high - f_low) / 255 / 1e3,
