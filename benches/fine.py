@@ -41,6 +41,8 @@ SHIFT_PRIOR = {"ss": (5.38e-4, 0.129, 0.149), "ff": (3.94e-4, 0.199, 0.206)}
 PROBE_SETTLE = 2
 PROBE_PERIODS = 2
 PROBES = 4
+# A run may wait up to a divider cycle for its first load, then a whole cycle more.
+MAX_RISES = 3 * N + SETTLE_CYCLES + 1
 
 # CHARGE RUN
 # The divider runs at 800 MHz from a 50 ohm source with 100 ps edges, p0 through two kit clock buffers
@@ -271,6 +273,27 @@ def edges_needed(periods, settle=SETTLE_CYCLES):
     return 1 + settle + periods
 
 
+def cycle_start(wave, vdd, settle, period):
+    """Start of the first divider cycle that a run may measure, or None if the run has not reached it:
+    the first rise of p0 that comes settle periods after its first rise and after the first load, where
+    fb falls into state 0.
+
+    Before the first load the window flops hold what the operating point left them, which is no state
+    of the running divider. At tt a run at F = 0 kept its PWM window on for 8.8 of its first 16 DCO
+    cycles, and F = 2 had every window off until the load at 19 ns."""
+    t = wave["time"]
+    edges = measure.edges(t, wave["v(p0)"], vdd / 2)
+    loads = dco_waves.load_edges(wave, vdd, period)
+    if edges.size <= settle or loads.size == 0:
+        return None
+    falls = measure.edges(t, wave["v(fb)"], vdd / 2, rising=False)
+    falls = falls[falls > loads[0]]
+    if falls.size == 0:
+        return None
+    later = edges[edges >= max(edges[settle], falls[0])]
+    return float(later[0]) if later.size else None
+
+
 def settled_after(wave, vdd, settle):
     """Time of the rise of p0 that ends the first settle periods, counted from its first rise, so that a
     run whose ring leaves the operating point late still waits its periods."""
@@ -307,7 +330,7 @@ class RingSession:
         """Starts a run of at most limit rises of p0 and pauses it after edges, writing NAME.raw."""
         step = f"{1 / (STEPS * guess):.4g}"
         half = self.vdd / 2
-        saves = ["v(p0)"] + ring_supplies.supply_saves(self.supplies)
+        saves = ["v(p0)", "v(fb)"] + ring_supplies.supply_saves(self.supplies)
         # A stop on a node before the run starts makes ngspice keep every vector, so the first stop is on
         # time alone.
         lines = ring_levels(band, fine, self.vdd) + [
@@ -327,10 +350,28 @@ class RingSession:
         self.session.run(lines + [f"write {name}.raw"])
         return self.session.read(name)
 
-    def frequency(self, wave, band, fine, guess):
-        """Frequency over one whole divider cycle from the first rise of p0 after the settling."""
-        settled = settled_after(wave, self.vdd, SETTLE_CYCLES)
-        frequency, window = dco_waves.whole_cycle_frequency(wave, self.vdd, settled, 1)
+    def finish(self, name, wave, guess):
+        """Resumes the paused run until it holds a whole divider cycle from cycle_start, and returns that
+        cycle's start and the run's waveform."""
+        for _ in range(2 * N):
+            start = cycle_start(wave, self.vdd, SETTLE_CYCLES, 1 / guess)
+            edges = measure.edges(wave["time"], wave["v(p0)"], self.vdd / 2)
+            if start is not None:
+                needed = int(np.searchsorted(edges, start)) + N + 1
+                if edges.size >= needed:
+                    return start, wave
+            else:
+                needed = self.rises + N // 2
+            if needed > MAX_RISES:
+                break
+            wave = self.extend(name, needed)
+        raise SimulationError(f"run {name} holds no whole divider cycle after its first load in {MAX_RISES} "
+                              "rises of p0")
+
+    def frequency(self, name, wave, band, fine, guess):
+        """Frequency over one whole divider cycle from cycle_start."""
+        start, wave = self.finish(name, wave, guess)
+        frequency, window = dco_waves.whole_cycle_frequency(wave, self.vdd, start, 1)
         dp, dn = ring_supplies.running_shift(wave, self.supplies, window, self.vdd)
         self.shift.add(self.model(band, fine), dp, dn)
         self.shifts[(band, fine)] = (dp, dn)
@@ -340,14 +381,14 @@ class RingSession:
         return frequency
 
     def run(self, band, fine, guess):
-        edges = edges_needed(N)
-        wave = self.begin(f"ring_b{band}_f{fine}", band, fine, guess, edges, edges)
-        return self.frequency(wave, band, fine, guess)
+        name = f"ring_b{band}_f{fine}"
+        wave = self.begin(name, band, fine, guess, edges_needed(N), MAX_RISES)
+        return self.frequency(name, wave, band, fine, guess)
 
     def probe(self, band, guess):
         """Mean frequency over the first DCO cycles at F = 0, pausing the run there."""
         wave = self.begin(f"probe_b{band}", band, 0, guess, edges_needed(PROBE_PERIODS, PROBE_SETTLE),
-                          edges_needed(N))
+                          MAX_RISES)
         self.probed = band
         settled = settled_after(wave, self.vdd, PROBE_SETTLE)
         return dco_waves.mean_frequency(wave, self.vdd, settled, PROBE_PERIODS)[0]
@@ -358,7 +399,7 @@ class RingSession:
             raise SimulationError(f"the paused run is band {self.probed}, not band {band}")
         self.probed = None
         wave = self.extend(f"ring_b{band}_f0", edges_needed(N))
-        return self.frequency(wave, band, 0, guess)
+        return self.frequency(f"ring_b{band}_f0", wave, band, 0, guess)
 
 
 def dac_current(band, fine):

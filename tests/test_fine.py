@@ -10,7 +10,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import dco_deck  # noqa: E402
 import dco_figures  # noqa: E402
 import fine  # noqa: E402
-import fine_sweep  # noqa: E402
 import simulation  # noqa: E402
 
 PERIOD = 1.25e-9
@@ -215,46 +214,6 @@ def test_ratio_totals_see_a_wrong_window_and_a_missing_one():
     fine.ratio_totals(units, pwm, trims, quarters, 12)
 
 
-# SWEEP
-
-def write_charges(path, header, rows=256):
-    lines = [f"# {header}"] + [f"{code} {code * 1.0:.6f}" for code in range(rows)]
-    path.write_text("\n".join(lines) + "\n")
-
-
-def test_read_charges(tmp_path):
-    path = tmp_path / "fine_charges.txt"
-    write_charges(path, "band 36 f0 7.745e+08 f255 8.180e+08 dp 0.150000 dn 0.160000")
-    band, f_low, f_high, shift, charges = fine_sweep.read_charges(path)
-    assert (band, f_low, f_high, shift) == (36, 7.745e8, 8.18e8, (0.15, 0.16))
-    assert charges[255] == 255.0
-
-
-@pytest.mark.parametrize("header, rows", [
-    ("band 36 f0 7.745e+08 f255 8.180e+08", 256),
-    ("band 36 f0 8.180e+08 f255 7.745e+08 dp 0.15 dn 0.16", 256),
-    ("band 36 f0 7.745e+08 f255 8.180e+08 dp 0.15 dn 0.16", 200),
-    ("band x f0 7.745e+08 f255 8.180e+08 dp 0.15 dn 0.16", 256),
-])
-def test_read_charges_rejects_garbled_files(tmp_path, header, rows):
-    path = tmp_path / "fine_charges.txt"
-    write_charges(path, header, rows)
-    with pytest.raises(simulation.SimulationError):
-        fine_sweep.read_charges(path)
-
-
-def test_code_frequencies_over_a_whole_cycle():
-    t = np.linspace(0, 40e-9, 200001)
-    waves = {f"sweep_f{code:03d}": {"time": t, "v(p0)": 0.9 + 0.9 * np.sin(2 * np.pi * frequency * t)}
-             for code, frequency in ((0, 790e6), (1, 800e6))}
-    found = fine_sweep.code_frequencies(waves, list(waves), 1.8)
-    assert found == pytest.approx([790e6, 800e6], rel=1e-6)
-    late = late_start(6.3e-9, 800e6, 40e-9)
-    assert fine_sweep.code_frequencies({"late": late}, ["late"], 1.8) == pytest.approx([800e6], rel=1e-6)
-    with pytest.raises(simulation.SimulationError):
-        fine_sweep.code_frequencies({"short": late_start(6.3e-9, 800e6, 25e-9)}, ["short"], 1.8)
-
-
 # PIPE SESSION
 
 DECK = """pipe session test
@@ -394,3 +353,68 @@ def test_ring_deck_starts_the_ring_and_its_supplies(tmp_path):
     assert len(ic) == 1
     for value in ("v(fb)=1.8", "v(r0)=0", "v(r4)=1.8", "v(xdco.xring.x1.vp)=1.7", "v(xdco.xring.x1.vn)=0.1"):
         assert value in ic[0].split()
+
+
+# FIRST LOAD
+
+def ring_wave(load, stop, frequency=780e6, start=0.2e-9):
+    """p0 from start at frequency, and fb released at once, then high for one DCO cycle at every load:
+    the first at load and then every 16 DCO cycles."""
+    t = np.linspace(0, stop, int(stop * 2e12) + 1)
+    p0 = np.where(t < start, 0.0, 0.9 - 0.9 * np.cos(2 * np.pi * frequency * (t - start)))
+    fb = np.where(t < 0.05e-9, 1.8, 0.0)
+    period = 1 / frequency
+    at = load
+    while at < stop:
+        fb = np.where((t >= at) & (t < at + period), 1.8, fb)
+        at += 16 * period
+    return {"time": t, "v(p0)": p0, "v(fb)": fb}
+
+
+@pytest.mark.parametrize("load", [14e-9, 19e-9, 3.6e-9])
+def test_cycle_start_follows_the_first_load(load):
+    period = 1 / 780e6
+    wave = ring_wave(load, 60e-9)
+    start = fine.cycle_start(wave, 1.8, 3, period)
+    edges = fine.measure.edges(wave["time"], wave["v(p0)"], 0.9)
+    state0 = load + period
+    assert start >= state0 and start >= edges[3]
+    assert start == pytest.approx(edges[edges >= max(state0, edges[3])][0])
+    assert start - max(state0, edges[3]) < period
+
+
+def test_cycle_start_waits_for_the_load():
+    period = 1 / 780e6
+    assert fine.cycle_start(ring_wave(19e-9, 18e-9), 1.8, 3, period) is None
+    assert fine.cycle_start(ring_wave(19e-9, 19.8e-9), 1.8, 3, period) is None
+
+
+class PausedRun:
+    """Stands in for a paused ring run that grows by whole rises of p0."""
+
+    def __init__(self, load):
+        self.load, self.vdd, self.rises, self.calls = load, 1.8, 20, []
+
+    def wave(self):
+        return ring_wave(self.load, 0.2e-9 + (self.rises + 0.3) / 780e6)
+
+    def extend(self, name, edges):
+        self.calls.append(edges)
+        self.rises = max(edges, self.rises)
+        return self.wave()
+
+
+@pytest.mark.parametrize("load", [3.6e-9, 14e-9, 19e-9])
+def test_finish_runs_on_to_a_whole_cycle_after_the_load(load):
+    run = PausedRun(load)
+    start, wave = fine.RingSession.finish(run, "r", run.wave(), 780e6)
+    frequency, window = fine.dco_waves.whole_cycle_frequency(wave, 1.8, start, 1)
+    assert frequency == pytest.approx(780e6, rel=1e-5)
+    assert window[0] >= load + 1 / 780e6
+    assert run.rises <= 2 + 3 + 16 + 16 * (load * 780e6 / 16 + 1)
+
+
+def test_finish_fails_without_a_load():
+    run = PausedRun(1.0)
+    with pytest.raises(simulation.SimulationError):
+        fine.RingSession.finish(run, "r", run.wave(), 780e6)
