@@ -23,9 +23,9 @@ loop:
 	signoff sim benches/long.toml loop_whole --corner tt --out build/loop
 
 # DCO BENCHES
-# dco, fine (three mismatch samples) and phases (five) at the three corners, one run at a time, some five to
-# six CPU-hours in all. doc/dco_benches.rst holds their record.
-DCO_RUNS := dco:0 fine:3 phases:5
+# dco and phases (five mismatch samples) at the three corners, one run at a time. doc/dco_benches.rst holds
+# their record. The fine bench runs in CI.
+DCO_RUNS := dco:0 phases:5
 dco-benches:
 	rm -rf build/dco_benches
 	for run in $(DCO_RUNS); do for corner in tt ss ff; do \
@@ -58,7 +58,7 @@ crossings:
 # says what it costs.
 fine-sweep:
 	rm -rf build/fine_sweep
-	signoff sim benches/long.toml fine --corner tt --samples 0 --out build/fine_sweep
+	signoff sim $(CONFIG) fine --corner tt --samples 0 --out build/fine_sweep
 	$(PYTHON) benches/fine_sweep.py build/fine_sweep/spec/fine/tt --parallel 4
 
 # SIGN-OFF

@@ -5,9 +5,10 @@ Every figure here comes from the schematic (``cells/*.sp`` of this revision, wit
 run through ``signoff sim`` on the 8-core machine while other simulations kept it loaded (load average 10
 to 14). CPU is the bench's own total of ngspice's CPU time, from the line ``CPU of the simulations`` in
 its log. The methods are in ``doc/notes/bench_methods.rst`` and the run time in
-``doc/notes/bench_run_time.rst``. The three benches are defined in ``benches/long.toml`` and run from
-``make dco-benches``, because they run over CI's budget. The runs below were made while the same
-definitions stood in ``signoff/plevane.toml``. A run named "no mismatch" used ``--samples 0``, which leaves the
+``doc/notes/bench_run_time.rst``. The dco and phases benches are defined in ``benches/long.toml`` and
+run from ``make dco-benches``, because they run over CI's budget. The runs below were made while the same
+definitions stood in ``signoff/plevane.toml``. The fine bench now runs in ``signoff/plevane.toml`` in a
+new form, whose runs are in "Runs in CI form" at the end, and its tables further up hold the form before. A run named "no mismatch" used ``--samples 0``, which leaves the
 mismatch rows out of signoff's verdict, so its verdicts below are ours, against the specification's
 limits.
 
@@ -81,7 +82,8 @@ fine
 
 Rows: ``fine_step`` (step_khz at most 250), ``fine_monotonic`` (min_step_lsb at least 0) and ``fine_dnl``
 (dnl_abs_lsb at most 1), at every corner with three mismatch samples. ``window_err_ps`` is printed and
-judged by no row.
+judged by no row. These runs are of the bench's earlier form (anchors, ends over four divider cycles from
+the third DCO cycle, a PULSE clock in the charge deck).
 
 ======  ======  ========  ==========  ============  ===========  =============  =======  ========
 corner  sample  band      step_khz    min_step      dnl_abs      window_err     CPU      rows
@@ -149,9 +151,11 @@ Planted fault: PWM comparison inverted
 --------------------------------------
 
 ``tests/faults/pwm_compare_inverted.patch`` swaps the PWM unit's on and off gates, so the unit is on for
-N - m DCO cycles of each divider cycle instead of m. We applied it with ``patch -p1`` to a copy of the
-project and ran the fine bench there, with the code buffers of the ring sessions still in front of the
-circuit, which matters only under mismatch.
+N - m DCO cycles of each divider cycle instead of m. Its fault entry is now aimed at the own row
+``pwm_window_charge`` of the fine_dac bench, which it misses by 5.8 to 6.0 states at tt, ss and ff
+(``doc/notes/dco_fine_dac_pwm_fault.rst``). Earlier we applied it with ``patch -p1`` to a copy of the
+project and ran the fine bench of its earlier form there, with the code buffers of the ring sessions still
+in front of the circuit, which matters only under mismatch.
 
 ======  ==========  ==========  ============  ===========  =============  =======
 corner  sample      step_khz    min_step      dnl_abs      window_err     CPU
@@ -173,17 +177,66 @@ Sweep of all 256 codes
 ``make fine-sweep`` runs the fine bench at tt without mismatch and then ``benches/fine_sweep.py``, which
 steps the fine word through all 256 codes on the whole ring deck in eight runs of 32 codes. Each code is
 held for two divider cycles and measured over the second, so a run covers about 68 divider cycles, some
-1,090 DCO cycles or 54,000 time points at 50 steps a DCO cycle. We did not start it. At the rates of
-the runs above (69 to 97 ms a point at tt under load) it would cost:
+1,090 DCO cycles or 54,000 time points at 50 steps a DCO cycle. At 69 to 97 ms a point at tt under load it
+costs 62 to 88 CPU-minutes a run, 8 to 12 CPU-hours for the eight runs, or 2.5 to 3.2 hours of wall time
+with ``--parallel 4``. We did not run it whole.
 
-- 62 to 88 CPU-minutes a run, 8 to 12 CPU-hours for the eight runs, and 17 to 23 CPU-minutes for the
-  fine bench before them;
-- 2.5 to 3.2 hours of wall time on 4 cores if ``fine_sweep.py`` runs four at a time
-  (``--parallel 4``), and 4.5 to 6 hours with two at a time.
+We tried the bench's one-divider-cycle form on it: every code from its own operating point, measured over
+one divider cycle. Its first three codes (tt, seed 2, band 36) took 4.0 CPU-minutes, some 1,030 points a
+code, but read F = 0 to 2 at 775.242, 775.387 and 776.453 MHz, steps of 0.9 and 6.4 LSB where the
+charges give 1. Runs of F = 0 to 4 in band 36 without mismatch that saved the window gates showed why: the measured cycle began at the
+third DCO cycle, before the divider's first load, while the window flops still held what the operating
+point left them (the PWM window on for 8.8 of 16 DCO cycles at F = 0, every window off until 19 ns at
+F = 2). Measured from the first load on, a code needs up to 36 DCO cycles after its operating point,
+about as many points as the two divider cycles it is held for now, so the sweep keeps its form.
 
-The make target now passes ``--parallel 4``, so the sweep fits in a few hours on 4 cores. Its first code
-in each run settles from the operating point for two divider cycles more, and it does not take the
-supplies' start that the benches use (``doc/notes/bench_starve_settling.rst``).
+Runs in CI form
+---------------
+
+fine
+~~~~
+
+The fine bench now runs from ``signoff/plevane.toml`` (``doc/notes/bench_methods.rst`` has its method).
+These runs are of this branch's final form, on this revision's cells (schematic), with
+``signoff sim -j 1 signoff/plevane.toml fine --corner C --samples S``: three samples at tt and two at ss
+and ff, because signoff takes no single sample (``--samples`` is 0, or 2 or more). Two or three other
+simulations shared the 8-core machine with each run, beside one more of ours (load average 2 to 8).
+Sample 1 of each corner also runs the counts that only N = 12 and 14 use. Probes are counted with the
+ends they ran on as (probes + ends). CPU is the bench's own line, in minutes, with the ring
+session and the charge deck (parsing and analysis) beside it.
+
+======  ======  ====  =========  ==========  ==========  ==========  ======  =========  =========
+corner  sample  band  probes     step_khz    min_step    dnl_abs     CPU     ring       charge
+======  ======  ====  =========  ==========  ==========  ==========  ======  =========  =========
+tt      1       39    3 + 2      168.736     0.953 LSB   0.112 LSB   8.86    4.5        4.7
+tt      2       36    1 + 2      169.392     0.928 LSB   0.103 LSB   6.31    3.3        3.3
+tt      3       32    3 + 4      168.716     0.932 LSB   0.112 LSB   10.65   7.6        3.3
+ss      1       49    2 + 2      122.797     0.911 LSB   0.179 LSB   9.15    4.5        4.9
+ss      2       47    1 + 2      122.332     0.936 LSB   0.166 LSB   6.72    3.6        3.4
+ff      1       25    1 + 2      187.883     0.916 LSB   0.124 LSB   17.62   6.3        11.6
+ff      2       23    2 + 2      189.056     0.891 LSB   0.126 LSB   13.13   5.8        7.5
+======  ======  ====  =========  ==========  ==========  ==========  ======  =========  =========
+
+signoff gave every row met: at tt fine_step 169.39 kHz, fine_monotonic 0.928 LSB and fine_dnl 0.112 LSB,
+at ss 122.80 kHz, 0.911 LSB and 0.179 LSB, and at ff 189.06 kHz, 0.891 LSB and 0.126 LSB. At N = 12
+and 14 the first samples gave a largest absolute DNL of 0.113 and 0.096 LSB at tt, 0.194 and 0.222 LSB at ss, and 0.190 and 0.135 LSB at ff.
+
+The bench misses its budget of 5 CPU-minutes a sample. At tt a sample took 6.3 minutes when the first
+probe named its own band, and 8.9 and 10.7 when it took more probes or a second pair of ends. In sample
+3 the probes named band 33, whose ends put F = 128 at 804.6 MHz, and band 32's probe then put its F = 128
+at 796.3 MHz, so band 32's ends ran as well. The charge deck took 3.3 minutes for the nine
+divider cycles of N = 16 and 4.7 with the five more of N = 12 and 14. At ff the charge deck took 14
+Newton iterations a point against 7 at tt, because nets across the fine DAC that carry one gate and
+no wire are stiff at -40 C (the design review's case F21, whose wire estimates are being added to the
+cells); this alone took 7.5 to 11.6 minutes. Each end waits for the divider's first load, which in most runs
+came about a divider cycle after the operating point, so 13 of the 16 ends above took 1,520 to 1,720
+points (30 to 34 DCO cycles) against 800 for the measured cycle itself. An operating point that puts the divider just
+before its load would save some 800 points an end, 1 to 1.5 CPU-minutes a sample.
+
+The earlier ring runs of this branch measured from the third DCO cycle, before the first load. Against
+them, the final form moved f255 of band 39 at tt sample 1 from 824.028 to 825.163 MHz and its step from
+164.2 to 168.7 kHz. The dco and phases benches also measure from the third DCO cycle after the operating
+point, so their cycles may hold the same windows that the operating point left.
 
 Not run
 -------
@@ -195,15 +248,13 @@ when the time for this record ran out:
 - dco at ff: the DC deck took 184 s of analysis (18 to 32 s at tt and ss), band 0 at F = 0 took 2,084
   steps at 16.0 iterations a step with 210 rejected (443 s), and band 29 at F = 255 1,849 steps at 13.7
   iterations with 156 rejected (357 s). The run stopped in its session of band 127.
-- fine at ff without mismatch: the anchors read band 29 at 870.50 MHz and band 35 at 931.50 MHz at
-  F = 128, an exponent of 0.761, and chose band 22. Their session took 1,518 steps at 14.4 iterations
-  with 140 rejected (337 s). The run stopped in its session of both ends.
+- fine at ff without mismatch, in its earlier form: the anchors read band 29 at 870.50 MHz and band 35
+  at 931.50 MHz at F = 128, an exponent of 0.761, and chose band 22. Their session took 1,518 steps at
+  14.4 iterations with 140 rejected (337 s). The run stopped in its session of both ends.
 - phases at ff: the run stopped in its anchors' session.
 
 Also not run:
 
-- fine at tt, samples 1 and 3, and the mismatch samples at ss; ss ran once without mismatch instead.
 - phases at ss, samples 3 to 5.
 - dco at tt with the present choice of rounds (the tt run above used the earlier one).
-- the planted fault at ss and ff.
 - ``make fine-sweep``.

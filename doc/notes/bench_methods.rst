@@ -41,9 +41,9 @@ taken as linear, and the windowed cells are counted at their share of a unit. Th
 netlist from the ring runs, so under mismatch it draws other samples. The benches therefore use its
 currents only as ratios, through a law f(I) that ring runs fit.
 
-The fine and phases benches choose their band from two anchors at F = 128, three bands either side of
-the band that a prior law puts nearest 800 MHz, run in one session over four DCO cycles each. A power law
-through the two then picks the band.
+The phases bench chooses its band from two anchors at F = 128, three bands either side of the band that a
+prior law puts nearest 800 MHz, run in one session over four DCO cycles each. A power law through the two
+then picks the band. The fine bench probes its bands instead (below).
 
 dco
 ---
@@ -61,22 +61,42 @@ dco
 fine
 ----
 
-- ``step_khz`` is (f255 - f0)/255 in the chosen band, each over four divider cycles, both in one session.
-  If the power law through the two ends puts F = 128 of another band nearer 800 MHz, that band is run
-  again.
+The fine bench needs no DC deck. Its ring runs share one ngspice session in pipe mode, which reads and
+expands the deck once and takes its runs one at a time, so that each run can be chosen from the last.
+
+- Currents come from the DAC's design ratios: band b and fine word F draw (35.35 + b) band steps times
+  1 + 0.0025 s(F), where s counts the units and the windowed cells' share. The DC deck puts the band DAC
+  within 0.1 % of that line at tt, in every sample. The bench uses these currents only as ratios.
+- A probe runs a band at F = 0 for two DCO cycles after two more and pauses. The first probe takes the band
+  that the corner's prior law puts nearest 800 MHz at F = 128, and the next one the band that the last
+  probe names with the prior's exponent. When a probe names its own band, it runs on as the band's end at
+  F = 0. F = 255 then runs from its own operating point.
+- An end is measured over one whole divider cycle that starts at the first rise of p0 after the first
+  load (where ``fb`` falls into state 0) and after three DCO cycles from the ring's first rise. Before the
+  first load the window flops hold what the operating point left them: at tt a run at F = 0 kept its PWM
+  window on for 8.8 of its first 16 DCO cycles. A run goes on until it holds that cycle, which took 20 to
+  32 DCO cycles at tt and ff.
+- The power law through the two ends places F = 128 of the band. The neighbour on the side of 800 MHz is
+  then probed (unless the ends' law puts it more than twice as far away) and its F = 128 is taken from its
+  probe with the ends' exponent. If it lies nearer, its ends are run, and its own neighbour is checked in
+  turn. ``step_khz`` is (f255 - f0)/255 in the band that stands.
 - The charge deck keeps ``dco_core`` with the ring reduced to its starve diode, decap and enable pull-up,
-  and gives every current cell of the fine DAC its own ammeter. The divider runs at 800 MHz from a 50 ohm
-  source with 100 ps edges through kit clock buffers, as in the divider bench. Each divider cycle after the
-  first load carries one set of counts (m, j, u), changed in the middle of the cycle before and loaded by
-  ``fb``. The first cycle is dropped, because the operating point may leave a window on.
+  and gives every current cell of the fine DAC its own ammeter. The divider runs at 800 MHz from a
+  50 ohm source through kit clock buffers, as in the divider bench. The source is a smooth clock (the
+  tanh of a sine) with 100 ps edges. Each divider cycle after the first load carries one set of counts
+  (m, j, u), changed in the middle of the cycle before and loaded by ``fb``. The first cycle repeats the
+  first set and is dropped, because the divider passes its state 0 before the first load from an
+  operating point that it never holds in use. At ss a PWM window that turned on there stayed on into the
+  first cycle after the load, where m = 0 then read 0.37 LSB.
 - The units' charges, in the order in which th turns them on, and the PWM window's charge for every m of
   N = 16 give the charge of all 256 codes, and from it ``min_step_lsb`` and ``dnl_abs_lsb`` in LSB of the
   end-point slope.
-- In the first sample of a corner (or a run without mismatch) the deck also runs the PWM, trim and quarter
-  counts that only N = 12 and 14 use, and prints the DNL at those ratios. ``window_err_ps`` is the largest
-  gap between a window's length at its switch gates and its count of clock periods.
-- The charges of every code go to ``fine_charges.txt`` in the run's folder, where ``make fine-sweep`` finds
-  them.
+- In the first sample of a corner (or a run without mismatch) five more cycles carry the PWM, trim and
+  quarter counts that only N = 12 and 14 use, and the bench prints the DNL at those ratios.
+  ``window_err_ps`` is the largest gap between a window's length at its switch gates and its count of clock
+  periods.
+- The charges of every code go to ``fine_charges.txt`` in the run's folder, with the band, both ends and
+  the stage supplies' running shift, where ``make fine-sweep`` finds them.
 
 phases
 ------

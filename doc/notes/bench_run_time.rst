@@ -101,3 +101,52 @@ minutes (``loop_ff_run_time.rst``), would end near minute 45. With the TDC sweep
 and the tests, CI would end near its 60 minutes. So the dco bench stays outside CI until the loop bench at
 ff ends within its time.
 
+
+The fine bench in CI form
+-------------------------
+
+The fine bench moved into ``signoff/plevane.toml``. The changes below, in the order in which they were
+made, took one sample from 22 CPU-minutes at tt (the bench before them, this revision, no mismatch) to
+6.3 to 10.7 at tt, 6.7 to 9.2 at ss and 13.1 to 17.6 at ff, against a budget of 5
+(``doc/dco_benches.rst``, "Runs in CI form"). Before them the run at tt spent 0.7 minutes in
+the DC deck, 2.2 in the anchors (1,212 points), 10.1 in the ends over four divider cycles each (7,062
+points) and 10.4 in the charge deck (10,355 points over 18 divider cycles).
+
+- The ends run over one whole divider cycle each instead of four, since the windows repeat every cycle
+  once the divider has loaded its first codes. A run now waits for that load, which mostly came a
+  divider cycle after the operating point, and the ends together took 2,640 to 3,250 points instead of
+  7,062.
+- The ring runs share one ngspice session in pipe mode (``Session`` in ``benches/fine.py``), so the ring
+  deck is read and expanded once (some 40 s) and each run can be chosen from the last. The anchors gave
+  way to probes of two DCO cycles at F = 0, and the probe of the band that stands runs on as its end at
+  F = 0. A probe that does not stand costs its operating point and some 300 points.
+- Runs stop on rises of p0 instead of d2, which stopped each run up to two DCO cycles late.
+- The bench takes its currents from the DAC's ratios instead of the DC deck, which saves 41 to 51 s.
+- The charge deck's clock is a smooth source, so the steps are no longer set by PULSE corners, and the
+  deck steps at up to 100 ps instead of 50. Runs of the deck alone at tt (band 36, no mismatch, the
+  eight sets of N = 16) gave, a divider cycle:
+
+  ==================  ==========  ===========  ==================================
+  clock, step         points      analysis     largest PWM error against 10 ps
+  ==================  ==========  ===========  ==================================
+  PULSE, 50 ps        608         35.4 s       (the bench before, 16 sets)
+  PULSE, 100 ps       528         30.9 s
+  smooth, 50 ps       428         31.8 s       0.003 LSB
+  smooth, 100 ps      272         23.6 s       0.021 LSB
+  smooth, 200 ps      293         28.0 s       0.031 LSB
+  smooth, 10 ps       2,362       117.8 s      reference (reltol 1e-4)
+  ==================  ==========  ===========  ==================================
+
+  The smooth clock alone saves little at 50 ps, but it lets the step grow, which the PULSE corners do
+  not: with PULSE at 100 ps the deck still took 528 points a cycle. At 200 ps almost a third of the steps
+  were rejected. At 100 ps the DNL read 0.007 LSB and the smallest step 0.010 LSB off the 10 ps run.
+- The counts that only N = 12 and 14 use take five cycles instead of seven, in the first sample only.
+
+The first cycle of the charge deck is still dropped (``bench_methods.rst``). We also tried to hold every
+window flop off under ``.ic`` instead, which read m = 0 at 0.37 LSB at ss.
+
+fine_dac, on which the planted PWM fault is now judged, took 13.9 minutes at tt with its PULSE clock and
+9.9 with the smooth one. At 100 ps and the ring decks' tolerances it failed its own check of the load
+against the state (``ld does not rise in the state before k4 edge 112``), and at 50 ps with those
+tolerances its quarter cell read 0.018 % of the band current against 0.0067 %, so it keeps 50 ps and the
+default tolerances. ``doc/notes/dco_fine_dac_pwm_fault.rst`` has its runs.
