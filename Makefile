@@ -23,9 +23,9 @@ loop:
 	signoff sim benches/long.toml loop_whole --corner tt --out build/loop
 
 # DCO BENCHES
-# dco and fine (three mismatch samples) at the three corners, one run at a time, some five CPU-hours in all.
-# doc/dco_benches.rst holds their record. The phases bench runs in CI.
-DCO_RUNS := dco:0 fine:3
+# The dco bench at the three corners, one run at a time. doc/dco_benches.rst holds its record. The fine and
+# phases benches run in CI.
+DCO_RUNS := dco:0
 dco-benches:
 	rm -rf build/dco_benches
 	for run in $(DCO_RUNS); do for corner in tt ss ff; do \
@@ -67,7 +67,7 @@ crossings:
 # says what it costs.
 fine-sweep:
 	rm -rf build/fine_sweep
-	signoff sim benches/long.toml fine --corner tt --samples 0 --out build/fine_sweep
+	signoff sim $(CONFIG) fine --corner tt --samples 0 --out build/fine_sweep
 	$(PYTHON) benches/fine_sweep.py build/fine_sweep/spec/fine/tt --parallel 4
 
 # SIGN-OFF

@@ -5,10 +5,10 @@ Every figure here comes from the schematic (``cells/*.sp`` of this revision, wit
 run through ``signoff sim`` on the 8-core machine while other simulations kept it loaded (load average 10
 to 14). CPU is the bench's own total of ngspice's CPU time, from the line ``CPU of the simulations`` in
 its log. The methods are in ``doc/notes/bench_methods.rst`` and the run time in
-``doc/notes/bench_run_time.rst``. The dco and fine benches are defined in ``benches/long.toml`` and run
-from ``make dco-benches``, because they run over CI's budget. The phases bench runs in CI from
-``signoff/plevane.toml`` (section "Runs in CI form"), and its runs in the sections after that one were
-made with its earlier method, while it stood in ``benches/long.toml``. A run named "no mismatch" used
+``doc/notes/bench_run_time.rst``. The dco bench is defined in ``benches/long.toml`` and runs from
+``make dco-benches``, because it runs over CI's budget. The fine and phases benches run in CI from
+``signoff/plevane.toml`` (sections "Runs in CI form"), and their runs in the other sections were made
+with their earlier methods, while they stood in ``benches/long.toml``. A run named "no mismatch" used
 ``--samples 0``, which leaves the mismatch rows out of signoff's verdict, so its verdicts below are
 ours, against the specification's limits.
 
@@ -73,112 +73,7 @@ last in both decks, so every other device draws the same mismatch sample. The st
 gap the same against the real drivers. Spacing and duty_min are given as 100 steps / 200 steps / real
 drivers.
 
-======  ======  ===========  =======================  ==========================  ================  ================
-corner  sample  code         spacing_err (ps)         duty_min (%)                step gap          PHY load gap
-======  ======  ===========  =======================  ==========================  ================  ================
-tt      1       38, F 148    2.792 / 2.832 / 2.796    49.425 / 49.435 / 49.431    0.039 ps, 0.011   0.004 ps, 0.007
-tt      2       36, F 140    3.576 / 3.621 / 3.615    49.353 / 49.360 / 49.358    0.044 ps, 0.013   0.038 ps, 0.008
-ss      1       49, F 108    3.481 / 3.498 / 3.473    50.069 / 50.076 / 50.068    0.017 ps, 0.012   0.009 ps, 0.004
-ss      2       47, F 108    4.212 / 4.214 / 4.209    49.914 / 49.923 / 49.913    0.002 ps, 0.011   0.003 ps, 0.003
-ff      1       25, F 124    1.867 / 1.822 / 1.886    49.621 / 49.644 / 49.633    0.045 ps, 0.022   0.019 ps, 0.011
-ff      2       23, F 124    3.212 / 3.245 / 3.214    49.615 / 49.630 / 49.623    0.033 ps, 0.020   0.002 ps, 0.012
-======  ======  ===========  =======================  ==========================  ================  ================
-
-The duty gaps are in points. The 100-step runs are the CI runs' samples 1 and 2, figure for figure.
-
-- The step moves spacing_err by at most 0.045 ps and a duty cycle by at most 0.022 points, against a
-  limit of 10 ps and a margin of 1.3 points or more on either duty row at these corners (0.2 at ss and
-  -40 C, where no A/B run was made). 200 steps read the ring 0.04 to 0.07 % faster, as the anchors'
-  coarser steps read it slower.
-- The gate equivalents move spacing_err by at most 0.038 ps and a duty cycle by at most 0.012 points
-  against the real drivers, and the frequency by 0.006 to 0.014 %. Without mismatch at tt the PHY
-  load's gap was 0.040 ps and 0.010 points and the step's 0.044 ps and 0.013 points (``signoff sim -j 1
-  benches/long.toml phases_ab --corner tt --samples 0``, 7.4 CPU-minutes), so the gap is not the real
-  drivers' own mismatch. The real pin takes more of its charge where its first inverter switches.
-- The divider cycle with the real drivers took 1.72 to 2.54 CPU-minutes against 1.32 to 2.00 with the
-  gate equivalents, and reading the deck 0.45 to 0.56 against 0.35 to 0.43. At 200 steps it took 2.54
-  to 3.04. A run of ``phases_ab`` took 7.0 to 8.9 CPU-minutes a sample, two ngspice runs at a time at
-  its end, and 10.4 to 11.6 minutes of wall time a corner.
-
-Runs without mismatch
-~~~~~~~~~~~~~~~~~~~~~
-
-Before the runs above, the same command ran without mismatch as a bench of a scratch configuration that
-includes ``signoff/plevane.toml`` (``--samples 0``), with the window from the third DCO cycle and, at tt,
-without ``div_tspc2``'s output held or gmin stepping first. Their two-anchor searches set the priors of the first anchor: at tt
-band 36 read 802.8 MHz at F = 128, at ss bands 36 and 44 read 743.1 and 788.5 MHz (exponent 0.555) and
-the law chose band 46, and at ff bands 36 and 22 read 940.9 and 796.9 MHz (exponent 0.757).
-
-======  ============  ===========  ==================  ==========  =====
-corner  code          spacing_err  duty                f_mhz       CPU
-======  ============  ===========  ==================  ==========  =====
-tt      36, F 108     0.206 ps     49.661 to 49.684 %  800.35      2.82
-ss      46, F 132     0.347 ps     50.318 to 50.346 %  800.13      2.60
-ff      22, F 148     0.213 ps     49.884 to 49.913 %  801.57      3.19
-======  ============  ===========  ==================  ==========  =====
-
-From the same waveforms, a window from the second DCO cycle gave 0.196, 0.331 and 0.199 ps and moved
-no duty cycle by more than 0.003 points, so the bench now starts its window there. The earlier method
-gave 0.2495 ps and 49.678 to 49.702 % at tt on this revision, at 200 steps with the real drivers.
-
-PHY load charge
-~~~~~~~~~~~~~~~
-
-``signoff sim signoff/plevane.toml phy_load --corner C``: a full swing from an ideal source with 100 ps
-edges into the strobe driver's input and into its gate equivalent (``benches/phy_load.sp``), with the
-driver's output open as in ``plevane_core``. 0.03 to 0.05 CPU-minutes a corner.
-
-======  =======================  =======================  ============
-corner  clkbuf_16, rise / fall   equivalent, rise / fall  charge_err
-======  =======================  =======================  ============
-tt      12.314 / 12.314 fC       12.306 / 12.308 fC       0.064 %
-ss      11.742 / 11.742 fC       11.745 / 11.746 fC       0.034 %
-ff      13.040 / 13.040 fC       13.033 / 13.034 fC       0.053 %
-======  =======================  =======================  ============
-
-The driver's input takes the same charge on both edges, as a charge-conserving model must between two
-static states, so one scale serves both. In a scratch deck (the kit's ``.lib`` at each corner, no bench)
-the input devices alone as gate capacitors (4 um of HVT PMOS and 1.68 um of NMOS gate) took 10.95 fC at
-tt, and the real pin 12.2 to 12.4 % more at tt, ss and ff, the first inverter's Miller charge, which the
-equivalent's widths carry. A 10 ns ramp at tt in the same deck showed the real pin taking 1.64 fC
-between 0.90 and 1.05 V, where its first inverter switches, and the equivalent 1.07 fC. At VDD/2 the two
-had taken 6.88 and 6.98 fC.
-
-Runs in CI form
----------------
-
-The dco bench now runs every ring code in one ngspice session and fails when a code that decides a figure
-was not run (``doc/notes/bench_methods.rst``). These runs are on the cells of this revision, without the
-estimated wires that the cells are getting, with ``signoff sim benches/long.toml dco --corner C`` and no
-mismatch, two at a time beside two to six other simulations (load average 4 to 8). The bench stays in
-``benches/long.toml``, because it does not meet its budget of 7 CPU-minutes a corner
-(``doc/notes/bench_run_time.rst``).
-
-======  ===========  ===========  ===========  ==========  =========  ================  =======
-corner  f_bottom     f_top        overlap_min  least pair  table_err  runs              CPU
-======  ===========  ===========  ===========  ==========  =========  ================  =======
-tt      452.89 MHz   1268.06 MHz  4.497 %      12 and 13   0.367 %    12 and 2 anchors  13.60
-ss      437.53 MHz   1037.88 MHz  3.301 %      47 and 48   0.027 %    12 and 2 anchors  17.91
-ff      526.14 MHz   1628.26 MHz  4.338 %      4 and 5     0.029 %    6 and 2 anchors   25.11
-======  ===========  ===========  ===========  ==========  =========  ================  =======
-
-Commands: ``signoff sim benches/long.toml dco --corner C --out build/dco_runs/C6`` for C = tt, ss and ff,
-no mismatch. Runs are whole-cycle runs of one divider cycle, anchors are law anchors of six DCO cycles,
-and CPU is in minutes. Every dco row is met at every corner, as signoff gave it.
-
-- At tt the run pairs overlap by 4.497 to 4.535 % (bands 12, 13, 15, 37 and 38). Pairs 13 and 15 ran
-  because their ranked overlaps lay within the table's error (0.0155 points) of the least, and pair 38 in
-  a later round. The largest gap from the law of the other runs, 0.367 % at band 13 at F = 255, comes from
-  the monotone cubic between runs 0.4 % apart in current. A power law through the two neighbouring runs
-  misses that run by 0.013 %.
-- At ss the least pair is bands 47 and 48 at 3.301 %, and pairs 46 and 48 (3.345 and 3.312 %) lie within
-  the table's error of 0.061 points, which the DC fit's residual of 0.037 % sets at ss. The lowest pair
-  that meets 600 MHz, bands 15 and 16, overlaps by 4.107 %. The exponent of f against I falls toward
-  800 MHz at ss, and that decides the least pair.
-- At ff the least pair is bands 4 and 5 at 4.338 %. The previous bench printed 3.629 % for the same pair
-  from its table without running it, 0.71 points low. The run pairs agree with the law of the other runs
-  within 0.029 %, and the bench closed after one round.
-
+======  ======  ===========  =======================  ==========================  ================  =========
 Runs of this revision
 ---------------------
 
@@ -249,7 +144,8 @@ fine
 
 Rows: ``fine_step`` (step_khz at most 250), ``fine_monotonic`` (min_step_lsb at least 0) and ``fine_dnl``
 (dnl_abs_lsb at most 1), at every corner with three mismatch samples. ``window_err_ps`` is printed and
-judged by no row.
+judged by no row. These runs are of the bench's earlier form (anchors, ends over four divider cycles from
+the third DCO cycle, a PULSE clock in the charge deck).
 
 ======  ======  ========  ==========  ============  ===========  =============  =======  ========
 corner  sample  band      step_khz    min_step      dnl_abs      window_err     CPU      rows
@@ -317,9 +213,11 @@ Planted fault: PWM comparison inverted
 --------------------------------------
 
 ``tests/faults/pwm_compare_inverted.patch`` swaps the PWM unit's on and off gates, so the unit is on for
-N - m DCO cycles of each divider cycle instead of m. We applied it with ``patch -p1`` to a copy of the
-project and ran the fine bench there, with the code buffers of the ring sessions still in front of the
-circuit, which matters only under mismatch.
+N - m DCO cycles of each divider cycle instead of m. Its fault entry is now aimed at the own row
+``pwm_window_charge`` of the fine_dac bench, which it misses by 5.8 to 6.0 states at tt, ss and ff
+(``doc/notes/dco_fine_dac_pwm_fault.rst``). Earlier we applied it with ``patch -p1`` to a copy of the
+project and ran the fine bench of its earlier form there, with the code buffers of the ring sessions still
+in front of the circuit, which matters only under mismatch.
 
 ======  ==========  ==========  ============  ===========  =============  =======
 corner  sample      step_khz    min_step      dnl_abs      window_err     CPU
@@ -341,17 +239,66 @@ Sweep of all 256 codes
 ``make fine-sweep`` runs the fine bench at tt without mismatch and then ``benches/fine_sweep.py``, which
 steps the fine word through all 256 codes on the whole ring deck in eight runs of 32 codes. Each code is
 held for two divider cycles and measured over the second, so a run covers about 68 divider cycles, some
-1,090 DCO cycles or 54,000 time points at 50 steps a DCO cycle. We did not start it. At the rates of
-the runs above (69 to 97 ms a point at tt under load) it would cost:
+1,090 DCO cycles or 54,000 time points at 50 steps a DCO cycle. At 69 to 97 ms a point at tt under load it
+costs 62 to 88 CPU-minutes a run, 8 to 12 CPU-hours for the eight runs, or 2.5 to 3.2 hours of wall time
+with ``--parallel 4``. We did not run it whole.
 
-- 62 to 88 CPU-minutes a run, 8 to 12 CPU-hours for the eight runs, and 17 to 23 CPU-minutes for the
-  fine bench before them;
-- 2.5 to 3.2 hours of wall time on 4 cores if ``fine_sweep.py`` runs four at a time
-  (``--parallel 4``), and 4.5 to 6 hours with two at a time.
+We tried the bench's one-divider-cycle form on it: every code from its own operating point, measured over
+one divider cycle. Its first three codes (tt, seed 2, band 36) took 4.0 CPU-minutes, some 1,030 points a
+code, but read F = 0 to 2 at 775.242, 775.387 and 776.453 MHz, steps of 0.9 and 6.4 LSB where the
+charges give 1. Runs of F = 0 to 4 in band 36 without mismatch that saved the window gates showed why: the measured cycle began at the
+third DCO cycle, before the divider's first load, while the window flops still held what the operating
+point left them (the PWM window on for 8.8 of 16 DCO cycles at F = 0, every window off until 19 ns at
+F = 2). Measured from the first load on, a code needs up to 36 DCO cycles after its operating point,
+about as many points as the two divider cycles it is held for now, so the sweep keeps its form.
 
-The make target now passes ``--parallel 4``, so the sweep fits in a few hours on 4 cores. Its first code
-in each run settles from the operating point for two divider cycles more, and it does not take the
-supplies' start that the benches use (``doc/notes/bench_starve_settling.rst``).
+Runs in CI form
+---------------
+
+fine
+~~~~
+
+The fine bench now runs from ``signoff/plevane.toml`` (``doc/notes/bench_methods.rst`` has its method).
+These runs are of this branch's final form, on this revision's cells (schematic), with
+``signoff sim -j 1 signoff/plevane.toml fine --corner C --samples S``: three samples at tt and two at ss
+and ff, because signoff takes no single sample (``--samples`` is 0, or 2 or more). Two or three other
+simulations shared the 8-core machine with each run, beside one more of ours (load average 2 to 8).
+Sample 1 of each corner also runs the counts that only N = 12 and 14 use. Probes are counted with the
+ends they ran on as (probes + ends). CPU is the bench's own line, in minutes, with the ring
+session and the charge deck (parsing and analysis) beside it.
+
+======  ======  ====  =========  ==========  ==========  ==========  ======  =========  =========
+corner  sample  band  probes     step_khz    min_step    dnl_abs     CPU     ring       charge
+======  ======  ====  =========  ==========  ==========  ==========  ======  =========  =========
+tt      1       39    3 + 2      168.736     0.953 LSB   0.112 LSB   8.86    4.5        4.7
+tt      2       36    1 + 2      169.392     0.928 LSB   0.103 LSB   6.31    3.3        3.3
+tt      3       32    3 + 4      168.716     0.932 LSB   0.112 LSB   10.65   7.6        3.3
+ss      1       49    2 + 2      122.797     0.911 LSB   0.179 LSB   9.15    4.5        4.9
+ss      2       47    1 + 2      122.332     0.936 LSB   0.166 LSB   6.72    3.6        3.4
+ff      1       25    1 + 2      187.883     0.916 LSB   0.124 LSB   17.62   6.3        11.6
+ff      2       23    2 + 2      189.056     0.891 LSB   0.126 LSB   13.13   5.8        7.5
+======  ======  ====  =========  ==========  ==========  ==========  ======  =========  =========
+
+signoff gave every row met: at tt fine_step 169.39 kHz, fine_monotonic 0.928 LSB and fine_dnl 0.112 LSB,
+at ss 122.80 kHz, 0.911 LSB and 0.179 LSB, and at ff 189.06 kHz, 0.891 LSB and 0.126 LSB. At N = 12
+and 14 the first samples gave a largest absolute DNL of 0.113 and 0.096 LSB at tt, 0.194 and 0.222 LSB at ss, and 0.190 and 0.135 LSB at ff.
+
+The bench misses its budget of 5 CPU-minutes a sample. At tt a sample took 6.3 minutes when the first
+probe named its own band, and 8.9 and 10.7 when it took more probes or a second pair of ends. In sample
+3 the probes named band 33, whose ends put F = 128 at 804.6 MHz, and band 32's probe then put its F = 128
+at 796.3 MHz, so band 32's ends ran as well. The charge deck took 3.3 minutes for the nine
+divider cycles of N = 16 and 4.7 with the five more of N = 12 and 14. At ff the charge deck took 14
+Newton iterations a point against 7 at tt, because nets across the fine DAC that carry one gate and
+no wire are stiff at -40 C (the design review's case F21, whose wire estimates are being added to the
+cells); this alone took 7.5 to 11.6 minutes. Each end waits for the divider's first load, which in most runs
+came about a divider cycle after the operating point, so 13 of the 16 ends above took 1,520 to 1,720
+points (30 to 34 DCO cycles) against 800 for the measured cycle itself. An operating point that puts the divider just
+before its load would save some 800 points an end, 1 to 1.5 CPU-minutes a sample.
+
+The earlier ring runs of this branch measured from the third DCO cycle, before the first load. Against
+them, the final form moved f255 of band 39 at tt sample 1 from 824.028 to 825.163 MHz and its step from
+164.2 to 168.7 kHz. The dco and phases benches also measure from the third DCO cycle after the operating
+point, so their cycles may hold the same windows that the operating point left.
 
 Not run
 -------
@@ -363,15 +310,13 @@ when the time for this record ran out:
 - dco at ff: the DC deck took 184 s of analysis (18 to 32 s at tt and ss), band 0 at F = 0 took 2,084
   steps at 16.0 iterations a step with 210 rejected (443 s), and band 29 at F = 255 1,849 steps at 13.7
   iterations with 156 rejected (357 s). The run stopped in its session of band 127.
-- fine at ff without mismatch: the anchors read band 29 at 870.50 MHz and band 35 at 931.50 MHz at
-  F = 128, an exponent of 0.761, and chose band 22. Their session took 1,518 steps at 14.4 iterations
-  with 140 rejected (337 s). The run stopped in its session of both ends.
+- fine at ff without mismatch, in its earlier form: the anchors read band 29 at 870.50 MHz and band 35
+  at 931.50 MHz at F = 128, an exponent of 0.761, and chose band 22. Their session took 1,518 steps at
+  14.4 iterations with 140 rejected (337 s). The run stopped in its session of both ends.
 - phases at ff: the run stopped in its anchors' session.
 
 Also not run:
 
-- fine at tt, samples 1 and 3, and the mismatch samples at ss; ss ran once without mismatch instead.
 - phases at ss, samples 3 to 5.
 - dco at tt with the present choice of rounds (the tt run above used the earlier one).
-- the planted fault at ss and ff.
 - ``make fine-sweep``.
