@@ -161,10 +161,14 @@ def preset_runs(env, band, fines, n, step, shift):
     runs = [dco_common.Run(f"preset_b{band}_f{fine}", band, fine, n, step,
                            [f"tran {step} {stop:.4e} 0 {step}"]) for fine in fines]
     start = dco_common.supply_start(supplies, shift(PRESET_CURRENT), env["vdd"])
-    text = dco_common.ring_session(env, cores, runs, variant="sensed",
-                                   saves=["v(p0)", "i(vsense)"] + dco_common.supply_saves(supplies), start=start,
-                                   title=f"plevane DCO presets, band {band}")
-    waves = dco_common.run_sessions(env["folder"], {f"presets_b{band}": (text, [run.name for run in runs])})
+    # one session a run, side by side
+    sessions = {}
+    for run in runs:
+        text = dco_common.ring_session(env, cores, [run], variant="sensed",
+                                       saves=["v(p0)", "i(vsense)"] + dco_common.supply_saves(supplies), start=start,
+                                       title=f"plevane DCO presets, band {band}, F = {run.fine}")
+        sessions[f"presets_b{band}_f{run.fine}"] = (text, [run.name])
+    waves = dco_common.run_sessions(env["folder"], sessions, parallel=2)
     found = []
     for run in runs:
         wave = waves[run.name]

@@ -96,4 +96,23 @@ xm42 readyb sch VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xm43 ready readyb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm44 ready readyb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* WIRE ESTIMATES
+* ng and pg run from the core to the output chain and the start-up, nraw to the filter and the bypass
+cwng ng VSS 5f
+cwpg pg VSS 5f
+cwnraw nraw VSS 5f
+cwns ns VSS 2f
+cwsg sg VSS 2f
+cwsx sx VSS 1f
+cwcd cd VSS 1f
+cwenb enb VSS 2f
+cwst st VSS 1f
+cwstb stb VSS 1f
+cwsc sc VSS 1f
+cwscb scb VSS 1f
+cwhp hp VSS 0.5f
+cwhn hn VSS 0.5f
+cwsch sch VSS 1f
+cwreadyb readyb VSS 1f
+
 .ends bias_bmult

@@ -83,6 +83,40 @@ xm47 VDD qb1 c1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=
 xm48 icopy q0 c0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm49 VDD qb0 c0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* WIRE ESTIMATES
+* ldb and ldt run along the seven latches. The main sources' drains span their part of the unit array.
+cwldb ldb VSS 10f
+cwldt ldt VSS 10f
+cwd6 d6 VSS 5f
+cwd5 d5 VSS 3f
+cwd4 d4 VSS 2f
+cwd3 d3 VSS 1f
+cwd2 d2 VSS 1f
+cwd1 d1 VSS 1f
+cwd0 d0 VSS 1f
+cwc6 c6 VSS 1f
+cwc5 c5 VSS 1f
+cwc4 c4 VSS 1f
+cwc3 c3 VSS 1f
+cwc2 c2 VSS 1f
+cwc1 c1 VSS 1f
+cwc0 c0 VSS 1f
+cwc0s c0s VSS 0.5f
+cwq6 q6 VSS 2f
+cwq5 q5 VSS 2f
+cwq4 q4 VSS 2f
+cwq3 q3 VSS 2f
+cwq2 q2 VSS 2f
+cwq1 q1 VSS 2f
+cwq0 q0 VSS 2f
+cwqb6 qb6 VSS 2f
+cwqb5 qb5 VSS 2f
+cwqb4 qb4 VSS 2f
+cwqb3 qb3 VSS 2f
+cwqb2 qb2 VSS 2f
+cwqb1 qb1 VSS 2f
+cwqb0 qb0 VSS 2f
+
 .ends dco_band_dac
 
 .subckt dco_band_latch VDD VSS ldt ldb d q qb s=1
@@ -122,5 +156,16 @@ xm19 qb x VDD VDD sky130_fd_pr__pfet_01v8 w={1.26*s} l=0.15 ad={0.3654*s} as={0.
 xm20 qb q VDD VDD sky130_fd_pr__pfet_01v8 w={1.26*s} l=0.15 ad={0.3654*s} as={0.3654*s} pd={2*(1.26*s+0.29)} ps={2*(1.26*s+0.29)}
 xm21 qb x nqb VSS sky130_fd_pr__nfet_01v8 w={0.42*s} l=0.3 ad={0.1218*s} as={0.1218*s} pd={2*(0.42*s+0.29)} ps={2*(0.42*s+0.29)}
 xm22 nqb q VSS VSS sky130_fd_pr__nfet_01v8 w={0.42*s} l=0.3 ad={0.1218*s} as={0.1218*s} pd={2*(0.42*s+0.29)} ps={2*(0.42*s+0.29)}
+
+* WIRE ESTIMATES
+cwdn dn VSS 1f
+cwx x VSS 1f
+cwxb xb VSS 1f
+cwfp1 fp1 VSS 0.5f
+cwfn1 fn1 VSS 0.5f
+cwfp2 fp2 VSS 0.5f
+cwfn2 fn2 VSS 0.5f
+cwnq nq VSS 0.5f
+cwnqb nqb VSS 0.5f
 
 .ends dco_band_latch

@@ -7,9 +7,14 @@ xfine VDD VSS icopy ld ck th30 th29 th28 th27 th26 th25 th24 th23 th22 th21 th20
 
 * WIRE ESTIMATES
 * The starve node runs between the DACs and the ring, icopy from the band DAC to the fine DAC, and ld, ck
-* and the window state span the fine DAC.
+* and the window state span the fine DAC. vbn runs along the ring's four stages and out to the TDC.
 cwire_istarve istarve VSS 20f
 cwire_icopy icopy VSS 10f
 cwire_ld ld VSS 30f
 cwire_ck ck VSS 20f
+cwire_s3 s3 VSS 10f
+cwire_s2 s2 VSS 10f
+cwire_s1 s1 VSS 10f
+cwire_s0 s0 VSS 10f
+cwire_vbn vbn VSS 20f
 .ends dco_core

@@ -5,6 +5,10 @@
 xsrc tail nfine VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=16.7 ad=0.174 as=0.174 pd=1.78 ps=1.78      ; same W/L as the nfine diode's devices
 xout iout on tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      ; minimum, tail near 1 fF
 xdump VDD off tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* WIRE ESTIMATES
+cwtail tail VSS 0.5f
+
 .ends dco_fine_dac_unit
 
 * TRIM CELL
@@ -18,6 +22,14 @@ xsrc4 t3 nfine t4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18.7 ad=0.1218 as=0.1218 
 xsrc5 t4 nfine VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xout iout on tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdump VDD off tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* WIRE ESTIMATES
+cwtail tail VSS 0.5f
+cwt1 t1 VSS 0.5f
+cwt2 t2 VSS 0.5f
+cwt3 t3 VSS 0.5f
+cwt4 t4 VSS 0.5f
+
 .ends dco_fine_dac_trim
 
 * QUARTER CELL
@@ -45,6 +57,29 @@ xsrc19 t18 nfine t19 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18.7 ad=0.1218 as=0.12
 xsrc20 t19 nfine VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xout iout on tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdump VDD off tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* WIRE ESTIMATES
+cwtail tail VSS 0.5f
+cwt1 t1 VSS 0.5f
+cwt2 t2 VSS 0.5f
+cwt3 t3 VSS 0.5f
+cwt4 t4 VSS 0.5f
+cwt5 t5 VSS 0.5f
+cwt6 t6 VSS 0.5f
+cwt7 t7 VSS 0.5f
+cwt8 t8 VSS 0.5f
+cwt9 t9 VSS 0.5f
+cwt10 t10 VSS 0.5f
+cwt11 t11 VSS 0.5f
+cwt12 t12 VSS 0.5f
+cwt13 t13 VSS 0.5f
+cwt14 t14 VSS 0.5f
+cwt15 t15 VSS 0.5f
+cwt16 t16 VSS 0.5f
+cwt17 t17 VSS 0.5f
+cwt18 t18 VSS 0.5f
+cwt19 t19 VSS 0.5f
+
 .ends dco_fine_dac_quarter
 
 * CODE LATCH
@@ -59,6 +94,11 @@ xholdpa hp qb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xholdpb q lt hp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xholdnb q ltb hn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xholdna hn qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* WIRE ESTIMATES
+cwhp hp VSS 0.5f
+cwhn hn VSS 0.5f
+
 .ends dco_fine_dac_latch
 
 * DECREMENTER
@@ -115,6 +155,28 @@ xd3pa d3t x3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 xd3pb d3t n210 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xd3pc d3 xb3 d3t VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xd3pd d3 o210 d3t VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* WIRE ESTIMATES
+cwxb1 xb1 VSS 1f
+cwxb2 xb2 VSS 1f
+cwxb3 xb3 VSS 1f
+cwn10 n10 VSS 1f
+cwo10 o10 VSS 1f
+cwn210 n210 VSS 1f
+cwo210 o210 VSS 1f
+cwd1s1 d1s1 VSS 0.5f
+cwd1s2 d1s2 VSS 0.5f
+cwd1t d1t VSS 0.5f
+cwd2s1 d2s1 VSS 0.5f
+cwd2s2 d2s2 VSS 0.5f
+cwd2t d2t VSS 0.5f
+cwd3s1 d3s1 VSS 0.5f
+cwd3s2 d3s2 VSS 0.5f
+cwd3t d3t VSS 0.5f
+cwv10 v10 VSS 0.5f
+cwv210 v210 VSS 0.5f
+cww210 w210 VSS 0.5f
+
 .ends dco_fine_dac_dec
 
 * WINDOW
@@ -190,6 +252,30 @@ xm17 on b vhi VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 xm18 on b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm19 off bb vhi VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm20 off bb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* WIRE ESTIMATES
+cwe0 e0 VSS 1f
+cwe1 e1 VSS 1f
+cwe2 e2 VSS 1f
+cwe3 e3 VSS 1f
+cwh0 h0 VSS 1f
+cwh1 h1 VSS 1f
+cwlast last VSS 1f
+cwstay stay VSS 1f
+cwdnext dnext VSS 1f
+cwa a VSS 1f
+cwab ab VSS 1f
+cwb b VSS 1f
+cwbb bb VSS 1f
+cwg0 g0 VSS 0.5f
+cwg1 g1 VSS 0.5f
+cwk1 k1 VSS 0.5f
+cwk2 k2 VSS 0.5f
+cwf1 f1 VSS 0.5f
+cwf2 f2 VSS 0.5f
+cwf3 f3 VSS 0.5f
+cwf4 f4 VSS 0.5f
+
 .ends dco_fine_dac_window
 
 * NAND4 and NAND5 for the count-not-zero flags
@@ -202,6 +288,12 @@ xna y a r1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26
 xnb r1 b r2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnc r2 c r3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnd r3 d VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* WIRE ESTIMATES
+cwr1 r1 VSS 0.5f
+cwr2 r2 VSS 0.5f
+cwr3 r3 VSS 0.5f
+
 .ends dco_fine_dac_nand4
 .subckt dco_fine_dac_nand5 a b c d e y VDD VSS
 xpa y a VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -214,6 +306,13 @@ xnb r1 b r2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 xnc r2 c r3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnd r3 d r4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xne r4 e VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* WIRE ESTIMATES
+cwr1 r1 VSS 0.5f
+cwr2 r2 VSS 0.5f
+cwr3 r3 VSS 0.5f
+cwr4 r4 VSS 0.5f
+
 .ends dco_fine_dac_nand5
 
 .subckt dco_fine_dac VDD VSS icopy ld ck th30 th29 th28 th27 th26 th25 th24 th23 th22 th21 th20 th19 th18 th17 th16 th15 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 m3 m2 m1 m0 j4 j3 j2 j1 j0 u4 u3 u2 u1 u0 s3 s2 s1 s0 iout
@@ -397,5 +496,145 @@ xtrima nfine aon aoff iout VDD VSS dco_fine_dac_trim
 xtrimb nfine bon boff iout VDD VSS dco_fine_dac_trim
 xquarter nfine qon qoff iout VDD VSS dco_fine_dac_quarter
 ciout iout VSS 30f      ; wire along 35 cells
+
+* WIRE ESTIMATES
+* nfine runs along the 35 cells, ckn and the buffered state along the four windows
+cnfine nfine VSS 30f
+cnsw nsw VSS 10f
+cckn ckn VSS 10f
+cst0 st0 VSS 10f
+cst1 st1 VSS 10f
+cst2 st2 VSS 10f
+cst3 st3 VSS 10f
+csb0 sb0 VSS 10f
+csb1 sb1 VSS 10f
+csb2 sb2 VSS 10f
+csb3 sb3 VSS 10f
+* each latch to its cell or window
+cton30 ton30 VSS 2f
+cton29 ton29 VSS 2f
+cton28 ton28 VSS 2f
+cton27 ton27 VSS 2f
+cton26 ton26 VSS 2f
+cton25 ton25 VSS 2f
+cton24 ton24 VSS 2f
+cton23 ton23 VSS 2f
+cton22 ton22 VSS 2f
+cton21 ton21 VSS 2f
+cton20 ton20 VSS 2f
+cton19 ton19 VSS 2f
+cton18 ton18 VSS 2f
+cton17 ton17 VSS 2f
+cton16 ton16 VSS 2f
+cton15 ton15 VSS 2f
+cton14 ton14 VSS 2f
+cton13 ton13 VSS 2f
+cton12 ton12 VSS 2f
+cton11 ton11 VSS 2f
+cton10 ton10 VSS 2f
+cton9 ton9 VSS 2f
+cton8 ton8 VSS 2f
+cton7 ton7 VSS 2f
+cton6 ton6 VSS 2f
+cton5 ton5 VSS 2f
+cton4 ton4 VSS 2f
+cton3 ton3 VSS 2f
+cton2 ton2 VSS 2f
+cton1 ton1 VSS 2f
+cton0 ton0 VSS 2f
+ctoff30 toff30 VSS 2f
+ctoff29 toff29 VSS 2f
+ctoff28 toff28 VSS 2f
+ctoff27 toff27 VSS 2f
+ctoff26 toff26 VSS 2f
+ctoff25 toff25 VSS 2f
+ctoff24 toff24 VSS 2f
+ctoff23 toff23 VSS 2f
+ctoff22 toff22 VSS 2f
+ctoff21 toff21 VSS 2f
+ctoff20 toff20 VSS 2f
+ctoff19 toff19 VSS 2f
+ctoff18 toff18 VSS 2f
+ctoff17 toff17 VSS 2f
+ctoff16 toff16 VSS 2f
+ctoff15 toff15 VSS 2f
+ctoff14 toff14 VSS 2f
+ctoff13 toff13 VSS 2f
+ctoff12 toff12 VSS 2f
+ctoff11 toff11 VSS 2f
+ctoff10 toff10 VSS 2f
+ctoff9 toff9 VSS 2f
+ctoff8 toff8 VSS 2f
+ctoff7 toff7 VSS 2f
+ctoff6 toff6 VSS 2f
+ctoff5 toff5 VSS 2f
+ctoff4 toff4 VSS 2f
+ctoff3 toff3 VSS 2f
+ctoff2 toff2 VSS 2f
+ctoff1 toff1 VSS 2f
+ctoff0 toff0 VSS 2f
+cpd3 pd3 VSS 2f
+cpd2 pd2 VSS 2f
+cpd1 pd1 VSS 2f
+cpd0 pd0 VSS 2f
+cpdb3 pdb3 VSS 2f
+cpdb2 pdb2 VSS 2f
+cpdb1 pdb1 VSS 2f
+cpdb0 pdb0 VSS 2f
+cad3 ad3 VSS 2f
+cad2 ad2 VSS 2f
+cad1 ad1 VSS 2f
+cad0 ad0 VSS 2f
+cadb3 adb3 VSS 2f
+cadb2 adb2 VSS 2f
+cadb1 adb1 VSS 2f
+cadb0 adb0 VSS 2f
+cbd3 bd3 VSS 2f
+cbd2 bd2 VSS 2f
+cbd1 bd1 VSS 2f
+cbd0 bd0 VSS 2f
+cbdb3 bdb3 VSS 2f
+cbdb2 bdb2 VSS 2f
+cbdb1 bdb1 VSS 2f
+cbdb0 bdb0 VSS 2f
+cqd3 qd3 VSS 2f
+cqd2 qd2 VSS 2f
+cqd1 qd1 VSS 2f
+cqd0 qd0 VSS 2f
+cqdb3 qdb3 VSS 2f
+cqdb2 qdb2 VSS 2f
+cqdb1 qdb1 VSS 2f
+cqdb0 qdb0 VSS 2f
+* decrementers to their latches and flags, windows to their cells
+cmdec3 mdec3 VSS 2f
+cmdec2 mdec2 VSS 2f
+cmdec1 mdec1 VSS 2f
+cmdec0 mdec0 VSS 2f
+cadec3 adec3 VSS 2f
+cadec2 adec2 VSS 2f
+cadec1 adec1 VSS 2f
+cadec0 adec0 VSS 2f
+cbdec3 bdec3 VSS 2f
+cbdec2 bdec2 VSS 2f
+cbdec1 bdec1 VSS 2f
+cbdec0 bdec0 VSS 2f
+cudec3 udec3 VSS 2f
+cudec2 udec2 VSS 2f
+cudec1 udec1 VSS 2f
+cudec0 udec0 VSS 2f
+cpnz pnz VSS 2f
+canz anz VSS 2f
+cbnz bnz VSS 2f
+cqnz qnz VSS 2f
+cpon pon VSS 2f
+cpoff poff VSS 2f
+caon aon VSS 2f
+caoff aoff VSS 2f
+cbon bon VSS 2f
+cboff boff VSS 2f
+cqon qon VSS 2f
+cqoff qoff VSS 2f
+cj0b j0b VSS 1f
+cu4b u4b VSS 1f
 
 .ends dco_fine_dac

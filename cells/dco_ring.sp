@@ -22,6 +22,11 @@ xpxa outa outb vp VDD sky130_fd_pr__pfet_01v8 w=8.5 l=0.15 nf=2 ad=1.232 as=2.46
 xnxa outa outb vn VSS sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76
 xpxb outb outa vp VDD sky130_fd_pr__pfet_01v8 w=8.5 l=0.15 nf=2 ad=1.232 as=2.465 pd=9.08 ps=18.16
 xnxb outb outa vn VSS sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76
+
+* WIRE ESTIMATES
+cwvp vp VSS 2f
+cwvn vn VSS 2f
+
 .ends
 
 .subckt dco_ring VDD VSS en istarve vbn r0 r1 r2 r3 r4 r5 r6 r7
@@ -90,4 +95,8 @@ cw4 r4 VSS 12f
 cw5 r5 VSS 12f
 cw6 r6 VSS 12f
 cw7 r7 VSS 12f
+* enb and hold run along the four stages
+cwenb enb VSS 5f
+cwhold hold VSS 5f
+cwlate late VSS 1f
 .ends

@@ -31,6 +31,19 @@ xm18 n8 q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 xm19 q sl VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xm20 q sl VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 
+* WIRE ESTIMATES
+cwm m VSS 1f
+cwmf mf VSS 1f
+cwsl sl VSS 1f
+cwn1 n1 VSS 0.5f
+cwn2 n2 VSS 0.5f
+cwn3 n3 VSS 0.5f
+cwn4 n4 VSS 0.5f
+cwn5 n5 VSS 0.5f
+cwn6 n6 VSS 0.5f
+cwn7 n7 VSS 0.5f
+cwn8 n8 VSS 0.5f
+
 .ends div_mod68_dff
 
 * Retiming flop from pass gates, non-inverting. It starts to switch on cp alone, an inverter ahead of
@@ -63,6 +76,15 @@ xm14 n4 q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 xm15 q sl VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xm16 q sl VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 
+* WIRE ESTIMATES
+cwm m VSS 1f
+cwmb mb VSS 1f
+cwsl sl VSS 1f
+cwn1 n1 VSS 0.5f
+cwn2 n2 VSS 0.5f
+cwn3 n3 VSS 0.5f
+cwn4 n4 VSS 0.5f
+
 .ends div_mod68_rdff
 
 .subckt div_mod68_inv a y VDD VSS wn=0.42 wp=0.84
@@ -76,6 +98,10 @@ xm1 n1 a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.
 xm2 y b n1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm3 y a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm4 y b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* WIRE ESTIMATES
+cwn1 n1 VSS 0.5f
+
 .ends div_mod68_nor2
 
 .subckt div_mod68_nand2 a b y VDD VSS
@@ -83,6 +109,10 @@ xm1 y a VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 xm2 y b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm3 y a n1 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 xm4 n1 b VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+
+* WIRE ESTIMATES
+cwn1 n1 VSS 0.5f
+
 .ends div_mod68_nand2
 
 .subckt div_mod68_nand3 a b c y VDD VSS
@@ -92,6 +122,11 @@ xm3 y c VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 xm4 y a n1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm5 n1 b n2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm6 n2 c VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* WIRE ESTIMATES
+cwn1 n1 VSS 0.5f
+cwn2 n2 VSS 0.5f
+
 .ends div_mod68_nand3
 
 * Pass-gate multiplexer, y = sel ? a : b
@@ -176,5 +211,29 @@ xr1 s1 s41 cp4 cn4 VDD VSS div_mod68_rdff wn=1.0 wp=3.0
 xr0 s0 s40 cp4 cn4 VDD VSS div_mod68_rdff wn=1.0 wp=3.0
 * fb enables the DAC latches, 40 fF
 xrf fbd fb cp4 cn4 VDD VSS div_mod68_rdff wn=1.5 wp=4.5
+
+* WIRE ESTIMATES
+cwk4n k4n VSS 2f
+cwk4p k4p VSS 1f
+cwnsel0b nsel0b VSS 1f
+cwl1b l1b VSS 1f
+cwl1 l1 VSS 1f
+cwl0b l0b VSS 1f
+cwl0 l0 VSS 1f
+cwc0b c0b VSS 1f
+cwc1b c1b VSS 1f
+cwc2b c2b VSS 1f
+cweq1 eq1 VSS 1f
+cweq0 eq0 VSS 1f
+cwtb tb VSS 1f
+cwt t VSS 1f
+cwn0b n0b VSS 1f
+cwx10b x10b VSS 1f
+cwn1b n1b VSS 1f
+cwa10b a10b VSS 1f
+cwa10 a10 VSS 1f
+cwx2b x2b VSS 1f
+cwn2b n2b VSS 1f
+cwfbd fbd VSS 1f
 
 .ends div_mod68

@@ -30,4 +30,12 @@ xm11 d2 q VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3
 xm12 d2b d2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm13 d2b d2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* WIRE ESTIMATES
+cwn1 n1 VSS 0.5f
+cwa a VSS 1f
+cwx x VSS 0.5f
+cwb b VSS 1f
+cwy y VSS 0.5f
+cwq q VSS 1f
+
 .ends div_tspc2

@@ -12,4 +12,8 @@ xn1 mid a VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.5
 * about 50 ps edges (20 to 80 %) at tt into the phase's 90 fF, P/N of 3 balances rise and fall
 xp2 y mid VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=4 ad=2.175 as=3.262 pd=16.16 ps=24.24
 xn2 y mid VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+
+* WIRE ESTIMATES
+cwmid mid VSS 2f
+
 .ends

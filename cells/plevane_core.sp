@@ -135,4 +135,78 @@ cin_q3 q3 VSS 5f
 cin_q2 q2 VSS 5f
 cin_q1 q1 VSS 5f
 cin_q0 q0 VSS 5f
+
+* WIRE ESTIMATES
+* The logic's buffers reach the DCO's code latches and the bias across the block.
+cwire_b_i6 b_i6 VSS 10f
+cwire_b_i5 b_i5 VSS 10f
+cwire_b_i4 b_i4 VSS 10f
+cwire_b_i3 b_i3 VSS 10f
+cwire_b_i2 b_i2 VSS 10f
+cwire_b_i1 b_i1 VSS 10f
+cwire_b_i0 b_i0 VSS 10f
+cwire_th_i30 th_i30 VSS 10f
+cwire_th_i29 th_i29 VSS 10f
+cwire_th_i28 th_i28 VSS 10f
+cwire_th_i27 th_i27 VSS 10f
+cwire_th_i26 th_i26 VSS 10f
+cwire_th_i25 th_i25 VSS 10f
+cwire_th_i24 th_i24 VSS 10f
+cwire_th_i23 th_i23 VSS 10f
+cwire_th_i22 th_i22 VSS 10f
+cwire_th_i21 th_i21 VSS 10f
+cwire_th_i20 th_i20 VSS 10f
+cwire_th_i19 th_i19 VSS 10f
+cwire_th_i18 th_i18 VSS 10f
+cwire_th_i17 th_i17 VSS 10f
+cwire_th_i16 th_i16 VSS 10f
+cwire_th_i15 th_i15 VSS 10f
+cwire_th_i14 th_i14 VSS 10f
+cwire_th_i13 th_i13 VSS 10f
+cwire_th_i12 th_i12 VSS 10f
+cwire_th_i11 th_i11 VSS 10f
+cwire_th_i10 th_i10 VSS 10f
+cwire_th_i9 th_i9 VSS 10f
+cwire_th_i8 th_i8 VSS 10f
+cwire_th_i7 th_i7 VSS 10f
+cwire_th_i6 th_i6 VSS 10f
+cwire_th_i5 th_i5 VSS 10f
+cwire_th_i4 th_i4 VSS 10f
+cwire_th_i3 th_i3 VSS 10f
+cwire_th_i2 th_i2 VSS 10f
+cwire_th_i1 th_i1 VSS 10f
+cwire_th_i0 th_i0 VSS 10f
+cwire_m_i3 m_i3 VSS 10f
+cwire_m_i2 m_i2 VSS 10f
+cwire_m_i1 m_i1 VSS 10f
+cwire_m_i0 m_i0 VSS 10f
+cwire_j_i4 j_i4 VSS 10f
+cwire_j_i3 j_i3 VSS 10f
+cwire_j_i2 j_i2 VSS 10f
+cwire_j_i1 j_i1 VSS 10f
+cwire_j_i0 j_i0 VSS 10f
+cwire_u_i4 u_i4 VSS 10f
+cwire_u_i3 u_i3 VSS 10f
+cwire_u_i2 u_i2 VSS 10f
+cwire_u_i1 u_i1 VSS 10f
+cwire_u_i0 u_i0 VSS 10f
+cwire_nsel1_i nsel1_i VSS 10f
+cwire_nsel0_i nsel0_i VSS 10f
+cwire_dco_en_i dco_en_i VSS 10f
+cwire_bias_en_i bias_en_i VSS 10f
+* The reference reaches the TDC and the logic, ready the logic.
+cwire_ref ref VSS 10f
+cwire_ready ready VSS 5f
+* d2 carries 10 fF of wire with div_mod68's own 5 fF, and the spare d2b a stub.
+cwire_d2 d2 VSS 5f
+cwire_d2b d2b VSS 1f
+* The state runs from the divider to the TDC's state flops, and s4 on to the fine DAC in dco_core.
+cwire_s3 s3 VSS 10f
+cwire_s2 s2 VSS 10f
+cwire_s1 s1 VSS 10f
+cwire_s0 s0 VSS 10f
+cwire_s43 s43 VSS 5f
+cwire_s42 s42 VSS 5f
+cwire_s41 s41 VSS 5f
+cwire_s40 s40 VSS 5f
 .ends plevane_core

@@ -3,9 +3,12 @@
 * COMPLEMENT INPUT
 * The second input is d inverted. A VDD/2 reference left the low decision to the reference device
 * alone at 0.45 V of overdrive (600 ps at tt), while the inverter gives either side the full swing.
-* Its NMOS is twice its PMOS on purpose: d and db then overlap high on a rising d as long as they
-* overlap low on a falling one, and the two directions sample at nearly the same data time.
-xdbp db d VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* Its NMOS is wider than its PMOS on purpose: d and db then overlap high on a rising d about as long as
+* they overlap low on a falling one, and the two directions sample at nearly the same data time.
+* The PMOS is widened from 0.6 um for db's 1 fF of wire, which slowed db's rise and widened the aperture
+* from 16 to 22 ps at tt. Widening the NMOS to 1.6 um as well gave 16 ps, but its faster db fall made
+* the cold fast corner stiff for ngspice (11 Newton iterations a point against 6.7).
+xdbp db d VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdbn db d VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * SENSE AMPLIFIER
@@ -44,5 +47,16 @@ xqbp qb q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.4
 xqbn qb q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xkp q qb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xkn q qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* WIRE ESTIMATES
+cwdb db VSS 1f
+cwtail tail VSS 0.5f
+cwxp xp VSS 0.5f
+cwxn xn VSS 0.5f
+cwon on VSS 1f
+cwop op VSS 1f
+cwckb ckb VSS 1f
+cwrb rb VSS 0.5f
+cwqb qb VSS 0.5f
 
 .ends sa_flop

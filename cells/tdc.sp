@@ -16,7 +16,7 @@ cwck ck VSS 40f
 * edge and the second by its NMOS one on a falling edge, as in a ring stage. Their starve devices have
 * the ring's types and lengths and 0.32 of a ring stage's widths, so the delay follows the ring period
 * over corners. They drive far less than a ring node's load, because a half-size copy of the whole stage
-* delayed by T/6 even unloaded. tau_s is trimmed by the load on rep1.
+* delayed by T/6 even unloaded. tau_s is set by the load on rep1, which is its wire alone.
 xr1ps r1p vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=56 l=0.7 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
 xr1pw rep1 refb r1p VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xr1nw rep1 refb r1n VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -25,7 +25,6 @@ xr2ps r2p vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=56 l=0.7 nf=4 ad=8.12 as=12.
 xr2pw rep2 rep1 r2p VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xr2nw rep2 rep1 r2n VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr2ns r2n vbn VSS VSS sky130_fd_pr__nfet_01v8 w=15.4 l=1 nf=2 ad=2.233 as=4.466 pd=15.98 ps=31.96
-xload1 VSS rep1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.9 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * split clock, scaled from xckp and xckn to one flop clock and 5 fF of wire
 xcksp cks rep2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcksn cks rep2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -57,28 +56,28 @@ xq16 VDD VSS ck s43 q16 tdc_tspc
 * DUMMY FLOP INPUTS
 * p4 carries q4 and the split flop, so every other phase gets the input charge of a second sa_flop
 * while ck is high. The dummies are gate capacitors with drain, source and body on their own rail, so
-* no node of theirs switches, widened by 15 % for the Miller charge of the flop's inverter. Inverter
-* dummies with bare outputs made ngspice take three times the Newton iterations at ff. The charge of
-* a full swing matches the flop's d pin within 0.5 % at tt, ss and ff (tdc_dummies bench).
-xdf0p VDD p0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.69 l=0.15 ad=0.2001 as=0.2001 pd=1.96 ps=1.96
+* no node of theirs switches, widened by 14 to 15 % for the Miller charge of the flop's inverter.
+* Inverter dummies with bare outputs made ngspice take three times the Newton iterations at ff. The
+* charge of a full swing matches the flop's d pin within 0.6 % at tt, ss and ff (tdc_dummies bench).
+xdf0p VDD p0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.955 l=0.15 ad=0.277 as=0.277 pd=2.49 ps=2.49
 xdf0n VSS p0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.38 l=0.15 ad=0.4002 as=0.4002 pd=3.34 ps=3.34
 xdf0x VSS p0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xdf1p VDD p1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.69 l=0.15 ad=0.2001 as=0.2001 pd=1.96 ps=1.96
+xdf1p VDD p1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.955 l=0.15 ad=0.277 as=0.277 pd=2.49 ps=2.49
 xdf1n VSS p1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.38 l=0.15 ad=0.4002 as=0.4002 pd=3.34 ps=3.34
 xdf1x VSS p1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xdf2p VDD p2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.69 l=0.15 ad=0.2001 as=0.2001 pd=1.96 ps=1.96
+xdf2p VDD p2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.955 l=0.15 ad=0.277 as=0.277 pd=2.49 ps=2.49
 xdf2n VSS p2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.38 l=0.15 ad=0.4002 as=0.4002 pd=3.34 ps=3.34
 xdf2x VSS p2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xdf3p VDD p3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.69 l=0.15 ad=0.2001 as=0.2001 pd=1.96 ps=1.96
+xdf3p VDD p3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.955 l=0.15 ad=0.277 as=0.277 pd=2.49 ps=2.49
 xdf3n VSS p3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.38 l=0.15 ad=0.4002 as=0.4002 pd=3.34 ps=3.34
 xdf3x VSS p3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xdf5p VDD p5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.69 l=0.15 ad=0.2001 as=0.2001 pd=1.96 ps=1.96
+xdf5p VDD p5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.955 l=0.15 ad=0.277 as=0.277 pd=2.49 ps=2.49
 xdf5n VSS p5 VSS VSS sky130_fd_pr__nfet_01v8 w=1.38 l=0.15 ad=0.4002 as=0.4002 pd=3.34 ps=3.34
 xdf5x VSS p5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xdf6p VDD p6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.69 l=0.15 ad=0.2001 as=0.2001 pd=1.96 ps=1.96
+xdf6p VDD p6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.955 l=0.15 ad=0.277 as=0.277 pd=2.49 ps=2.49
 xdf6n VSS p6 VSS VSS sky130_fd_pr__nfet_01v8 w=1.38 l=0.15 ad=0.4002 as=0.4002 pd=3.34 ps=3.34
 xdf6x VSS p6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xdf7p VDD p7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.69 l=0.15 ad=0.2001 as=0.2001 pd=1.96 ps=1.96
+xdf7p VDD p7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.955 l=0.15 ad=0.277 as=0.277 pd=2.49 ps=2.49
 xdf7n VSS p7 VSS VSS sky130_fd_pr__nfet_01v8 w=1.38 l=0.15 ad=0.4002 as=0.4002 pd=3.34 ps=3.34
 xdf7x VSS p7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
@@ -97,6 +96,16 @@ xdd6p VDD p6 VDD VDD sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4
 xdd6n VSS p6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
 xdd7p VDD p7 VDD VDD sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
 xdd7n VSS p7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+
+* WIRE ESTIMATES
+* refb reaches the clock buffer and the split delay beside it
+cwrefb refb VSS 5f
+cwr1p r1p VSS 1f
+cwr1n r1n VSS 1f
+cwr2p r2p VSS 1f
+cwr2n r2n VSS 1f
+cwrep1 rep1 VSS 1f
+cwrep2 rep2 VSS 1f
 
 .ends tdc
 
@@ -124,5 +133,13 @@ xm9 w y VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 * OUTPUT BUFFER
 xm10 q qb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm11 q qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* WIRE ESTIMATES
+cwn1 n1 VSS 0.5f
+cwx x VSS 1f
+cwz z VSS 0.5f
+cwy y VSS 1f
+cww w VSS 0.5f
+cwqb qb VSS 1f
 
 .ends tdc_tspc

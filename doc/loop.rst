@@ -13,7 +13,7 @@ Presets
 
 Two runs of the DCO alone (bias, ``dco_core`` with an ammeter on its DACs, the phase buffers with their
 loads, and the divider) at the transistor run's step of 50 points a DCO cycle give the frequency and the
-DAC current at two fine words 64 apart with k = 0. The band comes from the corner's model table
+DAC current at two fine words 64 apart with k = 0. The two runs are two ngspice sessions side by side. The band comes from the corner's model table
 (``model/corners``). The preset fine word is the one that the line through the two runs, in the model's
 fine values, puts nearest N fref. A word outside 16 to 239, or more than 32 words outside the pair, moves
 the band or the pair and runs again. The DAC latches take the codes at the operating point and the
@@ -88,39 +88,50 @@ quarter cycle of phase at the third edge.
 Figures
 -------
 
-tt and ss were run with ``signoff sim signoff/plevane.toml loop --corner tt`` (and ss) on the schematic of
-this revision, with the TDC's gate-capacitor dummies, beside four to six other simulations on the 8-core
-machine. At ff the same script ran as a bench of a scratch configuration with a time-out of 100 minutes,
-because the ``loop`` bench at ff does not finish within its 30 (``doc/notes/loop_ff_run_time.rst``).
+All three corners were run with the bench of ``signoff/plevane.toml`` in a scratch configuration that
+differs only in its time-out of 100 minutes (``signoff sim CONFIG loop --corner tt``, and ss and ff), on the
+schematic with every net's wire estimate (``doc/notes/cells_wire_estimates.rst``), beside three to eight
+other simulations on the 8-core machine.
 
-=============================  ==========  ==========  ==========  ========================
-figure                         tt          ss          ff          row
-=============================  ==========  ==========  ==========  ========================
-lock_ratio_ppm (settling)      6.19        2.92        7.91        lock, lock_tt ≤ 100
-lock_wander_ps (settling)      6.55        7.39        23.3        lock_wander ≤ 100
-power_mw (transistor)          11.54       10.92       12.42       power ≤ 22, tt
-count_errors (transistor)      0           0           0           loop_count ≤ 0
-correction_sign (transistor)   1           1           1           loop_correction ≥ 1
-model_err_pct (transistor)     4.30        7.40        6.76        model_agreement ≤ 20
-step taken back, transistor    72.0 %      69.9 %      59.3 %
-preset band, fine word         35, 162     45, 182     22, 146
-fine LSB at 25 ps              168.8 kHz   122.5 kHz   185.8 kHz
-DCO at the presets             799.912     799.919     800.134     MHz, last divider cycle
-tracking, lock (settling)      0.63, 1.27  0.85, 1.49  0.61, 1.25  µs from time zero
-CPU minutes, whole bench       32.9        31.5        83.4
-wall minutes, whole bench      23.5        21.6        61.8
-=============================  ==========  ==========  ==========  ========================
+=============================  ==========  ===============  ==========  ========================
+figure                         tt          ss               ff          row
+=============================  ==========  ===============  ==========  ========================
+lock_ratio_ppm (settling)      15.74       no lock by 3.6   34.14       lock, lock_tt ≤ 100
+lock_wander_ps (settling)      21.27       no lock by 3.6   32.75       lock_wander ≤ 100
+power_mw (transistor)          11.84       not printed      12.76       power ≤ 22, tt
+count_errors (transistor)      0           not printed      0           loop_count ≤ 0
+correction_sign (transistor)   1           not printed      1           loop_correction ≥ 1
+model_err_pct (transistor)     9.60        not printed      9.65        model_agreement ≤ 20
+step taken back, transistor    71.4 %                       73.4 %
+preset band, fine word         35, 150     45, 168          22, 135
+fine LSB at 25 ps              167.5 kHz   122.5 kHz        186.5 kHz
+DCO at the presets             799.876                      799.757     MHz, last divider cycle
+tracking, lock (settling)      0.81, 1.45  none             0.63, 1.27  µs from time zero
+CPU minutes, whole bench       28.1        32.9             52.8
+wall minutes, whole bench      16.9        17.2             29.7
+=============================  ==========  ===============  ==========  ========================
 
-The presets took 5.1 minutes at tt, 4.9 at ss and 6.9 at ff, the settling run 11.7, 12.2 and 23.5, and the
-transistor run 18.4 and 16.7 at tt and ss and 54.6 at ff (wall time of each session, with the two runs
-side by side). At ff the transistor run took 12,440 time points with 983 rejected and 13.5
-Newton iterations a point, and its DCO ran 1.15 LSB over the preset runs' interpolation, which the model
-takes from the run itself. On the previous revision, with inverter dummies, the
-bench gave 11.7 ppm, 18.4 ps, 11.60 mW and 4.2 % at tt, and 4.4 ppm, 15.5 ps, 10.98 mW and 7.3 % at ss.
+The two preset runs now run side by side as two sessions, and took 2.6 minutes at tt and ss and 4.1 at ff,
+the settling run 10.5, 14.5 and 25.6, and the transistor run 14.3, 13.7 and 25.0 (wall time of each
+session). At ff the transistor run took 9,353 time points with none rejected and 6.65 Newton iterations a
+point, and the settling run 67,332 points with 2,645 rejected and 7.5 iterations a point
+(``doc/notes/loop_ff_run_time.rst``). The DCO's last divider cycle before the first acquisition code ran
+0.41 LSB (tt) and 0.98 LSB (ff) under the preset runs' interpolation.
 
-The closing edge read θ = +1 at tt and ss, and every reference cycle held 16 rises of p0. The DCO's last
-divider cycle before the first acquisition code ran 0.23 LSB (tt) and 1.01 LSB (ss) under the preset runs'
-interpolation.
+At ss the settling run never left the acquisition gear. After the pull-in its θ alternated between -1 and
++1 in runs of about four, and 14 of its reads were -4, which restart the gear shift's window of 16 reads
+within the two bins beside the lock point. A -4 is a true read: at ss the bin below the lock point spans
+only some 40 ps of DCO phase (τs is 97.5 ps there, 1.25 T/16, and the split flop's clock is slower than the
+phase flops'), and the acquisition gear's swings reach 50 to 60 ps. The margin was as thin before: the same
+settling deck with the previous revision's TDC and flop locked at 1.49 µs, and three variants of this
+revision's TDC (τs from 97.5 to about 102 ps at ss) locked at 2.67 and 3.57 µs and not at all, each past
+the bench's limit. The cause lies in the gear shift and the split delay's bins at ss, both open cases of
+the design review, and it is not mended here.
+
+The tt and ff runs closed on θ = +1 and -1, and every reference cycle held 16 rises of p0. On the previous
+revision, before the wire estimates, the bench gave 6.19 ppm, 6.55 ps, 11.54 mW and 4.30 % at tt (32.9
+CPU-minutes, 23.5 minutes of wall time), 2.92 ppm, 7.39 ps, 10.92 mW and 7.40 % at ss, and 7.91 ppm,
+23.3 ps, 12.42 mW and 6.76 % at ff (83.4 CPU-minutes, 61.8 minutes).
 
 At tt the transistor run's lateness of the lock point and the model's, in ps, at the closing edge (0), the
 stepped edge (2) and the last edge (10):
@@ -128,25 +139,28 @@ stepped edge (2) and the last edge (10):
 ======  ===========  =======
 edge    transistor   model
 ======  ===========  =======
-0       -0.9         -0.9
-1       3.3          1.3
-2       -306.1       -308.1
-4       -291.0       -296.3
-6       -217.4       -228.2
-8       -138.6       -151.3
-10      -81.1        -94.5
+0       -6.5         -6.5
+1       -1.1         -3.4
+2       -314.0       -311.9
+4       -306.2       -291.0
+6       -242.8       -216.9
+8       -164.5       -134.5
+10      -90.9        -74.8
 ======  ===========  =======
+
+The model now leads the transistor run by up to 30 ps after the step, where it trailed it by up to 13 ps
+before. At edge 7 the transistor TDC still read θ = 8 where the model read 4.
 
 N = 12 at tt
 ------------
 
-``signoff sim benches/long.toml loop_n12 --corner tt`` runs the same two runs at N = 12 and 600 MHz,
-outside CI (schematic, 24.0 CPU-minutes and 16.8 minutes of wall time). The presets were band 13 and
-F = 133, with 139.9 kHz a fine LSB. The settling run locked at 1.25 µs and gave 3.0 ppm and 42.7 ps. The
-transistor run closed on θ = -1, counted 12 rises of p0 in every reference cycle, took back 81.6 % of the
-step (417 ps), and drew 9.24 mW. The model agreed within 8.6 %. The DCO's last divider cycle before the
-first acquisition code ran 3.9 LSB under the preset runs' interpolation, which the model takes from the run
-itself. N = 14 was not run.
+``signoff sim benches/long.toml loop_n12 --corner tt`` runs the same two runs at N = 12 and 600 MHz, outside
+CI. It was not run again with the wire estimates. On the previous revision (schematic, 24.0 CPU-minutes and
+16.8 minutes of wall time) the presets were band 13 and F = 133, with 139.9 kHz a fine LSB. The settling run
+locked at 1.25 µs and gave 3.0 ppm and 42.7 ps. The transistor run closed on θ = -1, counted 12 rises of p0 in
+every reference cycle, took back 81.6 % of the step (417 ps), and drew 9.24 mW. The model agreed within 8.6 %.
+The DCO's last divider cycle before the first acquisition code ran 3.9 LSB under the preset runs'
+interpolation, which the model takes from the run itself. N = 14 was not run.
 
 What is not covered
 -------------------
@@ -157,8 +171,9 @@ What is not covered
 - The model's TDC has the ideal thresholds of ``model/corners``. The transistor TDC's own thresholds are
   measured by the TDC sweep, which the model does not take yet.
 - The settling run's DCO has no noise, so its wander is that of the loop's own limit cycle.
-- At ff the bench does not finish within its 30 minutes, so CI's run of it fails there and its ff
-  figures come from the longer run above (``doc/notes/loop_ff_run_time.rst``).
+- At ff the bench ended in 29.7 minutes on a loaded machine, with little margin on its 30
+  (``doc/notes/loop_ff_run_time.rst``).
+- At ss the settling run did not lock on this revision (above).
 - N = 14 was not run. The whole loop ran once at tt with the gains and stop time of this bench
   (``doc/loop_tt.rst``).
 - The reference spur row (``ref_spur``) has no bench. A transistor run locked with k = 4 was not built.

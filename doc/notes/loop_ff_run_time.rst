@@ -1,8 +1,9 @@
 Loop bench over its time at ff
 ==============================
 
-At ff (-40 °C, 1.89 V) the ``loop`` bench does not finish within its 30 minutes, so CI's run of it at ff
-fails by time-out. Run with a time-out of 100 minutes outside CI, its two preset runs took 20.3 minutes,
+At ff (-40 °C, 1.89 V) the ``loop`` bench did not finish within its 30 minutes, so CI's run of it at ff
+failed by time-out. It now ends in 29.7 minutes on a loaded machine, with little margin (last section).
+Run with a time-out of 100 minutes outside CI, its two preset runs took 20.3 minutes,
 against 5.4 at tt and 4.1 at ss, and its settling run 32.6 against 9.4 and 11.7. Its transistor run
 printed "Too many iterations without convergence" at its first stop, at 9 ns, wrote nothing for 20 more
 CPU-minutes and was stopped, so the bench gave no figure. The message follows the control script's change
@@ -31,13 +32,53 @@ session at ff took 5.6 minutes and 5.6 iterations a point. The settling and tran
 TDC as well, and they are still slow at ff. A 400 ns run of the settling deck at ff took 12,691 time
 points with 735 rejected, 9.4 iterations a point, against 3.5 at tt over its whole run, where the 50 ps
 step gives 8,000 points. With 1 fF on db in every sa_flop it took 12,286 points and 8.5 iterations a
-point, so db is not the cause. The same 400 ns at ff with the models at 27 °C took 10,519 points with 12
-rejected and 3.7 iterations a point, so it is the cold corner's faster devices that stiffen some node of
-the real TDC, and a shunt of 10¹² or 10¹⁰ Ω on every node changed nothing. The node was not found. The transistor
-run reached 61 ns in its first 19 minutes at ff.
+point. The same 400 ns at ff with the models at 27 °C took 10,519 points with 12 rejected and 3.7
+iterations a point, so it is the cold corner's faster devices that stiffen some node of the real TDC, and
+a shunt of 10¹² or 10¹⁰ Ω on every node changed nothing. The node is db after all: it needs some 5 fF to
+stop ringing, not 1 fF (last section). The transistor run reached 61 ns in its first 19 minutes at ff.
 
-So the bench still runs into its 30 minutes at ff in CI. Run outside CI with a time-out of 100 minutes
-(``doc/loop.rst``), it took 61.8 minutes of wall time and 83.4 CPU-minutes: presets 6.9 minutes, the
-settling run 23.5 and the transistor run 54.6, with 12,440 time points, 983 rejected and 13.5 iterations a
-point. It gave 7.91 ppm, 23.3 ps, 12.42 mW, 6.76 % of model error, no cycle counted wrong and the
-correction towards lock, each within its row's limit.
+Run outside CI with a time-out of 100 minutes (``doc/loop.rst``), that revision took 61.8 minutes of
+wall time and 83.4 CPU-minutes: presets 6.9 minutes, the settling run 23.5 and the transistor run 54.6,
+with 12,440 time points, 983 rejected and 13.5 iterations a point. It gave 7.91 ppm, 23.3 ps, 12.42 mW,
+6.76 % of model error, no cycle counted wrong and the correction towards lock, each within its row's limit.
+
+Wire estimates and side-by-side presets
+---------------------------------------
+
+Every net of the cells now carries an estimated wire (``cells_wire_estimates.rst``), and the two preset
+runs are two ngspice sessions side by side instead of one session that ran them in turn. Runs of
+``signoff sim`` at ff with the bench in a scratch configuration with a time-out of 100 minutes, beside
+four to eight other simulations on the 8-core machine (wall minutes of each session, CPU from the bench's
+own child CPU line):
+
+====================================  ==============  ==============  ==============
+run                                   before          estimates       and presets
+                                                                      side by side
+====================================  ==============  ==============  ==============
+presets                               6.9             6.5             4.1
+settling run                          23.5            28.9            25.6
+transistor run                        54.6            29.2            25.0
+whole bench, wall                     61.8            35.7            29.7
+whole bench, CPU                      83.4            51.5            52.8
+settling run, iterations a point      9.4 (400 ns)    7.6             7.5
+settling run, rejected points         735 (400 ns)    2,743           2,645
+transistor run, iterations a point    13.5            6.7             6.65
+transistor run, rejected points       983             0               0
+====================================  ==============  ==============  ==============
+
+The middle column still had the flop's complement inverter at 0.6/1.2 um. The last has it at 0.84/1.2 um,
+with the rest of the flop as before. The settling run's wall time depends on the machine's load, and its
+Newton iterations fell by a fifth. The estimates halved the transistor run's time. The presets side by
+side saved 2.4 minutes of wall time for some 1.5 CPU-minutes of a second parse and operating point, and
+their figures are the same (band 22, F = 135, 186.5 kHz a fine LSB).
+
+The settling run is still some 2.2 times its tt figure in Newton iterations (7.5 a point against 3.4),
+because db in every sa_flop rings at ff under the trapezoidal rule at 50 ps steps
+(``cells_wire_estimates.rst``). 5 fF on db would bring its short deck from 9.2 to 4.3 iterations a point,
+which is several times the wire of a compact flop and widens the aperture to some 50 ps, so it was not
+taken. The bench therefore ends within its 30 minutes at ff with a margin of well under a minute on a
+loaded machine, and takes about twice the CPU of its tt run.
+
+The presets' settling of 20 ns stays. At ff the divider cycles that start 10 to 15 ns into the preset
+runs read 0.3 to 0.5 LSB under the one that starts at 21 ns, as much as the scatter between neighbouring
+divider cycles at 25 ps steps, so the waveform does not show the runs settled earlier.
