@@ -79,6 +79,11 @@ def starve_load(core_text, ring_text, fine_text=None, name="dco_core_dc"):
         lines.append(" ".join(tokens))
     if rings != 1 or sorted(moved) != ["dco_band_dac", "dco_fine_dac"]:
         raise ValueError("dco_core does not hold one ring and one band and one fine DAC on istarve")
+
+    # a wire whose net only the ring used (vbn) would float without it
+    devices = {token for line in lines if not line.lower().startswith("c") for token in line.split()[1:]}
+    lines = [line for line in lines
+             if not line.lower().startswith("c") or all(net in devices for net in line.split()[1:3])]
     used = {token for line in lines for token in line.split()[1:]}
     header = ".subckt " + name + " " + " ".join(port for port in ports + extra if port in used)
     return "\n".join([header] + lines + [f".ends {name}"]) + "\n"
