@@ -51,19 +51,19 @@ def fine_group():
 
 def window_counts(fine):
     """Counts of the PWM, trim and quarter windows of a fine word at N = 16."""
-    _, m, j, u = dco_deck.fine_codes(fine, N)
-    return dict(pwm=m, trima=(j + 1) // 2, trimb=j // 2, quarter=u)
+    return ring_start.window_counts(fine, N)
 
 
 def session_deck(env, cores, supplies):
     """The DCO deck of dco_deck.ring_session with sources that a session alters run by run.
 
-    The band code comes from vcode and the fine word from vunits through kit buffers. B-sources hold the
-    start of each run while the operating point is solved: the stage supplies, and the window flops as a
-    load leaves them. fb, one ring node pair and the divider's counter start under .ic.
+    The band code comes from vcode and the fine word from vunits through kit buffers, and the PHY's
+    strobe drivers are their gate equivalents. Each run starts as a load leaves the DCO: the divider's
+    counter in its last state and fb high under .ic, and the stage supplies and the window flops on the
+    holds of ring_start. The operating point also holds every ring node, with an edge entering stage 3,
+    and div_tspc2's output, as in the phases bench.
     """
     vdd = env["vdd"]
-    fine_text = dco_cells.read_cell("dco_fine_dac")
     changing, held = fine_group()
     held.update(dco_en=1, bias_en=1)
     drivers, nets = dco_deck.static_drivers(held, vdd)
@@ -78,29 +78,24 @@ def session_deck(env, cores, supplies):
     codes.append(f"bdrv_fine fine_level_s 0 v = {vdd} * u(v(units) - {dco_deck.UNITS / 2})")
     codes.append("xdrv_fine fine_level_s 0 0 vdd vdd fine_level sky130_fd_sc_hd__buf_1")
 
-    holds = ["vstart_hold start_hold 0 1", "vstart_p start_p 0 0", "vstart_n start_n 0 0"]
-    for index, (vp, vn) in enumerate(supplies):
-        holds.append(ring_start.hold_line(f"start_p{index}", vp, "v(start_p)", "start_hold"))
-        holds.append(ring_start.hold_line(f"start_n{index}", vn, "v(start_n)", "start_hold"))
-    for role, (a, ab, b, bb) in ring_start.window_flop_nodes(fine_text).items():
-        holds += [f"vwin_{role} win_{role} 0 0", f"bcomplement_{role} win_{role}_b 0 v = {vdd} - v(win_{role})"]
-        for name, node, target in (("a", a, f"win_{role}"), ("ab", ab, f"win_{role}_b"),
-                                   ("b", b, f"win_{role}_b"), ("bb", bb, f"win_{role}")):
-            holds.append(ring_start.hold_line(f"win_{role}_{name}", node, f"v({target})", "start_hold"))
-
-    initial = {"v(fb)": vdd, "v(r0)": 0, "v(r4)": vdd}
+    initial = {"v(fb)": vdd, "v(xdiv2.q)": 0}
+    initial.update({f"v(r{i})": 0 if i < 4 else vdd for i in range(8)})
     initial.update({f"v({node})": vdd * level
                     for node, level in ring_start.counter_start(dco_cells.read_cell("div_mod68"), N).items()})
     lines = dco_deck.header_lines(env, "plevane DCO session of the dco bench", cores["sensed"])
     lines += [
+        f".include {dco_deck.PHY_EQUIVALENT}",
         f".include {env['folder'] / 'phase_dummies.sp'}",
-        f".options method=trap klu {dco_deck.TOLERANCES}",
+        # Every operating point starts with gmin stepping, as in the phases bench
+        # (doc/notes/bench_phases_operating_point.rst).
+        f".options method=trap klu noopiter {dco_deck.TOLERANCES}",
         f"vdd vdd 0 {vdd}",
         f"xbias vdd 0 {nets['bias_en']} nbias ready bias_bmult",
         *dco_deck.core_instance(cores, nets, "sensed"),
-        *dco_deck.phase_lines(),
+        *dco_deck.phase_lines(phy=False),
         *dco_deck.divider_lines(nets),
-        *holds,
+        *dco_deck.phy_lines("equivalent"),
+        *ring_start.start_holds(supplies, dco_cells.read_cell("dco_fine_dac"), vdd),
         # The code sources come last, as in dco_deck.ring_session (doc/notes/bench_mismatch_order.rst).
         *codes,
         *drivers,
@@ -117,21 +112,36 @@ def session_deck(env, cores, supplies):
 
 # RING RUNS
 
-def run_lines(env, name, band, fine, guess, margin, start, saves, cycles=N):
-    """Control lines of one ring run: the codes, the start holds, the transient to its last edge and
-    the waveform's write."""
+def run_lines(env, name, band, fine, guess, margin, supply, saves, cycles=N):
+    """Control lines of one ring run: the codes, the start holds at supply (vp, vn) for the stage
+    supplies, the transient to its last edge and the waveform's write."""
     vdd = env["vdd"]
     step = f"{1 / (STEPS * guess * margin):.4g}"
-    edges = SETTLE_CYCLES + cycles + 1
-    control = dco_waves.count_stops(edges, 3 * edges / guess, vdd=vdd)(step)
-    # the holds let go after the first step
-    control.insert(2, "alter vstart_hold dc = 0")
+    rises = SETTLE_CYCLES + cycles + 1
+    control = rise_stops(step, rises, 3 * rises / guess, vdd)
     lines = [f"alter vcode dc = {band}", f"alter vunits dc = {dco_deck.UNITS if fine else 0}"]
-    lines += [f"alter vwin_{role} dc = {vdd if count else 0}" for role, count in window_counts(fine).items()]
-    lines += [f"alter {source} dc = {value:.6g}" for source, value in start.items()]
-    lines += ["alter vstart_hold dc = 1", "delete all", f"save {' '.join(saves)}", *control,
-              f"write {name}.raw", "destroy all"]
+    lines += ring_start.start_alters(fine, N, vdd, supply)
+    lines += ["delete all", f"save {' '.join(saves)}", *ring_start.release_holds(control), f"write {name}.raw",
+              "destroy all"]
     return lines
+
+
+def rise_stops(step, rises, limit, vdd):
+    """Control lines of a transient that stops at the rises-th rise of p0, or at limit. The first stop is
+    on time alone, because a stop on a node before the run starts makes ngspice keep every vector."""
+    if rises < 1 or limit <= 0:
+        raise ValueError(f"no run of {rises} rises within {limit} s")
+    lines = ["stop when time > 1e-12", f"tran {step} {limit:.4e} 0 {step}"]
+    for _ in range(rises):
+        lines += ["delete all", f"stop when v(p0) < {vdd / 2}", "resume",
+                  "delete all", f"stop when v(p0) > {vdd / 2}", "resume"]
+    return lines
+
+
+def supply_start(shift, current, vdd):
+    """Start (vp, vn) of the stage supplies at START_SHARE of the running shift at current."""
+    dp, dn = shift(current)
+    return vdd - ring_supplies.START_SHARE * dp, ring_supplies.START_SHARE * dn
 
 
 def settle_time(wave, vdd):
@@ -152,15 +162,10 @@ def run_codes(env, session, codes, guesses, margin, supplies, shift, current_of)
         guess = guesses[(band, fine)]
         name = f"dco_b{band}_f{fine}"
         (env["folder"] / f"{name}.raw").unlink(missing_ok=True)
-        dp, dn = shift(current_of[(band, fine)])
-        start = {"vstart_p": vdd - ring_supplies.START_SHARE * dp, "vstart_n": ring_supplies.START_SHARE * dn}
-        saves = ["v(d2)", "v(p0)", "i(vsense)"] + ring_supplies.supply_saves(supplies)
-        session.run(run_lines(env, name, band, fine, guess, margin, start, saves))
-        report_cpu(session, f"band {band}, F = {fine}")
-        path = env["folder"] / f"{name}.raw"
-        if not path.exists():
-            raise SimulationError(f"ngspice wrote no waveform for run {name}")
-        wave = measure.read_raw(path)
+        supply = supply_start(shift, current_of[(band, fine)], vdd)
+        saves = ["v(p0)", "i(vsense)"] + ring_supplies.supply_saves(supplies)
+        timed_run(session, run_lines(env, name, band, fine, guess, margin, supply, saves), f"band {band}, F = {fine}")
+        wave = session.read(name)
         frequency, window = dco_waves.whole_cycle_frequency(wave, vdd, settle_time(wave, vdd), 1)
         current = dco_waves.window_mean(wave, "i(vsense)", window)
         shift.add(current, *ring_supplies.running_shift(wave, supplies, window, vdd))
@@ -193,13 +198,10 @@ def run_anchor(env, session, code, guess, supplies, shift, current_of):
     band, fine = code
     name = f"dco_anchor_b{band}"
     (env["folder"] / f"{name}.raw").unlink(missing_ok=True)
-    dp, dn = shift(current_of[code])
-    start = {"vstart_p": vdd - ring_supplies.START_SHARE * dp, "vstart_n": ring_supplies.START_SHARE * dn}
-    session.run(run_lines(env, name, band, fine, guess, ANCHOR_MARGIN, start, ["v(d2)", "v(p0)"], ANCHOR_CYCLES))
-    path = env["folder"] / f"{name}.raw"
-    if not path.exists():
-        raise SimulationError(f"ngspice wrote no waveform for run {name}")
-    wave = measure.read_raw(path)
+    supply = supply_start(shift, current_of[code], vdd)
+    timed_run(session, run_lines(env, name, band, fine, guess, ANCHOR_MARGIN, supply, ["v(p0)"],
+                                 ANCHOR_CYCLES), f"anchor band {band}, F = {fine}")
+    wave = session.read(name)
     frequency, _ = dco_waves.mean_frequency(wave, vdd, settle_time(wave, vdd), ANCHOR_CYCLES)
     print(f"anchor band {band}, F = {fine}: {frequency / 1e6:.3f} MHz over {ANCHOR_CYCLES} DCO cycles", file=sys.stderr)
     return frequency
@@ -256,6 +258,17 @@ def decide(points, direct, current_of, gaps, overlap_error):
 
 
 # MAIN
+
+def timed_run(session, lines, step):
+    """Runs control lines and reports the run's points and the time of its operating point and transient."""
+    before = session.analysis()
+    session.run(lines)
+    after = session.analysis()
+    spent = {key: after[key] - before[key] for key in after}
+    print(f"{step}: {spent['points']:.0f} points, {spent['iterations']:.0f} iterations, operating point "
+          f"{spent['analysis'] - spent['transient']:.1f} s, transient {spent['transient']:.1f} s", file=sys.stderr)
+    report_cpu(session, step)
+
 
 def report_cpu(session, step):
     seconds = session.cpu_seconds()

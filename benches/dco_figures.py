@@ -52,8 +52,15 @@ def binary_dac_fit(codes, currents, bits=7):
     return (lambda values: model(fit.x, np.asarray(values, dtype=int))), float(residual)
 
 
+# Runs closer than this share in current count as one point of the law, at their mean in log-log. Two runs
+# 0.4 % apart differ in their settling by some 0.02 % of frequency, and a cubic through both bent the spans
+# beside them by up to 0.37 % (tt), where the runs' own scatter is 0.03 %. Pairs lie 4 % apart and more.
+MERGE_SHARE = 0.02
+
+
 def frequency_law(currents, frequencies):
-    """f(I) through the transient points: a power law through two, a monotone cubic in log-log above."""
+    """f(I) through the transient points: a power law through two, a monotone cubic in log-log above.
+    Points closer than MERGE_SHARE in current are taken as one at their mean."""
     currents = _finite(currents, "currents")
     frequencies = _finite(frequencies, "frequencies")
     if currents.shape != frequencies.shape or currents.size < 2:
@@ -65,6 +72,18 @@ def frequency_law(currents, frequencies):
         raise ValueError("two transient points have the same current")
     if np.any(np.diff(y) <= 0):
         raise ValueError("the frequency does not rise with the current")
+
+    # runs of close points, each counted from its first point
+    groups = [[0]]
+    for index in range(1, x.size):
+        if x[index] - x[groups[-1][0]] < math.log1p(MERGE_SHARE):
+            groups[-1].append(index)
+        else:
+            groups.append([index])
+    x = np.array([np.mean(x[group]) for group in groups])
+    y = np.array([np.mean(y[group]) for group in groups])
+    if x.size == 1:
+        raise ValueError("the law needs two points further apart in current than the merge share")
     if x.size == 2:
         slope = (y[1] - y[0]) / (x[1] - x[0])
         return lambda current: np.exp(y[0] + slope * (np.log(current) - x[0]))

@@ -12,9 +12,11 @@ import dco_deck  # noqa: E402
 import dco_figures as figures  # noqa: E402
 import dco_waves  # noqa: E402
 import measure  # noqa: E402
+import ring_start  # noqa: E402
 import ring_supplies  # noqa: E402
 import simulation  # noqa: E402
 from netlist import instance_model, subckt_body  # noqa: E402
+from pipe_session import PipeSession  # noqa: E402
 from simulation import SimulationError  # noqa: E402
 
 N = 16
@@ -122,17 +124,18 @@ def choose_code(current, law, target=TARGET):
 
 # DECK
 
-def session_deck(env, cores, phy, start, n=N):
+def session_deck(env, cores, phy, supplies, n=N):
     """The DCO deck of the phases runs for one ngspice session in pipe mode, with the PHY load phy.
 
     The bits that free_bits names get a source and a kit inverter each, so that the session can alter
     them between runs, and the rest share two buffers. Mismatch is drawn in the deck's order, so the PHY
     loads and the code drivers come last, and both PHY loads see the same sample of every other device.
-    The operating point holds fb high, so that the latches take the codes, the fine DAC's window flops
-    off, and the stage supplies at start. It holds every ring node as well, with an edge entering stage 3
-    (r0 to r3 low, r4 to r7 high), and the output of div_tspc2, which floats while p0 is low. Held at one
-    node pair, the ring stands near its metastable point, and at ff and -40 C the operating point then
-    took some 60 s of true gmin stepping.
+    Each run starts as a load leaves the DCO, as in the dco bench: the divider's counter in its last
+    state and fb high under .ic, and the stage supplies and window flops on the holds of ring_start.
+    The operating point also holds every ring node, with an edge entering stage 3 (r0 to r3 low, r4 to
+    r7 high), and the output of div_tspc2, which floats while p0 is low. Held at one node pair, the ring
+    stands near its metastable point, and at ff and -40 C the operating point then took some 60 s of
+    true gmin stepping.
     """
     vdd = env["vdd"]
     levels = dco_deck.code_levels(0, ANCHOR_FINE, n)
@@ -143,11 +146,10 @@ def session_deck(env, cores, phy, start, n=N):
         drivers += [f"vbit_{node} {node}_s 0 {0 if levels[node] else vdd}",
                     f"xbit_{node} {node}_s 0 0 vdd vdd {node} sky130_fd_sc_hd__inv_1"]
         nets[node] = node
-    gates = code_search.window_gates(dco_cells.read_cell("dco_fine_dac"))
     initial = {"v(fb)": vdd, "v(xdiv2.q)": 0}
     initial.update({f"v(r{i})": 0 if i < 4 else vdd for i in range(8)})
-    initial.update(start)
-    initial.update({f"v({node})": vdd if level else 0 for _, _, nodes in gates for node, level in nodes.items()})
+    initial.update({f"v({node})": vdd * level
+                    for node, level in ring_start.counter_start(dco_cells.read_cell("div_mod68"), n).items()})
     lines = dco_deck.header_lines(env, f"plevane DCO phases with the PHY load as {phy}", cores["plain"])
     if phy == "equivalent":
         lines.append(f".include {dco_deck.PHY_EQUIVALENT}")
@@ -163,6 +165,7 @@ def session_deck(env, cores, phy, start, n=N):
         *dco_deck.phase_lines(phy=False),
         *dco_deck.divider_lines(nets),
         *dco_deck.phy_lines(phy),
+        *ring_start.start_holds(supplies, dco_cells.read_cell("dco_fine_dac"), vdd),
         *drivers,
         ".ic " + " ".join(f"{node}={value:.6g}" for node, value in initial.items()),
         ".end",
@@ -210,36 +213,38 @@ def rise_stops(step, settle, rises, limit, vdd, fall=None):
 
 
 def run_lines(name, saves, control):
-    return ["delete all", "save " + " ".join(saves), *control, f"write {name}.raw", "destroy all"]
+    return ["delete all", "save " + " ".join(saves), *ring_start.release_holds(control), f"write {name}.raw",
+            "destroy all"]
 
 
-def anchor(session, bits, folder, vdd, band, guess):
+def anchor(session, bits, folder, vdd, band, guess, supply):
     """Mean frequency of F = 128 in band over ANCHOR_PERIODS DCO cycles from the third, at 50 steps a
-    cycle of guess, a frequency taken 15 % fast."""
+    cycle of guess, a frequency taken 15 % fast. supply is the stage supplies' start."""
     settle = code_search.SETTLE_CYCLES / (guess / 1.15)
     step = f"{1 / (50 * guess):.4g}"
     name = f"anchor_b{band}"
     (folder / f"{name}.raw").unlink(missing_ok=True)
     control = rise_stops(step, settle, ANCHOR_PERIODS + 1, settle + 3 * (ANCHOR_PERIODS + 2) / guess, vdd)
-    session.run(bits.set(band, ANCHOR_FINE) + run_lines(name, ["v(p0)"], control))
-    frequency, _ = dco_waves.mean_frequency(read_run(folder, name), vdd, settle, ANCHOR_PERIODS)
+    session.run(bits.set(band, ANCHOR_FINE) + ring_start.start_alters(ANCHOR_FINE, N, vdd, supply)
+                + run_lines(name, ["v(p0)"], control))
+    frequency, _ = dco_waves.mean_frequency(session.read(name), vdd, settle, ANCHOR_PERIODS)
     return frequency
 
 
-def phase_run(bits, name, band, fine, frequency, steps, vdd):
+def phase_run(bits, name, band, fine, frequency, steps, vdd, supply):
     """Control lines of one whole divider cycle after SETTLE_CYCLES DCO cycles at steps a DCO cycle of
-    frequency, taken 1 % short for a run a little fast, and the window's start."""
+    frequency, taken 1 % short for a run a little fast, and the window's start. supply is the stage
+    supplies' start."""
     settle = SETTLE_CYCLES / frequency
     step = f"{1 / (steps * 1.01 * frequency):.4g}"
     control = rise_stops(step, settle, N + 1, settle + 2 * (N + 2) / frequency, vdd, fall="p7")
-    return bits.set(band, fine) + run_lines(name, [f"v(p{i})" for i in range(8)], control), settle
+    return (bits.set(band, fine) + ring_start.start_alters(fine, N, vdd, supply)
+            + run_lines(name, [f"v(p{i})" for i in range(8)], control), settle)
 
 
-def read_run(folder, name):
-    path = folder / f"{name}.raw"
-    if not path.exists():
-        raise SimulationError(f"ngspice wrote no waveform for run {name}")
-    return measure.read_raw(path)
+def cpu_seconds(session):
+    seconds = session.cpu_seconds()
+    return float("nan") if seconds is None else seconds
 
 
 # FIGURES
@@ -281,12 +286,12 @@ def describe(result):
 
 # BENCH
 
-def prior_start(supplies, vdd):
-    """Stage supply start for the current that the prior law puts at 800 MHz. The deck's operating point
-    cannot change within the session, so every run starts from it."""
+def prior_start(vdd):
+    """Stage supply start (vp, vn) for the current that the prior law puts at 800 MHz. Every run takes it."""
     f0, i0, exponent = code_search.GUESS
     current = i0 * (1.15 * TARGET / f0) ** (1 / exponent)
-    return ring_supplies.supply_start(supplies, ring_supplies.SupplyShift()(current), vdd)
+    dp, dn = ring_supplies.SupplyShift()(current)
+    return vdd - ring_supplies.START_SHARE * dp, ring_supplies.START_SHARE * dn
 
 
 def main():
@@ -300,16 +305,16 @@ def main():
     vdd = env["vdd"]
     cores = dco_cells.write_support(folder)
     supplies = ring_supplies.stage_supplies(dco_cells.read_cell("dco_core"), dco_cells.read_cell("dco_ring"))
-    start = prior_start(supplies, vdd)
+    supply = prior_start(vdd)
 
-    sessions = [simulation.Session(folder, "phases", session_deck(env, cores, "equivalent", start))]
+    sessions = [PipeSession(folder, "phases", session_deck(env, cores, "equivalent", supplies))]
     if options.compare:
-        sessions.append(simulation.Session(folder, "phases_driver", session_deck(env, cores, "driver", start)))
+        sessions.append(PipeSession(folder, "phases_driver", session_deck(env, cores, "driver", supplies)))
     try:
         session = sessions[0]
         bits = Bits(vdd)
         session.run(["set num_threads=1"])
-        spent = [("reading", session.cpu_seconds())]
+        spent = [("reading", cpu_seconds(session))]
 
         # anchor, then the code
         units = band_units(dco_cells.read_cell("dco_band_dac"))
@@ -317,28 +322,28 @@ def main():
         def current(band, fine):
             return nominal_current(units, band, fine)
         first, prior_exponent = PRIORS.get(os.environ.get("SIGNOFF_PROCESS", ""), PRIORS["tt"])
-        anchors = [(current(first, ANCHOR_FINE), anchor(session, bits, folder, vdd, first, 1.15 * TARGET))]
+        anchors = [(current(first, ANCHOR_FINE), anchor(session, bits, folder, vdd, first, 1.15 * TARGET, supply))]
         law, exponent = power_law(anchors, prior_exponent)
         band, fine, predicted = choose_code(current, law)
         anchored = [first]
         if abs(band - first) > ANCHOR_REACH:
             guess = 1.15 * float(law(current(band, ANCHOR_FINE)))
-            anchors.append((current(band, ANCHOR_FINE), anchor(session, bits, folder, vdd, band, guess)))
+            anchors.append((current(band, ANCHOR_FINE), anchor(session, bits, folder, vdd, band, guess, supply)))
             anchored.append(band)
             law, exponent = power_law(anchors, prior_exponent)
             band, fine, predicted = choose_code(current, law)
         print("anchors: " + ", ".join(f"band {b} {f / 1e6:.2f} MHz" for b, (_, f) in zip(anchored, anchors))
               + f", exponent {exponent:.3f}; band {band}, F = {fine}: {predicted / 1e6:.2f} MHz by the law",
               file=sys.stderr)
-        spent.append(("anchors", session.cpu_seconds()))
+        spent.append(("anchors", cpu_seconds(session)))
 
         # one whole divider cycle
-        control, settle = phase_run(bits, "phases_run", band, fine, predicted, STEPS, vdd)
+        control, settle = phase_run(bits, "phases_run", band, fine, predicted, STEPS, vdd, supply)
         session.run(control)
-        result = phase_result(read_run(folder, "phases_run"), settle, vdd)
+        result = phase_result(session.read("phases_run"), settle, vdd)
         print(f"{STEPS} steps: {describe(result)}", file=sys.stderr)
         shown = result_figures(result)
-        spent.append(("run", session.cpu_seconds()))
+        spent.append(("run", cpu_seconds(session)))
         print("CPU of the session: " + ", ".join(f"{stage} {(now - before) / 60:.2f}" for (stage, now), before
                                                   in zip(spent, [0] + [now for _, now in spent])) + " minutes",
               file=sys.stderr)
@@ -346,21 +351,22 @@ def main():
         # the same code at 200 steps and with the real drivers
         if options.compare:
             reference_control, reference_settle = phase_run(bits, "phases_200", band, fine, predicted,
-                                                            COMPARE_STEPS, vdd)
-            driver_control, _ = phase_run(Bits(vdd), "phases_driver_run", band, fine, predicted, STEPS, vdd)
+                                                            COMPARE_STEPS, vdd, supply)
+            driver_control, _ = phase_run(Bits(vdd), "phases_driver_run", band, fine, predicted, STEPS, vdd,
+                                          supply)
             sessions[1].run(["set num_threads=1"])
-            driver_read = sessions[1].cpu_seconds()
-            reference_start = session.cpu_seconds()
+            driver_read = cpu_seconds(sessions[1])
+            reference_start = cpu_seconds(session)
             sessions[1].send(driver_control)
             session.send(reference_control)
             session.receive()
             sessions[1].receive()
-            reference_cpu = (session.cpu_seconds() - reference_start) / 60
-            driver_cpu = (sessions[1].cpu_seconds() - driver_read) / 60
+            reference_cpu = (cpu_seconds(session) - reference_start) / 60
+            driver_cpu = (cpu_seconds(sessions[1]) - driver_read) / 60
             print(f"CPU of the runs: {COMPARE_STEPS} steps {reference_cpu:.2f}, real PHY drivers {driver_cpu:.2f} "
                   f"after {driver_read / 60:.2f} of reading, minutes", file=sys.stderr)
-            reference = phase_result(read_run(folder, "phases_200"), reference_settle, vdd)
-            driver_result = phase_result(read_run(folder, "phases_driver_run"), settle, vdd)
+            reference = phase_result(session.read("phases_200"), reference_settle, vdd)
+            driver_result = phase_result(sessions[1].read("phases_driver_run"), settle, vdd)
             print(f"{COMPARE_STEPS} steps: {describe(reference)}", file=sys.stderr)
             print(f"real PHY drivers, {STEPS} steps: {describe(driver_result)}", file=sys.stderr)
             shown.update(result_figures(reference, f"_{COMPARE_STEPS}"))

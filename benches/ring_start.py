@@ -1,4 +1,5 @@
 from dco_cells import cell_roles, window_flops
+from dco_deck import N_TABLE, fine_codes
 from netlist import instance_model, subckt_body
 
 
@@ -129,3 +130,55 @@ def hold_line(name, node, target, gate):
     but the session can alter them from run to run, and they also hold a DC sweep, which .ic does not.
     """
     return f"b{name} {node} 0 i = v({gate}) * (v({node}) - {target})"
+
+
+# RUN START
+# A session holds each run's start with B-sources whose levels it alters from run to run, and lets go of
+# them after the first step, so that the holds add nothing to the run itself.
+
+HOLD = "start_hold"
+
+
+def window_counts(fine, n=N_TABLE):
+    """Counts of the PWM, trim and quarter windows of a fine word."""
+    _, m, j, u = fine_codes(fine, n)
+    return dict(pwm=m, trima=(j + 1) // 2, trimb=j // 2, quarter=u)
+
+
+def start_holds(supplies, fine_text, vdd):
+    """Holds of a run's start: every stage supply pair at v(start_p) and v(start_n), and each window flop
+    as a load leaves it, on while v(win_ROLE) is high. vstart_hold turns them all on and off.
+
+    Only the flop's slave (b and bb) is held. k4 is high through the operating point, so the slave is open
+    and the master keeps what it holds, which then follows the slave through ab. Held at a and ab as well,
+    every operating point at ff went through source stepping, some 190 s against 11 s.
+    """
+    lines = [f"v{HOLD} {HOLD} 0 1", "vstart_p start_p 0 0", "vstart_n start_n 0 0"]
+    for index, (vp, vn) in enumerate(supplies):
+        lines.append(hold_line(f"start_p{index}", vp, "v(start_p)", HOLD))
+        lines.append(hold_line(f"start_n{index}", vn, "v(start_n)", HOLD))
+    for role, (_, _, b, bb) in window_flop_nodes(fine_text).items():
+        lines += [f"vwin_{role} win_{role} 0 0", f"bcomplement_{role} win_{role}_b 0 v = {vdd} - v(win_{role})"]
+        lines.append(hold_line(f"win_{role}_b", b, f"v(win_{role}_b)", HOLD))
+        lines.append(hold_line(f"win_{role}_bb", bb, f"v(win_{role})", HOLD))
+    return lines
+
+
+def start_alters(fine, n, vdd, supply):
+    """Alter lines that set the holds for a run of fine word F at ratio n and turn them on. supply is the
+    start (vp, vn) of the stage supplies."""
+    vp, vn = supply
+    if not (0 < vn < vp < vdd):
+        raise ValueError(f"stage supply start {vp:.4g} V and {vn:.4g} V lies outside 0 to {vdd} V")
+    lines = [f"alter vwin_{role} dc = {vdd if count else 0}" for role, count in window_counts(fine, n).items()]
+    lines += [f"alter vstart_p dc = {vp:.6g}", f"alter vstart_n dc = {vn:.6g}", f"alter v{HOLD} dc = 1"]
+    return lines
+
+
+def release_holds(control):
+    """Control lines of a run with the holds let go after the first step. The run must begin with a stop
+    on time alone and its tran line."""
+    control = list(control)
+    if len(control) < 2 or not control[0].startswith("stop when time") or not control[1].startswith("tran "):
+        raise ValueError(f"the run does not begin with a stop on time and its tran line: {control[:2]}")
+    return control[:2] + [f"alter v{HOLD} dc = 0"] + control[2:]

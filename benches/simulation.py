@@ -1,8 +1,6 @@
 import os
-import queue
 import resource
 import subprocess
-import threading
 from pathlib import Path
 
 import measure
@@ -95,99 +93,6 @@ def run_sessions(folder, sessions, parallel=2):
                     raise SimulationError(f"ngspice wrote no waveform for run {run} of {folder / started[0]}.sp")
                 waves[run] = measure.read_raw(path)
     return waves
-
-
-class Session:
-    """One ngspice process in pipe mode, which reads and expands its deck once and then takes control
-    lines batch by batch, so that a bench can choose its next run from the last one's waveform.
-
-    Every batch ends with an echo of a mark, and its output up to the mark goes to NAME.log and is checked
-    as a batch log is. A thread drains ngspice's output all the time, so that a session left waiting while
-    another runs never blocks on a full pipe.
-    """
-
-    MARK = "plevane_batch_done"
-
-    def __init__(self, folder, name, text):
-        self.deck = folder / f"{name}.sp"
-        self.deck.write_text(text.replace("{name}", name))
-        self.log = open(folder / f"{name}.log", "w")
-        self.job = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=folder, stdin=subprocess.PIPE,
-                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        self.lines = queue.Queue()
-        self.reader = threading.Thread(target=self._drain, daemon=True)
-        self.reader.start()
-        self.batches = 0
-
-    def _drain(self):
-        for line in self.job.stdout:
-            self.lines.put(line)
-        self.lines.put(None)
-
-    def run(self, lines):
-        """Sends control lines and returns ngspice's output to them."""
-        self.send(lines)
-        return self.receive()
-
-    def send(self, lines):
-        """Sends control lines without waiting for them."""
-        self.batches += 1
-        try:
-            self.job.stdin.write("\n".join([*lines, f"echo {self.MARK}_{self.batches}", ""]))
-            self.job.stdin.flush()
-        except BrokenPipeError:
-            raise SimulationError(f"ngspice left the session {self.deck} early") from None
-
-    def receive(self):
-        """Waits for the last batch sent and returns ngspice's output to it."""
-        mark = f"{self.MARK}_{self.batches}"
-        output = []
-        while True:
-            line = self.lines.get()
-            if line is None:
-                self.log.flush()
-                raise SimulationError(f"ngspice left the session {self.deck} early")
-            self.log.write(line)
-            if line.strip() == mark:
-                break
-            output.append(line)
-        self.log.flush()
-        check_log("".join(output), 0, self.deck)
-        return output
-
-    def close(self):
-        """Ends the session and checks ngspice's exit."""
-        output = self.run(["rusage all"])
-        try:
-            self.job.stdin.write("quit\n")
-            self.job.stdin.close()
-        except BrokenPipeError:
-            pass
-        returncode = self.job.wait()
-        self.reader.join()
-        rest = []
-        while (line := self.lines.get()) is not None:
-            rest.append(line)
-        self.log.write("".join(rest))
-        self.log.close()
-        check_log("".join(rest), returncode, self.deck)
-        return output
-
-    def cpu_seconds(self):
-        """CPU time of the ngspice process so far, from /proc, or nan where that cannot be read."""
-        try:
-            fields = Path(f"/proc/{self.job.pid}/stat").read_text().rsplit(")", 1)[1].split()
-            return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
-        except (OSError, IndexError, ValueError):
-            return float("nan")
-
-    def kill(self):
-        """Stops ngspice after a failure elsewhere."""
-        if self.job.poll() is None:
-            self.job.kill()
-            self.job.wait()
-        if not self.log.closed:
-            self.log.close()
 
 
 def children_cpu_minutes():

@@ -1,5 +1,4 @@
 import math
-import shutil
 import sys
 from pathlib import Path
 
@@ -11,7 +10,6 @@ import dco  # noqa: E402
 import dco_cells  # noqa: E402
 import dco_figures  # noqa: E402
 import ring_start  # noqa: E402
-from pipe_session import PipeSession  # noqa: E402
 from simulation import SimulationError  # noqa: E402
 
 
@@ -245,14 +243,37 @@ def test_anchor_codes_lie_nearest_600_and_800_mhz():
 
 def test_run_lines_release_the_holds_after_the_first_step():
     env = dict(vdd=1.8)
-    lines = dco.run_lines(env, "run", 13, 255, 6e8, 1.03, {"vstart_p": 1.7, "vstart_n": 0.1}, ["v(p0)"])
+    lines = dco.run_lines(env, "run", 13, 255, 6e8, 1.03, (1.7, 0.1), ["v(p0)"])
     tran = next(index for index, line in enumerate(lines) if line.startswith("tran"))
     assert lines[tran + 1] == "alter vstart_hold dc = 0"
     assert lines.index("alter vstart_hold dc = 1") < tran
     assert "alter vcode dc = 13" in lines and "alter vunits dc = 31" in lines
-    assert "alter vwin_pwm dc = 1.8" in lines
-    assert dco.run_lines(env, "run", 13, 0, 6e8, 1.03, {}, ["v(p0)"]).count("alter vwin_pwm dc = 0") == 1
+    assert "alter vwin_pwm dc = 1.8" in lines and "alter vstart_p dc = 1.7" in lines
+    assert dco.run_lines(env, "run", 13, 0, 6e8, 1.03, (1.7, 0.1), ["v(p0)"]).count("alter vwin_pwm dc = 0") == 1
     assert lines[-2:] == ["write run.raw", "destroy all"]
+
+
+def test_session_deck_starts_as_a_load_leaves_the_dco(tmp_path):
+    cores = dco_cells.write_support(tmp_path)
+    env = dict(vdd=1.8, header="header.spice", netlist="cells.spice", folder=tmp_path)
+    supplies = [("x.vp0", "x.vn0"), ("x.vp1", "x.vn1")]
+    lines = dco.session_deck(env, cores, supplies).splitlines()
+    names = [line.split()[0] for line in lines if line[:1] in "xvb"]
+    assert names.index("xdiv") < names.index("xphy0") < names.index("bstart_p0") < names.index("vcode")
+    assert "xphy3 vdd 0 p3 phy_load" in lines and not any("clkbuf_16" in line for line in lines)
+    assert any(line.startswith(".options") and "noopiter" in line for line in lines)
+    ic = next(line for line in lines if line.startswith(".ic "))
+    assert all(f"v(r{i})=" in ic for i in range(8)) and "v(xdiv2.q)=0" in ic and "v(fb)=1.8" in ic
+    assert ic.count("v(xdiv.") == 6
+
+
+def test_rise_stops_count_every_rise_of_p0():
+    lines = dco.rise_stops("25p", 19, 40e-9, 1.8)
+    assert lines[:2] == ["stop when time > 1e-12", "tran 25p 4.0000e-08 0 25p"]
+    assert lines.count("stop when v(p0) > 0.9") == 19 and lines.count("stop when v(p0) < 0.9") == 19
+    assert lines[-2:] == ["stop when v(p0) > 0.9", "resume"]
+    with pytest.raises(ValueError):
+        dco.rise_stops("25p", 0, 40e-9, 1.8)
 
 
 def test_window_counts_at_both_ends_of_the_fine_word():
@@ -301,25 +322,42 @@ def test_inverter_input_needs_one_static_inverter():
         ring_start.inverter_input(body[:1], "y")
 
 
-# PIPE SESSION
+# RUN START
 
-DECK = """\
-pipe session test
-v1 a 0 1
-r1 a b 1k
-c1 b 0 1p ic=0
-.end
-"""
+def test_start_alters_set_each_window_and_the_supplies():
+    at255 = ring_start.start_alters(255, 16, 1.8, (1.7, 0.12))
+    assert "alter vwin_pwm dc = 1.8" in at255 and "alter vwin_quarter dc = 1.8" in at255
+    assert at255[-3:] == ["alter vstart_p dc = 1.7", "alter vstart_n dc = 0.12", "alter vstart_hold dc = 1"]
+    at0 = ring_start.start_alters(0, 16, 1.8, (1.7, 0.12))
+    assert "alter vwin_pwm dc = 0" in at0 and "alter vwin_trima dc = 1.8" in at0
+    # F = 3 at N = 12: m = 5, j = 4, so both trims carry two counts
+    assert ring_start.window_counts(3, 12) == dict(pwm=5, trima=2, trimb=2, quarter=6)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-def test_pipe_session_runs_batches_and_fails_on_an_error(tmp_path):
-    session = PipeSession(tmp_path, "pipe", DECK)
-    with session:
-        text = session.run(["tran 10p 5n uic", "let last = v(b)[length(v(b)) - 1]", "echo last $&last"])
-        value = float(next(line.split()[1] for line in text.splitlines() if line.startswith("last ")))
-        assert value == pytest.approx(1 - math.exp(-5), rel=1e-3)
-        with pytest.raises(SimulationError):
-            session.run(["tran 10p"])
-    assert session.job.returncode == 0
-    assert "last" in (tmp_path / "pipe.log").read_text()
+@pytest.mark.parametrize("supply", [(1.9, 0.1), (1.7, -0.1), (0.1, 1.7), (1.7, math.nan)])
+def test_start_alters_reject_a_supply_outside_the_rails(supply):
+    with pytest.raises(ValueError):
+        ring_start.start_alters(0, 16, 1.8, supply)
+
+
+def test_release_holds_after_the_first_step():
+    control = ["stop when time > 1e-12", "tran 25p 20n 0 25p", "delete all", "resume"]
+    released = ring_start.release_holds(control)
+    assert released == control[:2] + ["alter vstart_hold dc = 0"] + control[2:]
+    with pytest.raises(ValueError):
+        ring_start.release_holds(control[1:])
+
+
+def test_start_holds_hold_every_supply_and_flop_node():
+    supplies = [("x.vp0", "x.vn0"), ("x.vp1", "x.vn1"), ("x.vp2", "x.vn2")]
+    lines = ring_start.start_holds(supplies, dco_cells.read_cell("dco_fine_dac"), 1.8)
+    holds = [line for line in lines if line.startswith("b") and "start_hold" in line]
+    assert len(holds) == 2 * len(supplies) + 4 * 2
+    assert "vwin_pwm win_pwm 0 0" in lines
+    nodes = ring_start.window_flop_nodes(dco_cells.read_cell("dco_fine_dac"))
+    a, ab, b, bb = nodes["pwm"]
+    # on where win is high: the slave's b low and bb high; the master is left free
+    assert f"bwin_pwm_b {b} 0 i = v(start_hold) * (v({b}) - v(win_pwm_b))" in lines
+    assert f"bwin_pwm_bb {bb} 0 i = v(start_hold) * (v({bb}) - v(win_pwm))" in lines
+    assert not any(f" {a} " in line or f" {ab} " in line for line in lines)
+

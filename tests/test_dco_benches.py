@@ -74,6 +74,22 @@ def test_frequency_law_follows_a_bending_curve():
     assert np.max(np.abs(law(probe) / ring(probe) - 1)) < 1e-3
 
 
+def test_frequency_law_takes_close_runs_as_one_point():
+    def ring(current):
+        x = np.log(current / 0.5e-3)
+        return 800e6 * np.exp(0.75 * x - 0.03 * x * x)
+
+    # two runs 0.4 % apart in current, 0.03 % off either way; a cubic through both is 0.5 % off nearby
+    points = np.array([0.25e-3, 0.35e-3, 0.5e-3, 0.502e-3, 0.7e-3, 1.1e-3])
+    scatter = np.array([1, 1, 1 - 3e-4, 1 + 3e-4, 1, 1])
+    probe = np.linspace(0.25e-3, 1.1e-3, 200)
+    for order in (slice(None), slice(None, None, -1)):
+        law = dco_figures.frequency_law(points[order], (ring(points) * scatter)[order])
+        assert np.max(np.abs(law(probe) / ring(probe) - 1)) < 2e-4
+    with pytest.raises(ValueError):
+        dco_figures.frequency_law([0.5e-3, 0.502e-3], [800e6, 802e6])
+
+
 @pytest.mark.parametrize("frequencies", [[500e6, 700e6, 650e6], [500e6, math.nan, 900e6]])
 def test_frequency_law_rejects_bad_points(frequencies):
     with pytest.raises(ValueError):
@@ -320,6 +336,14 @@ def test_starve_load_keeps_the_diode_and_decap_only():
     assert "xdiode_ring" in names and "xdecap_ring" in names
     assert "xmirror_ring" not in names and "xstage_ring" not in names
     assert "vbn" not in netlist.logical_lines(text)[0].split()
+
+
+def test_starve_load_drops_the_wire_of_a_net_that_only_the_ring_used():
+    core = CORE.replace("cwire_istarve istarve VSS 20f", "cwire_istarve istarve VSS 20f\ncwire_vbn vbn VSS 20f")
+    lines = netlist.logical_lines(dco_cells.starve_load(core, RING))
+    names = [line.split()[0] for line in lines]
+    assert "cwire_vbn" not in names and "cwire_istarve" in names
+    assert "vbn" not in lines[0].split()
 
 
 TDC = """\

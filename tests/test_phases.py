@@ -1,4 +1,3 @@
-import shutil
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ import dco_cells  # noqa: E402
 import dco_deck  # noqa: E402
 import phases  # noqa: E402
 import phy_load  # noqa: E402
-import simulation  # noqa: E402
+import ring_start  # noqa: E402
 from simulation import SimulationError  # noqa: E402
 
 BAND_DAC = """.subckt dco_band_dac VDD VSS nbias ld b6 b5 b4 b3 b2 b1 b0 iout icopy
@@ -198,16 +197,34 @@ def deck_env(tmp_path):
 
 def test_session_deck_puts_the_phy_loads_and_the_code_drivers_last(tmp_path):
     cores = dict(plain=dco_cells.ROOT / "cells" / "dco_core.sp")
+    supplies = [("x.vp0", "x.vn0"), ("x.vp1", "x.vn1")]
     for phy in dco_deck.PHY_KINDS:
-        lines = phases.session_deck(deck_env(tmp_path), cores, phy, {"v(x.vp)": 1.6}).splitlines()
-        names = [line.split()[0] for line in lines if line[:1] in "xv"]
+        lines = phases.session_deck(deck_env(tmp_path), cores, phy, supplies).splitlines()
+        names = [line.split()[0] for line in lines if line[:1] in "xvb"]
         assert names.index("xdiv") < names.index("xphy0") < names.index("xphy7") < names.index("vlevel_high")
         assert names.index("xphy7") < min(index for index, name in enumerate(names) if name.startswith("xbit_"))
         assert sum(name.startswith("xbit_") for name in names) == len(phases.free_bits())
         assert (f".include {dco_deck.PHY_EQUIVALENT}" in lines) == (phy == "equivalent")
+        assert "bstart_p1 x.vp1 0 i = v(start_hold) * (v(x.vp1) - v(start_p))" in lines
+        assert sum(name.startswith("bwin_") for name in names) == 8
         ic = next(line for line in lines if line.startswith(".ic "))
-        assert "v(fb)=1.8" in ic and "v(x.vp)=1.6" in ic and "xdco.xfine." in ic
+        assert "v(fb)=1.8" in ic and "v(xdiv2.q)=0" in ic and "v(r7)=1.8" in ic
+        assert sum(f"v(xdiv.{name}." in ic for name, _, _, _ in ring_start.counter_flops(
+            dco_cells.read_cell("div_mod68"))) == 3
+        assert "xdco.xfine." not in ic
         assert not any(line.startswith(".control") for line in lines)
+
+
+def test_runs_set_the_start_and_let_go_of_it_after_the_first_step():
+    bits = phases.Bits(1.8)
+    lines, settle = phases.phase_run(bits, "run", 36, 116, 8e8, 100, 1.8, (1.7, 0.1))
+    tran = next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    assert lines[tran + 1] == "alter vstart_hold dc = 0"
+    assert lines.index("alter vstart_hold dc = 1") < tran
+    assert "alter vwin_pwm dc = 1.8" in lines and "alter vstart_p dc = 1.7" in lines
+    assert settle == pytest.approx(phases.SETTLE_CYCLES / 8e8)
+    again, _ = phases.phase_run(bits, "run", 36, 128, 8e8, 100, 1.8, (1.7, 0.1))
+    assert "alter vwin_pwm dc = 0" in again
 
 
 def test_phase_lines_leave_the_phy_drivers_to_phy_lines():
@@ -272,45 +289,3 @@ def test_phy_load_deck_holds_both_pins(tmp_path):
     assert "xdriver n_driver 0 0 vdd vdd pad sky130_fd_sc_hd__clkbuf_16" in text
     assert "xequivalent vdd 0 n_equivalent phy_load" in text
     assert f".include {phy_load.EQUIVALENT}" in text
-
-
-# SESSION
-
-RC = """rc session
-v1 a 0 1
-r1 a b 1k
-c1 b 0 1p
-.end
-"""
-
-
-@pytest.fixture
-def ngspice():
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-
-
-def test_session_takes_batches_in_turn(tmp_path, ngspice):
-    session = simulation.Session(tmp_path, "rc", RC)
-    try:
-        first = session.run(["tran 10p 5n", "meas tran vb find v(b) at=5n"])
-        session.send(["alter v1 dc = 2", "tran 10p 5n", "meas tran vb find v(b) at=5n"])
-        second = session.receive()
-    finally:
-        session.close()
-    assert any(line.split()[:2] == ["vb", "="] and float(line.split()[2]) == pytest.approx(1, rel=1e-3)
-               for line in first)
-    assert any(line.split()[:2] == ["vb", "="] and float(line.split()[2]) == pytest.approx(2, rel=1e-3)
-               for line in second)
-    assert (tmp_path / "rc.log").read_text().count("plevane_batch_done") >= 3
-
-
-def test_session_fails_when_ngspice_leaves_or_errs(tmp_path, ngspice):
-    session = simulation.Session(tmp_path, "rc", RC)
-    try:
-        with pytest.raises(SimulationError):
-            session.run(["tran 10p 5n", "alter vnothere dc = 1"])
-        with pytest.raises(SimulationError):
-            session.run(["quit"])
-    finally:
-        session.kill()
