@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/plevane.toml
 
-.PHONY: build test test-logic test-python loop dco-benches phases-ab loop-scaffold signoff synth crossings fine-sweep clean
+.PHONY: build test test-logic test-python loop phases-ab loop-scaffold signoff synth crossings fine-sweep clean
 
 # BUILD
 build:
@@ -21,16 +21,6 @@ test-python:
 # hours on one core. doc/loop_tt.rst holds its record; CI runs the two-run form instead (doc/loop.rst).
 loop:
 	signoff sim benches/long.toml loop_whole --corner tt --out build/loop
-
-# DCO BENCHES
-# The dco bench at the three corners, one run at a time. doc/dco_benches.rst holds its record. The fine and
-# phases benches run in CI.
-DCO_RUNS := dco:0
-dco-benches:
-	rm -rf build/dco_benches
-	for run in $(DCO_RUNS); do for corner in tt ss ff; do \
-	  signoff sim benches/long.toml $${run%%:*} --corner $$corner --samples $${run##*:} \
-	    --out build/dco_benches/$${run%%:*}_$$corner || exit 1; done; done
 
 # PHASES A/B
 # The phases bench's first two mismatch samples at each corner, each code run again at 200 steps a DCO
