@@ -5,8 +5,7 @@ Every figure here comes from the schematic (``cells/*.sp`` of this revision, wit
 run through ``signoff sim`` on the 8-core machine while other simulations kept it loaded (load average 10
 to 14). CPU is the bench's own total of ngspice's CPU time, from the line ``CPU of the simulations`` in
 its log. The methods are in ``doc/notes/bench_methods.rst`` and the run time in
-``doc/notes/bench_run_time.rst``. The dco bench is defined in ``benches/long.toml`` and runs from
-``make dco-benches``, because it runs over CI's budget. The fine and phases benches run in CI from
+``doc/notes/bench_run_time.rst``. The dco, fine and phases benches run in CI from
 ``signoff/plevane.toml`` (sections "Runs in CI form"), and their runs in the other sections were made
 with their earlier methods, while they stood in ``benches/long.toml``. A run named "no mismatch" used
 ``--samples 0``, which leaves the mismatch rows out of signoff's verdict, so its verdicts below are
@@ -15,8 +14,66 @@ ours, against the specification's limits.
 Runs in CI form
 ---------------
 
+dco
+~~~
+
+The dco bench as CI runs it, from ``signoff/plevane.toml``, in one ngspice session with the PHY's strobe
+drivers as gate equivalents, every ring node and ``div_tspc2``'s output held through the operating point,
+and runs 2 % or less apart in current taken as one point of the law (``doc/notes/bench_methods.rst``).
+Commands: ``signoff sim -j 1 signoff/plevane.toml dco --corner C``, one corner at a time, beside one phases
+run of ours and one to four simulations of other work (load average 1.4 to 6.5 on 8 cores). Runs counts
+the whole-cycle runs and the anchors, and CPU is the bench's ``CPU of the simulations`` in minutes.
+
+======  ===========  ===========  ===========  ==========  ==================  ===========  =====
+corner  f_bottom     f_top        overlap_min  table_err   least pair          runs         CPU
+======  ===========  ===========  ===========  ==========  ==================  ===========  =====
+tt      454.24 MHz   1269.74 MHz  4.494 %      0.039 %     12 and 13           12 and 2     11.00
+ss      438.87 MHz   1039.16 MHz  3.291 %      0.037 %     47 and 48           12 and 2     12.18
+ff      527.65 MHz   1630.76 MHz  4.335 %      0.209 %     4 and 5             6 and 2      8.79
+======  ===========  ===========  ===========  ==========  ==================  ===========  =====
+
+signoff met dco_bottom, dco_top and band_overlap at every corner. Every figure comes from direct runs of
+its codes. At tt the deciding pairs were 12-13 to 15-16 and 37-38, whose ranked overlaps lie within
+0.026 points of each other (4.514 to 4.540 %). At ss they were 15-16, 46-47 and 47-48, and at ff 4-5 and
+23-24. Of the CPU, the DC deck took 0.57, 0.86 and 2.02 minutes at tt, ss and ff, and reading the ring
+deck 0.27 to 0.39. An operating point took 1.7 to 7.4 s at every corner.
+
 phases
 ~~~~~~
+
+The runs below are of the present start, in which each run starts as a load leaves the DCO
+(``doc/notes/bench_methods.rst``). Commands: ``signoff sim -j 2 signoff/plevane.toml phases --corner tt
+--samples 2`` and ``signoff sim -j 1 signoff/plevane.toml phases --corner C --samples 2`` at ss and ff,
+which also run the row duty_low_cold at -40 C. The load average was 1.4 to 6.6 on 8 cores.
+
+==========  ======  ===========  ==========  ==========  ==========  ===========  ==========  =====
+corner      sample  spacing_err  duty_min    duty_max    f_mhz       code         law         CPU
+==========  ======  ===========  ==========  ==========  ==========  ===========  ==========  =====
+tt          1       2.800 ps     49.408 %    49.842 %    801.34      38, F 132    799.65      3.19
+tt          2       3.589 ps     49.331 %    49.966 %    802.53      36, F 132    800.63      2.98
+tt -40 C    1       2.776 ps     48.956 %    49.380 %    802.14      37, F 124    799.58      2.75
+tt -40 C    2       3.441 ps     48.901 %    49.512 %    802.13      34, F 140    799.64      2.76
+ss          1       3.492 ps     50.056 %    50.544 %    800.78      48, F 132    799.68      1.67
+ss          2       4.222 ps     49.901 %    50.645 %    801.04      46, F 132    799.64      1.89
+ss -40 C    1       3.573 ps     48.315 %    48.797 %    801.83      52, F 140    799.71      2.05
+ss -40 C    2       3.593 ps     48.212 %    48.870 %    802.90      49, F 132    799.97      1.59
+ff          1       1.801 ps     49.599 %    50.091 %    802.47      25, F 116    800.59      2.99
+ff          2       3.238 ps     49.592 %    50.176 %    801.24      23, F 108    799.50      2.85
+ff -40 C    1       1.801 ps     49.599 %    50.091 %    802.47      25, F 116    800.59      2.84
+ff -40 C    2       3.238 ps     49.592 %    50.176 %    801.24      23, F 108    799.50      2.70
+==========  ======  ===========  ==========  ==========  ==========  ===========  ==========  =====
+
+signoff met phase_spacing, duty_low, duty_high and duty_low_cold in every run. The ff corner already
+stands at -40 C, so its cold rows repeat it. A run took 1.6 to 3.2 CPU-minutes. Without mismatch at tt
+(``--samples 0``) the new start moved the chosen code (35, F 148) from 800.62 to 801.91 MHz, the spacing
+error from 0.225 to 0.227 ps and the duty cycles from 49.641 to 49.665 % to 49.642 to 49.664 %. The
+earlier figure comes from a run of the bench before the change on the same cells.
+
+Runs of the earlier start
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These runs were made before the phases runs started as a load leaves the DCO, with the window flops in
+whatever state the operating point left them.
 
 The phases bench as CI runs it, from ``signoff/plevane.toml`` on this revision's cells (schematic, with
 estimated wire loads), one ngspice session a run (``doc/notes/bench_methods.rst``). The machine was
@@ -73,7 +130,33 @@ last in both decks, so every other device draws the same mismatch sample. The st
 gap the same against the real drivers. Spacing and duty_min are given as 100 steps / 200 steps / real
 drivers.
 
-======  ======  ===========  =======================  ==========================  ================  =========
+======  ======  ===========  =======================  ==========================  ================  ================
+corner  sample  code         spacing_err (ps)         duty_min (%)                step gap          PHY load gap
+======  ======  ===========  =======================  ==========================  ================  ================
+tt      1       38, F 148    2.792 / 2.832 / 2.796    49.425 / 49.435 / 49.431    0.039 ps, 0.011   0.004 ps, 0.007
+tt      2       36, F 140    3.576 / 3.621 / 3.615    49.353 / 49.360 / 49.358    0.044 ps, 0.013   0.038 ps, 0.008
+ss      1       49, F 108    3.481 / 3.498 / 3.473    50.069 / 50.076 / 50.068    0.017 ps, 0.012   0.009 ps, 0.004
+ss      2       47, F 108    4.212 / 4.214 / 4.209    49.914 / 49.923 / 49.913    0.002 ps, 0.011   0.003 ps, 0.003
+ff      1       25, F 124    1.867 / 1.822 / 1.886    49.621 / 49.644 / 49.633    0.045 ps, 0.022   0.019 ps, 0.011
+ff      2       23, F 124    3.212 / 3.245 / 3.214    49.615 / 49.630 / 49.623    0.033 ps, 0.020   0.002 ps, 0.012
+======  ======  ===========  =======================  ==========================  ================  ================
+
+The duty gaps are in points. The 100-step runs are the CI runs' samples 1 and 2, figure for figure.
+
+- The step moves spacing_err by at most 0.045 ps and a duty cycle by at most 0.022 points, against a
+  limit of 10 ps and a margin of 1.3 points or more on either duty row at these corners (0.2 at ss and
+  -40 C, where no A/B run was made). 200 steps read the ring 0.04 to 0.07 % faster, as the anchors'
+  coarser steps read it slower.
+- The gate equivalents move spacing_err by at most 0.038 ps and a duty cycle by at most 0.012 points
+  against the real drivers, and the frequency by 0.006 to 0.014 %. Without mismatch at tt the PHY
+  load's gap was 0.040 ps and 0.010 points and the step's 0.044 ps and 0.013 points (``signoff sim -j 1
+  benches/long.toml phases_ab --corner tt --samples 0``, 7.4 CPU-minutes), so the gap is not the real
+  drivers' own mismatch. The real pin takes more of its charge where its first inverter switches.
+- The divider cycle with the real drivers took 1.72 to 2.54 CPU-minutes against 1.32 to 2.00 with the
+  gate equivalents, and reading the deck 0.45 to 0.56 against 0.35 to 0.43. At 200 steps it took 2.54
+  to 3.04. A run of ``phases_ab`` took 7.0 to 8.9 CPU-minutes a sample, two ngspice runs at a time at
+  its end, and 10.4 to 11.6 minutes of wall time a corner.
+
 Runs of this revision
 ---------------------
 

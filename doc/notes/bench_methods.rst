@@ -54,13 +54,18 @@ the deck is read and expanded once and the bench chooses each round from the run
 
 - The DC deck gives the currents of every band at F = 0 and F = 255, as above.
 - Each run starts as a load leaves the DCO. The divider's counter starts in its last state under ``.ic``,
-  and B-sources hold the stage supplies and the four window flops while the operating point is solved,
-  then let go after the first step (``bench_dco_run_start.rst``). The session alters the held levels, the
-  band code and the fine word from run to run.
+  and B-sources hold the stage supplies and the slaves of the four window flops while the operating point
+  is solved, then let go after the first step (``bench_dco_run_start.rst``, ``benches/ring_start.py``).
+  The session alters the held levels, the band code and the fine word from run to run. The phases bench
+  starts its runs the same way.
+- The PHY's strobe drivers are gate equivalents, and every ring node and ``div_tspc2``'s output are held
+  through the operating point, which starts with gmin stepping, as in the phases bench
+  (``bench_phases_operating_point.rst``).
 - The first round runs the ends, band 0 at F = 0 and band 127 at F = 255, over one divider cycle each.
   Two law anchors follow at the bands at F = 0 that the power law through the ends puts nearest 600 and
   800 MHz. An anchor averages six DCO cycles and only places the law f(I), a monotone cubic in log-log
-  through every run.
+  through every run. Runs 2 % or less apart in current count as one point at their mean, because a cubic
+  through two runs 0.4 % apart bent the spans beside them by up to 0.37 % (tt).
 - A pair is bands b and b + 1 that both meet 600 to 800 MHz, and its overlap is
   f(b, 255)/f(b + 1, 0) - 1. Pairs are ranked by their DC ratio I(b, 255)/I(b + 1, 0), taken to the
   exponent of f against I at the pair's current. Each run pair gives that exponent directly, and the
@@ -124,9 +129,10 @@ expands the deck once and takes its runs one at a time, so that each run can be 
 phases
 ------
 
-The phases bench runs everything in one ngspice session in pipe mode (``simulation.Session``), which
-reads and expands the netlist once and takes its control lines run by run, so the bench can choose the
-code from the anchor's waveform without a second session.
+The phases bench runs everything in one ngspice session in pipe mode (``PipeSession`` in
+``benches/pipe_session.py``, as the dco bench), which reads and expands the netlist once and takes its
+control lines run by run, so the bench can choose the code from the anchor's waveform without a second
+session.
 
 - The PHY's strobe drivers are ``phy_load``, their input as gate capacitors of the same charge
   (``benches/phy_load.sp``), placed after the divider with the code drivers behind them. The

@@ -176,9 +176,38 @@ What each change did:
   estimated wires are not.
 
 So the bench costs 13.6, 17.9 and 25.1 CPU-minutes at tt, ss and ff, two to four times its budget of 7
-(the previous bench 17.8, 18.0 and 24.2, at a load of 10 to 14), and it stays in ``benches/long.toml``. The PHY loads as gate equivalents (320 of the deck's 1,700 transistors) and the
-estimated wires at ff are not in these runs.
-=======
+(the previous bench 17.8, 18.0 and 24.2, at a load of 10 to 14). The PHY loads as gate equivalents
+(320 of the deck's 1,700 transistors) and the estimated wires at ff are not in these runs.
+
+The dco bench in CI form
+------------------------
+
+The dco bench moved into ``signoff/plevane.toml``. On the cells with estimated wires it now takes 11.00,
+12.18 and 8.79 CPU-minutes at tt, ss and ff against 13.6, 17.9 and 25.1 in the section above, still over
+its budget of 7 at tt and ss (``doc/dco_benches.rst``, "Runs in CI form"). The machine carried one other
+run of ours and one to four of other work. The changes, all in one step, so their shares come from the
+bench's own lines of each run:
+
+- The PHY's strobe drivers are gate equivalents, as in the phases bench. A whole-cycle run of some 952
+  points at tt took 31 to 38 s of transient, and reading the deck 0.27 to 0.39 CPU-minutes. We made no
+  run of this form with the real drivers, so this change's own share was not measured.
+- Every ring node and ``div_tspc2``'s output are held through the operating point, which starts with gmin
+  stepping (``noopiter``). At ff an operating point took 3.6 to 7.4 s, where before they went to source
+  stepping and a run cost 2.1 to 4.1 CPU-minutes. A run at ff now costs 0.74 to 1.24.
+- Only the slave of each window flop is held at the start. Held at the master as well, every operating
+  point at ff went through source stepping, some 190 s against 11 s.
+- Runs 2 % or less apart in current are one point of the law, at their mean in log-log. The table's
+  frequency error read 0.039 and 0.037 % at tt and ss. Its effect on the count of runs was not measured
+  apart from the other changes.
+
+What stands between the bench and 7 CPU-minutes at tt and ss is the count of runs that the rule of the
+deciding codes asks for. Near 600 MHz at tt the ranked overlap changes by only 0.01 to 0.02 points a
+band, so four pairs (12-13 to 15-16) lie within the table's overlap error of 0.026 points and each runs,
+12 whole-cycle runs of 0.55 to 0.65 CPU-minutes in all. At ss three pairs ran, with the highest pair near
+800 MHz. At ff two pairs sufficed and the bench took 6 runs. Of the rest, the DC deck takes 0.57 to 0.86
+CPU-minutes at tt and ss and 2.02 at ff, and the two anchors 0.62 to 0.88. A smaller overlap error would
+need run-to-run scatter under 0.01 % of frequency, which means longer settling and longer runs.
+
 The fine bench in CI form
 -------------------------
 
