@@ -73,10 +73,8 @@ Runs of the earlier start
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 These runs were made before the phases runs started as a load leaves the DCO, with the window flops in
-whatever state the operating point left them.
-
-The phases bench as CI runs it, from ``signoff/plevane.toml`` on this revision's cells (schematic, with
-estimated wire loads), one ngspice session a run (``doc/notes/bench_methods.rst``). The machine was
+whatever state the operating point left them, from ``signoff/plevane.toml`` on the same cells
+(schematic, with estimated wire loads), one ngspice session a run (``doc/notes/bench_methods.rst``). The machine was
 loaded by four to ten other simulations (load average 4.7 to 10.6 on 8 cores). ``signoff sim`` takes
 ``--samples 0`` or 2 and more, not 1, so each corner ran its first two samples:
 ``signoff sim -j 2 signoff/plevane.toml phases --corner C --samples 2``, then ``--samples 5`` at tt and
