@@ -27,7 +27,7 @@ the whole-cycle runs and the anchors, and CPU is the bench's ``CPU of the simula
 ======  ===========  ===========  ===========  ==========  ==================  ===========  =====
 corner  f_bottom     f_top        overlap_min  table_err   least pair          runs         CPU
 ======  ===========  ===========  ===========  ==========  ==================  ===========  =====
-tt      454.24 MHz   1269.74 MHz  4.494 %      0.039 %     12 and 13           12 and 2     11.00
+tt      454.24 MHz   1269.74 MHz  4.494 %      0.039 %     12 and 13           14 and 2     11.00
 ss      438.87 MHz   1039.16 MHz  3.291 %      0.037 %     47 and 48           12 and 2     12.18
 ff      527.65 MHz   1630.76 MHz  4.335 %      0.209 %     4 and 5             6 and 2      8.79
 ======  ===========  ===========  ===========  ==========  ==================  ===========  =====

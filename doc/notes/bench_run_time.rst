@@ -203,7 +203,7 @@ bench's own lines of each run:
 What stands between the bench and 7 CPU-minutes at tt and ss is the count of runs that the rule of the
 deciding codes asks for. Near 600 MHz at tt the ranked overlap changes by only 0.01 to 0.02 points a
 band, so four pairs (12-13 to 15-16) lie within the table's overlap error of 0.026 points and each runs,
-12 whole-cycle runs of 0.55 to 0.65 CPU-minutes in all. At ss three pairs ran, with the highest pair near
+12 pair runs of 0.55 to 0.65 CPU-minutes each. At ss three pairs ran, with the highest pair near
 800 MHz. At ff two pairs sufficed and the bench took 6 runs. Of the rest, the DC deck takes 0.57 to 0.86
 CPU-minutes at tt and ss and 2.02 at ff, and the two anchors 0.62 to 0.88. A smaller overlap error would
 need run-to-run scatter under 0.01 % of frequency, which means longer settling and longer runs.
