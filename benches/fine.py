@@ -1,26 +1,29 @@
-import math
-import subprocess
 import sys
-import threading
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import code_search  # noqa: E402
 import dco_cells  # noqa: E402
 import dco_deck  # noqa: E402
 import dco_figures as figures  # noqa: E402
 import dco_waves  # noqa: E402
 import measure  # noqa: E402
+import ring_start  # noqa: E402
 import ring_supplies  # noqa: E402
 import simulation  # noqa: E402
+from pipe_session import PipeSession  # noqa: E402
 from simulation import SimulationError  # noqa: E402
+from netlist import instance_model, subckt_body  # noqa: E402
+from stimulus import clock  # noqa: E402
 
 N = 16
 TARGET = 800e6
 STEPS = 50
-SETTLE_CYCLES = code_search.SETTLE_CYCLES
+
+# Runs start as a load leaves the DCO and are measured over one divider cycle from the third rise of p0
+# (doc/notes/bench_dco_run_start.rst).
+SETTLE_CYCLES = 2
 
 # The DAC current by its ratios, I(b, F) = STEP (OFFSET + b)(1 + UNIT s(F)) with s(F) the units and the
 # windowed cells' share at N = 16, fitted to the DC deck of code_search at tt (without mismatch and two
@@ -41,8 +44,6 @@ SHIFT_PRIOR = {"ss": (5.38e-4, 0.129, 0.149), "ff": (3.94e-4, 0.199, 0.206)}
 PROBE_SETTLE = 2
 PROBE_PERIODS = 2
 PROBES = 4
-# A run may wait up to a divider cycle for its first load, then a whole cycle more.
-MAX_RISES = 3 * N + SETTLE_CYCLES + 1
 
 # CHARGE RUN
 # The divider runs at 800 MHz from a 50 ohm source with 100 ps edges, p0 through two kit clock buffers
@@ -61,145 +62,7 @@ SETS_16 = [(m, 8, 8) for m in range(0, 16, 2)]
 SETS_12_14 = [(3, 4, 6), (5, 6, 7), (7, 10, 6), (9, 4, 7), (11, 6, 6)]
 
 
-# SMOOTH CLOCK
-# The form of the clock writer of benches/stimulus.py, which is not on this branch yet.
-
-EDGE_LOW, EDGE_HIGH = 0.1, 0.9
-
-
-def clock_gain(frequency, edge):
-    """Gain k of v = (1 + tanh(k sin(wt)) / tanh(k)) / 2 whose 10-90 % edge lasts edge."""
-    if not (frequency > 0 and edge > 0 and math.isfinite(frequency) and math.isfinite(edge)):
-        raise ValueError(f"frequency {frequency} and edge {edge} must be positive and finite")
-    target = math.sin(math.pi * frequency * edge) if frequency * edge < 0.5 else 1.0
-    swing = EDGE_HIGH - EDGE_LOW
-    if target >= swing:
-        raise ValueError(f"an edge of {edge:.3e} s is too slow for a clock of {frequency:.3e} Hz")
-
-    def sine_at_edge(k):
-        return math.atanh(swing * math.tanh(k)) / k
-
-    low, high = 1e-6, 1e4
-    if sine_at_edge(high) > target:
-        raise ValueError(f"an edge of {edge:.3e} s is too fast for a clock of {frequency:.3e} Hz")
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        if sine_at_edge(middle) > target:
-            low = middle
-        else:
-            high = middle
-    return math.sqrt(low * high)
-
-
-def clock(name, node, period, rise, edge, level="{vdd}"):
-    """B-source line of a 50 % clock from 0 to level that first crosses level/2 rising at rise.
-
-    The source holds low until a quarter period before that edge, where the sine is at its minimum, so it
-    starts without a kink. A B-source sets no breakpoints, unlike the corners of PULSE and PWL."""
-    if not name.lower().startswith("b") or len(name.split()) != 1:
-        raise ValueError(f"{name!r} is not the name of a B-source")
-    if not (period > 0 and math.isfinite(period)):
-        raise ValueError(f"period {period} must be positive and finite")
-    start = rise - period / 4
-    if not (start >= 0 and math.isfinite(rise)):
-        raise ValueError(f"the first rising edge at {rise} s comes before a quarter period")
-    gain = clock_gain(1 / period, edge)
-    omega = 2 * math.pi / period
-    return (f"{name} {node} 0 v={level}/2*(1+tanh({gain:.9g}*sin({omega:.9e}*max(time-{start:.9e},0)"
-            f"-{math.pi / 2:.9f}))/{math.tanh(gain):.9f})")
-
-
-# NGSPICE IN PIPE MODE
-
-class Session:
-    """One ngspice process in pipe mode, which reads and expands its deck once and then takes commands
-    batch by batch, so that a bench can choose its next run from the waveforms of the last.
-
-    Everything ngspice prints goes to NAME.log. A batch that prints an error line, or an end of the
-    process before the batch is done, fails the session and ends its process.
-    """
-
-    def __init__(self, folder, name, text):
-        self.folder, self.name = folder, name
-        self.deck = folder / f"{name}.sp"
-        self.deck.write_text(text.replace("{name}", name))
-        self.log = open(folder / f"{name}.log", "w")
-        self.batches = 0
-        self.job = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=folder, stdin=subprocess.PIPE,
-                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.run(["set noaskquit"])
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, kind, value, trace):
-        if kind is not None:
-            self.abort()
-        elif self.job.poll() is None:
-            self.close()
-
-    def run(self, commands):
-        """Sends commands, waits until ngspice has done them all, and returns what it printed."""
-        self.batches += 1
-        marker = f"end of batch {self.batches} of {self.name}"
-        # Written from a thread, because ngspice stops reading while its output waits to be read.
-        text = "\n".join(list(commands) + [f"echo {marker}", ""])
-        writer = threading.Thread(target=self._write, args=(text,), daemon=True)
-        writer.start()
-        lines = []
-        done = False
-        for line in self.job.stdout:
-            self.log.write(line)
-            if line.strip() == marker:
-                done = True
-                break
-            lines.append(line)
-        writer.join()
-        self.log.flush()
-        if not done:
-            self.abort()
-            raise SimulationError(f"ngspice stopped in session {self.deck}: {lines[-3:]}")
-        try:
-            simulation.check_log("".join(lines), 0, self.deck)
-            unknown = [line.strip() for line in lines if "no such command" in line]
-            if unknown:
-                raise SimulationError(f"ngspice failed on {self.deck}: {unknown[:3]}")
-        except SimulationError:
-            self.abort()
-            raise
-        return lines
-
-    def _write(self, text):
-        try:
-            self.job.stdin.write(text)
-            self.job.stdin.flush()
-        except (BrokenPipeError, OSError):
-            pass
-
-    def read(self, run):
-        path = self.folder / f"{run}.raw"
-        if not path.exists():
-            raise SimulationError(f"ngspice wrote no waveform for run {run} of {self.deck}")
-        return measure.read_raw(path)
-
-    def close(self):
-        self.run(["rusage all"])
-        self._write("quit\n")
-        rest = self.job.stdout.read()
-        self.log.write(rest)
-        self.job.wait()
-        self.log.close()
-        simulation.check_log(rest, self.job.returncode, self.deck)
-
-    def abort(self):
-        if self.job.poll() is None:
-            self.job.kill()
-        self.job.wait()
-        if not self.log.closed:
-            self.log.close()
-
-
-# RING
+# RING SESSION
 
 def ring_drivers(vdd):
     """Code sources of the ring session, each through a kit buffer: one for each band bit, one for the
@@ -231,28 +94,56 @@ def ring_levels(band, fine, vdd):
     return lines + [f"alter vfine_word dc = {vdd if fine else 0}"]
 
 
-def ring_deck(env, cores, start):
-    """The DCO with its loads and divider, with code sources that the session alters before each run."""
+def start_holds(supplies, fine_text):
+    """B-sources that hold a run's start while its operating point is solved: the stage supplies at the
+    levels of vstart_p and vstart_n, and each window flop's master and slave as a load leaves them, on
+    where vwin_ROLE is high. vstart_hold switches them all."""
+    lines = ["vstart_hold start_hold 0 1", "vstart_p start_p 0 0", "vstart_n start_n 0 0"]
+    for index, (vp, vn) in enumerate(supplies):
+        lines.append(ring_start.hold_line(f"start_p{index}", vp, "v(start_p)", "start_hold"))
+        lines.append(ring_start.hold_line(f"start_n{index}", vn, "v(start_n)", "start_hold"))
+    for role, nodes in ring_start.window_flop_nodes(fine_text).items():
+        lines += [f"vwin_{role} win_{role} 0 0", f"bcomplement_{role} win_{role}_b 0 v = {{vdd}} - v(win_{role})"]
+        for name, node, target in zip(("a", "ab", "b", "bb"), nodes, ("", "_b", "_b", "")):
+            lines.append(ring_start.hold_line(f"win_{role}_{name}", node, f"v(win_{role}{target})", "start_hold"))
+    return lines
+
+
+def held_nodes(vdd):
+    """Node levels under .ic: fb high, so that the latches take the codes, every ring node with an edge
+    entering stage 3, div_tspc2's output, which floats while p0 is low, and the divider's counter in its
+    last state, so that the start is a load (doc/notes/bench_phases_operating_point.rst)."""
+    levels = {"v(fb)": vdd, "v(xdiv2.q)": 0}
+    levels.update({f"v(r{i})": 0 if i < 4 else vdd for i in range(8)})
+    counter = ring_start.counter_start(dco_cells.read_cell("div_mod68"), N)
+    levels.update({f"v({node})": vdd * level for node, level in counter.items()})
+    return levels
+
+
+def ring_deck(env, cores, supplies):
+    """The DCO with its loads and divider, the PHY's strobe drivers as gate equivalents, code sources
+    that the session alters before each run, and the holds of each run's start."""
     vdd = env["vdd"]
     drivers, nets = ring_drivers(vdd)
-    initial = {"v(fb)": vdd, "v(r0)": 0, "v(r4)": vdd}
-    initial.update(start)
+    holds = start_holds(supplies, dco_cells.read_cell("dco_fine_dac"))
     lines = dco_deck.header_lines(env, "plevane DCO at F = 0 and 255, runs chosen one by one", cores["plain"])
     lines += [
+        f".include {dco_deck.PHY_EQUIVALENT}",
         f".include {env['folder'] / 'phase_dummies.sp'}",
-        f".options method=trap klu {dco_deck.TOLERANCES}",
+        # Every operating point starts with gmin stepping, which at -40 C finishes where Newton's method
+        # alone fails on nodes that only leakage holds.
+        f".options method=trap klu noopiter {dco_deck.TOLERANCES}",
         f"vdd vdd 0 {vdd}",
         f"xbias vdd 0 {nets['bias_en']} nbias ready bias_bmult",
         *dco_deck.core_instance(cores, nets, "plain"),
-        *dco_deck.phase_lines(),
+        *dco_deck.phase_lines(phy=False),
         *dco_deck.divider_lines(nets),
+        *dco_deck.phy_lines("equivalent"),
+        *[line.replace("{vdd}", f"{vdd}") for line in holds],
         # Mismatch is drawn device by device in the order of the deck, so the buffers come last, as in the
         # other ring decks.
         *drivers,
-        ".ic " + " ".join(f"{node}={value:.6g}" for node, value in initial.items()),
-        ".control",
-        "set num_threads=1",
-        ".endc",
+        ".ic " + " ".join(f"{node}={value:.6g}" for node, value in held_nodes(vdd).items()),
         ".end",
         "",
     ]
@@ -273,27 +164,6 @@ def edges_needed(periods, settle=SETTLE_CYCLES):
     return 1 + settle + periods
 
 
-def cycle_start(wave, vdd, settle, period):
-    """Start of the first divider cycle that a run may measure, or None if the run has not reached it:
-    the first rise of p0 that comes settle periods after its first rise and after the first load, where
-    fb falls into state 0.
-
-    Before the first load the window flops hold what the operating point left them, which is no state
-    of the running divider. At tt a run at F = 0 kept its PWM window on for 8.8 of its first 16 DCO
-    cycles, and F = 2 had every window off until the load at 19 ns."""
-    t = wave["time"]
-    edges = measure.edges(t, wave["v(p0)"], vdd / 2)
-    loads = dco_waves.load_edges(wave, vdd, period)
-    if edges.size <= settle or loads.size == 0:
-        return None
-    falls = measure.edges(t, wave["v(fb)"], vdd / 2, rising=False)
-    falls = falls[falls > loads[0]]
-    if falls.size == 0:
-        return None
-    later = edges[edges >= max(edges[settle], falls[0])]
-    return float(later[0]) if later.size else None
-
-
 def settled_after(wave, vdd, settle):
     """Time of the rise of p0 that ends the first settle periods, counted from its first rise, so that a
     run whose ring leaves the operating point late still waits its periods."""
@@ -303,103 +173,136 @@ def settled_after(wave, vdd, settle):
     return edges[settle]
 
 
+def one_load(wave, vdd, window):
+    """Fails unless the divider loads exactly once inside the window, as a running divider does in
+    any N DCO cycles."""
+    period = (window[1] - window[0]) / N
+    loads = dco_waves.load_edges(wave, vdd, period)
+    inside = loads[(loads >= window[0]) & (loads < window[1])]
+    if inside.size != 1:
+        raise SimulationError(f"the divider loaded {inside.size} times in the cycle from "
+                              f"{window[0] * 1e9:.2f} ns, not once")
+
+
+def window_levels(fine, vdd):
+    """alter lines that set each window flop's hold on where the fine word's count at N = 16 is not 0."""
+    counts = window_counts(dco_deck.fine_codes(fine, N)[1:])
+    return [f"alter vwin_{role} dc = {vdd if counts[role] else 0}" for role in ("pwm", "trima", "trimb", "quarter")]
+
+
+def supply_levels(shift, vdd):
+    """alter lines that start the stage supplies at START_SHARE of a running shift (dp, dn)."""
+    dp, dn = shift
+    return [f"alter vstart_p dc = {vdd - ring_supplies.START_SHARE * dp:.6g}",
+            f"alter vstart_n dc = {ring_supplies.START_SHARE * dn:.6g}"]
+
+
+def checked(output, deck):
+    """ngspice names a command that it does not know on one line and goes on, so such a line fails."""
+    unknown = [line.strip() for line in output.splitlines() if "no such command" in line]
+    if unknown:
+        raise SimulationError(f"ngspice failed on {deck}: {unknown[:3]}")
+    return output
+
+
 class RingSession:
-    """Runs of the DCO at F = 0 and 255 in one ngspice session, each from its own operating point with
-    the stage supplies started near their running state. A run pauses after a given count of rises of
-    p0 and may be resumed."""
+    """Runs of the DCO at F = 0 and 255 in one ngspice session. Each run starts from its own operating
+    point as a load leaves the DCO, with the stage supplies near their running state, pauses after a
+    given count of rises of p0 and may be resumed."""
 
     def __init__(self, env, cores, model, shift, current):
         self.model, self.shift = model, shift
         self.vdd = env["vdd"]
+        self.folder = env["folder"]
         self.supplies = ring_supplies.stage_supplies(dco_cells.read_cell("dco_core"),
                                                      dco_cells.read_cell("dco_ring"))
-        self.start = shift(current)
-        start = ring_supplies.supply_start(self.supplies, self.start, self.vdd)
-        self.session = Session(env["folder"], "ring", ring_deck(env, cores, start))
+        self.session = PipeSession(self.folder, "ring", ring_deck(env, cores, self.supplies))
+        self.run_lines(["set num_threads=1"])
         self.rises = 0
         self.shifts = {}
+        self.starts = {}
         self.probed = None
 
     def __enter__(self):
         return self
 
     def __exit__(self, kind, value, trace):
-        self.session.__exit__(kind, value, trace)
+        return self.session.__exit__(kind, value, trace)
+
+    def run_lines(self, lines):
+        return checked(self.session.run(lines), self.session.deck)
+
+    def read(self, name):
+        path = self.folder / f"{name}.raw"
+        if not path.exists():
+            raise SimulationError(f"ngspice wrote no waveform for run {name} of {self.session.deck}")
+        return measure.read_raw(path)
 
     def begin(self, name, band, fine, guess, edges, limit):
         """Starts a run of at most limit rises of p0 and pauses it after edges, writing NAME.raw."""
         step = f"{1 / (STEPS * guess):.4g}"
         half = self.vdd / 2
+        start = self.shift(self.model(band, fine))
+        self.starts[(band, fine)] = start
         saves = ["v(p0)", "v(fb)"] + ring_supplies.supply_saves(self.supplies)
         # A stop on a node before the run starts makes ngspice keep every vector, so the first stop is on
-        # time alone.
-        lines = ring_levels(band, fine, self.vdd) + [
-            "destroy all", "delete all", "save " + " ".join(saves),
-            "stop when time > 1e-12", f"tran {step} {1.5 * limit / guess:.4e} 0 {step}"]
+        # time alone. The holds let go after the first step.
+        lines = ring_levels(band, fine, self.vdd) + window_levels(fine, self.vdd) + supply_levels(start, self.vdd)
+        lines += ["alter vstart_hold dc = 1", "destroy all", "delete all", "save " + " ".join(saves),
+                  "stop when time > 1e-12", f"tran {step} {1.5 * limit / guess:.4e} 0 {step}",
+                  "alter vstart_hold dc = 0"]
         self.rises = edges
-        (self.session.folder / f"{name}.raw").unlink(missing_ok=True)
+        (self.folder / f"{name}.raw").unlink(missing_ok=True)
         self.probed = None
-        self.session.run(lines + p0_rises(edges, half) + [f"write {name}.raw"])
-        return self.session.read(name)
+        self.run_lines(lines + p0_rises(edges, half) + [f"write {name}.raw"])
+        return self.read(name)
 
     def extend(self, name, edges):
         """Resumes the paused run until edges rises of p0 in all, and writes NAME.raw."""
         lines = p0_rises(max(edges - self.rises, 0), self.vdd / 2)
         self.rises = max(edges, self.rises)
-        (self.session.folder / f"{name}.raw").unlink(missing_ok=True)
-        self.session.run(lines + [f"write {name}.raw"])
-        return self.session.read(name)
+        (self.folder / f"{name}.raw").unlink(missing_ok=True)
+        self.run_lines(lines + [f"write {name}.raw"])
+        return self.read(name)
 
-    def finish(self, name, wave, guess):
-        """Resumes the paused run until it holds a whole divider cycle from cycle_start, and returns that
-        cycle's start and the run's waveform."""
-        for _ in range(2 * N):
-            start = cycle_start(wave, self.vdd, SETTLE_CYCLES, 1 / guess)
-            edges = measure.edges(wave["time"], wave["v(p0)"], self.vdd / 2)
-            if start is not None:
-                needed = int(np.searchsorted(edges, start)) + N + 1
-                if edges.size >= needed:
-                    return start, wave
-            else:
-                needed = self.rises + N // 2
-            if needed > MAX_RISES:
-                break
-            wave = self.extend(name, needed)
-        raise SimulationError(f"run {name} holds no whole divider cycle after its first load in {MAX_RISES} "
-                              "rises of p0")
-
-    def frequency(self, name, wave, band, fine, guess):
-        """Frequency over one whole divider cycle from cycle_start."""
-        start, wave = self.finish(name, wave, guess)
-        frequency, window = dco_waves.whole_cycle_frequency(wave, self.vdd, start, 1)
+    def frequency(self, name, wave, band, fine):
+        """Frequency over the divider cycle from the rise of p0 that ends SETTLE_CYCLES DCO cycles."""
+        frequency, window = dco_waves.whole_cycle_frequency(wave, self.vdd, settled_after(wave, self.vdd,
+                                                                                          SETTLE_CYCLES), 1)
+        one_load(wave, self.vdd, window)
         dp, dn = ring_supplies.running_shift(wave, self.supplies, window, self.vdd)
         self.shift.add(self.model(band, fine), dp, dn)
         self.shifts[(band, fine)] = (dp, dn)
+        started = self.starts[(band, fine)]
         print(f"band {band}, F = {fine}: {frequency / 1e6:.3f} MHz over one divider cycle; stage supplies "
-              f"{dp * 1e3:.1f} and {dn * 1e3:.1f} mV inside the rails, started at {self.start[0] * 1e3:.1f} "
-              f"and {self.start[1] * 1e3:.1f} mV / {ring_supplies.START_SHARE}", file=sys.stderr)
+              f"{dp * 1e3:.1f} and {dn * 1e3:.1f} mV inside the rails, started at {started[0] * 1e3:.1f} "
+              f"and {started[1] * 1e3:.1f} mV / {ring_supplies.START_SHARE}", file=sys.stderr)
         return frequency
 
     def run(self, band, fine, guess):
         name = f"ring_b{band}_f{fine}"
-        wave = self.begin(name, band, fine, guess, edges_needed(N), MAX_RISES)
-        return self.frequency(name, wave, band, fine, guess)
+        wave = self.begin(name, band, fine, guess, edges_needed(N), edges_needed(N) + 2)
+        return self.frequency(name, wave, band, fine)
 
     def probe(self, band, guess):
         """Mean frequency over the first DCO cycles at F = 0, pausing the run there."""
         wave = self.begin(f"probe_b{band}", band, 0, guess, edges_needed(PROBE_PERIODS, PROBE_SETTLE),
-                          MAX_RISES)
+                          edges_needed(N) + 2)
         self.probed = band
         settled = settled_after(wave, self.vdd, PROBE_SETTLE)
         return dco_waves.mean_frequency(wave, self.vdd, settled, PROBE_PERIODS)[0]
 
-    def extend_end(self, band, guess):
+    def extend_end(self, band):
         """The paused probe of band, run on over the whole divider cycle as the end at F = 0."""
         if self.probed != band:
             raise SimulationError(f"the paused run is band {self.probed}, not band {band}")
         self.probed = None
         wave = self.extend(f"ring_b{band}_f0", edges_needed(N))
-        return self.frequency(f"ring_b{band}_f0", wave, band, 0, guess)
+        return self.frequency(f"ring_b{band}_f0", wave, band, 0)
+
+    def cpu_minutes(self):
+        seconds = self.session.cpu_seconds()
+        return float("nan") if seconds is None else seconds / 60
 
 
 def dac_current(band, fine):
@@ -437,17 +340,22 @@ def ring_ends(env, cores, model, shift):
     nearest, the next in the band that the last probe names with the prior's exponent. Two probes of
     neighbouring bands give no exponent, because a band bit's mismatch can double one band's step. The
     probe of the band that its own law names goes on over the whole divider cycle as the end at F = 0.
+    When a probe names a band probed before, the two lie near a tie, and their own probes, each taken to
+    F = 128 with the prior's exponent, choose between them without a further probe.
 
     Once a band's ends have run, the neighbour on the side of the target is probed too (unless it was
     probed already, or the ends' law puts it more than twice as far), and its F = 128 is taken from its
     probe with the ends' exponent. A probe has not settled as far as a whole cycle from its third DCO
-    cycle (0.04 % apart at ss), so the neighbour's probe is scaled by the ratio of the band's end at F = 0
-    to its probe.
+    cycle, so the neighbour's probe is scaled by the ratio of the band's end at F = 0 to its probe.
     If the neighbour lies nearer, its ends are run and its own neighbour is checked in turn.
     """
     f_prior, i_prior, exponent = PRIOR.get(env["name"], PRIOR["tt"])
     band, _ = nearest(power_law([(i_prior, f_prior)], exponent), model)
     probes = {}
+
+    def probe_mid(probed):
+        return probes[probed] * (model(probed, 128) / model(probed, 0)) ** exponent
+
     with RingSession(env, cores, model, shift, model(band, 0)) as ring:
         law = power_law([(i_prior, f_prior)], exponent)
         for _ in range(PROBES):
@@ -458,17 +366,20 @@ def ring_ends(env, cores, model, shift):
                   file=sys.stderr)
             if chosen == band:
                 break
-            band = chosen
-            # a band probed before ends the search, and its end at F = 0 runs afresh
-            if band in probes:
+            if chosen in probes:
+                pair = sorted((band, chosen))
+                band = min(pair, key=lambda each: abs(probe_mid(each) - TARGET))
+                print(f"bands {pair[0]} and {pair[1]} near a tie: {probe_mid(pair[0]) / 1e6:.2f} and "
+                      f"{probe_mid(pair[1]) / 1e6:.2f} MHz at F = 128 from their probes", file=sys.stderr)
                 break
+            band = chosen
         else:
             raise SimulationError(f"{PROBES} probes named {PROBES} different bands")
 
         checked = {band}
         while True:
             if ring.probed == band:
-                f_low = ring.extend_end(band, probes[band])
+                f_low = ring.extend_end(band)
             else:
                 f_low = ring.run(band, 0, probes[band])
             f_high = ring.run(band, 255, f_low * (model(band, 255) / model(band, 0)) ** exponent)
@@ -516,13 +427,13 @@ def set_levels(counts):
 
 
 def schedule_control(sets, vdd, stop_limit, tmax):
-    """Runs to the first load, then changes the counts in the middle of every following divider cycle,
-    so that set s is loaded at the s-th load after the first and acts in the cycle after it."""
+    """Runs to the end of the load state in which the operating point starts, then changes the counts in
+    the middle of every divider cycle, so that set s acts in cycle s, the first being set 0."""
     cycle = N * CLOCK_PERIOD
-    before, after = dco_waves.first_load(vdd)
-    lines = before + [f"tran {tmax} {stop_limit:.4e} 0 {tmax}"] + after
+    lines = [f"stop when time > {dco_waves.RELEASE:.3e}", f"tran {tmax} {stop_limit:.4e} 0 {tmax}",
+             "delete all", f"stop when v(fb) < {vdd / 2}", "resume", "let tstart = time[length(time) - 1]"]
     for index in range(1, len(sets)):
-        lines += [f"let change{index} = tfb + {(index - 1) * cycle + N / 2 * CLOCK_PERIOD:.6e}",
+        lines += [f"let change{index} = tstart + {(index - 1) * cycle + N / 2 * CLOCK_PERIOD:.6e}",
                   f"let settled{index} = change{index} + {EDGE:.3e}"]
     for node in set_levels(sets[0]):
         points = [f"0 {vdd if set_levels(sets[0])[node] else 0}"]
@@ -531,23 +442,75 @@ def schedule_control(sets, vdd, stop_limit, tmax):
             after = vdd if set_levels(sets[index])[node] else 0
             points.append(f"$&change{index} {before} $&settled{index} {after}")
         lines.append(f"alter @vcode_{node}[pwl] = [ {' '.join(points)} ]")
-    lines += [f"let tend = tfb + {len(sets) * cycle + CLOCK_PERIOD:.6e}", "delete all",
+    lines += [f"let tend = tstart + {len(sets) * cycle + CLOCK_PERIOD / 2:.6e}", "delete all",
               "stop when time = $&tend", "resume"]
     return lines
 
 
+def load_flop(div_text, instance="xdiv"):
+    """Nodes of the retiming flop that drives fb in div_mod68, which keep fb high: its master node high,
+    the master's inverted output low and the slave node low. Returns {node: level}.
+
+    The output inverter's input is the slave node. The slave's pass gate takes it from the master's
+    inverter, whose input is the master node, and its keeper's stack nodes are driven by no inverter."""
+    _, body = subckt_body(div_text, "div_mod68")
+    for line in body:
+        tokens = line.split()
+        if not tokens[0].lower().startswith("x") or "fet" in instance_model(tokens):
+            continue
+        ports, inner = subckt_body(div_text, instance_model(tokens))
+        nets = dict(zip(ports, tokens[1:1 + len(ports)]))
+        if nets.get("q") != "fb" or not {"cp", "cn"} <= set(ports):
+            continue
+        slave = ring_start.inverter_input(inner, "q")
+        passed = set()
+        for device in inner:
+            parts = device.split()
+            if parts[0].lower().startswith("x") and "fet" in instance_model(parts) and parts[2] in ("cp", "cn"):
+                if parts[1] == slave or parts[3] == slave:
+                    passed.add(parts[3] if parts[1] == slave else parts[1])
+        drivers = []
+        for node in passed:
+            try:
+                drivers.append((node, ring_start.inverter_input(inner, node)))
+            except ValueError:
+                continue
+        if len(drivers) != 1:
+            raise ValueError(f"the slave node of {tokens[0]} has no single pass gate from its master")
+        inverted, master = drivers[0]
+        prefix = f"{instance}.{tokens[0].lower()}"
+        return {f"{prefix}.{master}": 1, f"{prefix}.{inverted}": 0, f"{prefix}.{slave}": 0}
+    raise ValueError("no flop of div_mod68 drives fb")
+
+
+def charge_start(vdd):
+    """Node levels under .ic that start the charge run in a load state: fb and its retiming flop high,
+    so that the latches take the first set and fb stays high until the first edge of k4, the divider's
+    counter in its last state, div_tspc2's output low, and every window flop off, as the end of a cycle
+    leaves it. That edge then ends the load state, and the first cycle is a whole one."""
+    div_text = dco_cells.read_cell("div_mod68")
+    levels = {"v(fb)": vdd, "v(xdiv2.q)": 0}
+    counter = ring_start.counter_start(div_text, N)
+    levels.update({f"v({node})": vdd * level for node, level in counter.items()})
+    levels.update({f"v({node})": vdd * level for node, level in load_flop(div_text).items()})
+    for a, ab, b, bb in ring_start.window_flop_nodes(dco_cells.read_cell("dco_fine_dac")).values():
+        levels.update({f"v({a})": 0, f"v({ab})": vdd, f"v({b})": vdd, f"v({bb})": 0})
+    return levels
+
+
 def charge_deck(env, cores, band, sets, cells, probes, tmax=CHARGE_STEP):
     """The fine DAC in dco_core with the ring cut to its starve diode, an ammeter on every current cell,
-    and the divider clocked from a bench source, with the window counts of set s in the s-th cycle
-    after the first load. fb holds the latches open while the operating point is solved."""
+    and the divider clocked from a bench source, with the window counts of set s in divider cycle s."""
     vdd = env["vdd"]
     levels = dco_deck.code_levels(band, 255, N)
     fixed = {node: level for node, level in levels.items() if node[0] in "bt" or node.startswith("nsel")}
     fixed.update(dco_en=1, bias_en=1)
     drivers, nets = dco_deck.static_drivers(fixed, vdd)
+    # Without its stages the ring's vbn carries only its wire, with no path at DC, so it goes to ground.
+    nets["vbn"] = "0"
     lines = dco_deck.header_lines(env, f"plevane fine DAC charge per divider cycle, band {band}", cores["charge"])
     lines += [
-        f".options method=trap klu {CHARGE_TOLERANCES}",
+        f".options method=trap klu noopiter {CHARGE_TOLERANCES}",
         f"vdd vdd 0 {vdd}",
         *drivers,
         *code_sources(sets, vdd),
@@ -566,11 +529,11 @@ def charge_deck(env, cores, band, sets, cells, probes, tmax=CHARGE_STEP):
         "cclk4 clk4 0 60f",
         "xdiv2 vdd 0 clk0 d2 d2b div_tspc2",
         f"xdiv vdd 0 d2 clk4 {nets['nsel1']} {nets['nsel0']} s3 s2 s1 s0 s43 s42 s41 s40 fb k4 div_mod68",
-        f".ic v(fb)={vdd}",
+        ".ic " + " ".join(f"{node}={value:.6g}" for node, value in charge_start(vdd).items()),
         ".control",
         "set num_threads=1",
         "save " + " ".join(probes),
-        *schedule_control(sets, vdd, 0.5e-9 + (len(sets) + 2) * N * CLOCK_PERIOD + 25e-9, tmax),
+        *schedule_control(sets, vdd, FIRST_RISE + (len(sets) + 1) * N * CLOCK_PERIOD, tmax),
         "rusage all",
         "write {name}.raw",
         ".endc",
@@ -594,30 +557,37 @@ class ChargeCells:
 
 
 def charge_run(env, cores, band, sets, cells, tmax=CHARGE_STEP, name="charge"):
-    """Charge of every cell in each divider cycle, for each set of counts in turn.
-
-    The first cycle repeats the first set and is dropped: the divider passes its state 0 before the
-    first load from an operating point that the schematic never holds, and at ss a window that turned
-    on there stayed on into the first cycle after the load (the PWM unit read 0.37 LSB at m = 0)."""
-    deck = charge_deck(env, cores, band, sets[:1] + sets, cells.cells, cells.probes, tmax)
+    """Charge of every cell in each divider cycle, for each set of counts in turn."""
+    deck = charge_deck(env, cores, band, sets, cells.cells, cells.probes, tmax)
     wave = simulation.run_all(env["folder"], {name: deck})[name]
     signals = [f"i(vcell_{cell})" for cell in cells.cells]
-    charges, bounds = cycle_charges(wave, cells.vdd, signals, len(sets) + 1)
-    return wave, {signal: values[1:] for signal, values in charges.items()}, bounds[1:]
+    charges, bounds = cycle_charges(wave, cells.vdd, signals, len(sets))
+    return wave, charges, bounds
+
+
+def cycle_bounds(wave, vdd, count):
+    """Bounds of the first count divider cycles: from the middle of the load state in which the run
+    starts, whose end is the first fall of fb, to the middle of each later load state, where neither the
+    windows nor the thermometer move."""
+    t = wave["time"]
+    if wave["v(fb)"][0] < vdd / 2:
+        raise SimulationError("fb starts low, so the run does not start in a load state")
+    falls = measure.edges(t, wave["v(fb)"], vdd / 2, rising=False)
+    loads = dco_waves.load_edges(wave, vdd, CLOCK_PERIOD)
+    if falls.size == 0:
+        raise SimulationError("fb never falls, so the divider never leaves its load state")
+    loads = loads[loads > falls[0]]
+    if loads.size < count:
+        raise SimulationError(f"{loads.size} loads of the divider after the first, expected {count}")
+    bounds = np.concatenate(([falls[0] - CLOCK_PERIOD / 2], loads[:count] + CLOCK_PERIOD / 2))
+    if bounds[0] < t[0] or bounds[-1] > t[-1]:
+        raise SimulationError("the run does not hold the whole of its first and last divider cycles")
+    return bounds
 
 
 def cycle_charges(wave, vdd, signals, count):
-    """Charge of each signal in the count divider cycles after the first load.
-
-    A cycle runs from the middle of one load state to the middle of the next, where neither the windows
-    nor the thermometer move.
-    """
-    loads = dco_waves.load_edges(wave, vdd, CLOCK_PERIOD)
-    if loads.size < count + 1:
-        raise SimulationError(f"{loads.size} loads of the divider, expected {count + 1}")
-    bounds = loads[:count + 1] + CLOCK_PERIOD / 2
-    if bounds[-1] > wave["time"][-1]:
-        raise SimulationError("the run ends inside the last divider cycle")
+    """Charge of each signal in each of the count divider cycles from the start."""
+    bounds = cycle_bounds(wave, vdd, count)
     charges = {}
     for signal in signals:
         charges[signal] = np.array([dco_waves.window_mean(wave, signal, (a, b)) * (b - a)
@@ -722,6 +692,7 @@ def main():
     if env["name"] in SHIFT_PRIOR:
         shift.add(*SHIFT_PRIOR[env["name"]])
     band, f_low, f_high, f_mid, shift = ring_ends(env, cores, dac_current, shift)
+    ring_cpu = simulation.children_cpu_minutes()
     print(f"band {band}: {f_low / 1e6:.3f} MHz at F = 0, {f_high / 1e6:.3f} MHz at F = 255, "
           f"{f_mid / 1e6:.2f} MHz at F = 128 by the law", file=sys.stderr)
     cells = ChargeCells(env["vdd"])
@@ -731,7 +702,10 @@ def main():
     # the charge of every code in LSB, which the sweep of all codes on the ring compares with
     np.savetxt(env["folder"] / "fine_charges.txt", np.column_stack([np.arange(256), codes]), fmt="%d %.6f",
                header=f"band {band} f0 {f_low:.6e} f255 {f_high:.6e} dp {shift[0]:.6f} dn {shift[1]:.6f}")
-    print(f"CPU of the simulations: {simulation.children_cpu_minutes():.2f} minutes", file=sys.stderr)
+    total_cpu = simulation.children_cpu_minutes()
+    print(f"CPU of the ring session {ring_cpu:.2f} and of the charge deck {total_cpu - ring_cpu:.2f} minutes",
+          file=sys.stderr)
+    print(f"CPU of the simulations: {total_cpu:.2f} minutes", file=sys.stderr)
     simulation.print_figures(dict(
         step_khz=(f_high - f_low) / 255 / 1e3,
         min_step_lsb=min_step,

@@ -1,5 +1,3 @@
-import math
-import shutil
 import sys
 from pathlib import Path
 
@@ -13,48 +11,6 @@ import fine  # noqa: E402
 import simulation  # noqa: E402
 
 PERIOD = 1.25e-9
-
-
-# SMOOTH CLOCK
-
-def clock_wave(line, t):
-    """Evaluates a clock line of fine.clock with a numeric level."""
-    expression = line.split(" v=", 1)[1]
-    expression = expression.replace("tanh", "np.tanh").replace("sin", "np.sin").replace("max", "np.maximum")
-    return eval(expression, {"np": np, "time": t})
-
-
-def crossing(t, v, level, rising=True):
-    above = v > level if rising else v < level
-    index = np.flatnonzero(~above[:-1] & above[1:])[0]
-    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
-
-
-@pytest.mark.parametrize("edge", [60e-12, 100e-12, 300e-12])
-def test_clock_has_its_edge_and_first_rise(edge):
-    line = fine.clock("bclock", "clock_s", PERIOD, 0.55e-9, edge, 1.8)
-    t = np.linspace(0, 4e-9, 400001)
-    v = clock_wave(line, t)
-    assert v[0] == pytest.approx(0, abs=1e-6)
-    assert crossing(t, v, 0.9) == pytest.approx(0.55e-9, abs=1e-13)
-    assert crossing(t, v, 1.62) - crossing(t, v, 0.18) == pytest.approx(edge, rel=1e-3)
-    second = crossing(t[t > 1e-9], v[t > 1e-9], 0.9)
-    assert second - 0.55e-9 == pytest.approx(PERIOD, rel=1e-6)
-    fall = crossing(t, v, 0.9, rising=False)
-    assert fall - 0.55e-9 == pytest.approx(PERIOD / 2, rel=1e-6)
-
-
-@pytest.mark.parametrize("arguments", [
-    ("vclock", "n", PERIOD, 0.55e-9, 100e-12),
-    ("bclock", "n", PERIOD, 0.2e-9, 100e-12),
-    ("bclock", "n", PERIOD, 0.55e-9, 0.5e-9),
-    ("bclock", "n", PERIOD, 0.55e-9, 1e-16),
-    ("bclock", "n", -PERIOD, 0.55e-9, 100e-12),
-    ("bclock", "n", PERIOD, 0.55e-9, math.nan),
-])
-def test_clock_rejects_bad_arguments(arguments):
-    with pytest.raises(ValueError):
-        fine.clock(*arguments)
 
 
 # RING SESSION
@@ -88,8 +44,8 @@ def test_p0_rises_count_each_rise_after_a_fall():
 
 
 def test_edges_needed_covers_the_settling_and_the_cycle():
-    assert fine.edges_needed(16) == 1 + 3 + 16
-    assert fine.edges_needed(2, 2) == 1 + 2 + 2
+    assert fine.edges_needed(16) == 1 + 2 + 16
+    assert fine.edges_needed(2, 3) == 1 + 3 + 2
 
 
 def late_start(start=6.3e-9, frequency=780e6, stop=40e-9):
@@ -159,13 +115,14 @@ def test_sets_hold_every_count_of_each_ratio():
 
 
 def loads_wave(count, per_cycle=400, first=5e-9):
-    """fb high for one clock period at every load, a cell current of 2 uA with 1 uA more in the first
-    half of every second cycle, and a window gate high for the first m clock periods of each cycle."""
+    """fb high from the start to the end of the first load and then for one clock period at every load, a
+    cell current of 2 uA with 1 uA more in the first half of every second cycle, and a window gate high
+    for the first m clock periods of each cycle."""
     cycle = 16 * PERIOD
     t = np.linspace(0, first + (count + 1.5) * cycle, int((count + 2) * per_cycle) + 1)
     phase = (t - first) % cycle
     index = np.floor((t - first) / cycle)
-    fb = np.where((t >= first) & (phase < PERIOD), 1.8, 0.0)
+    fb = np.where((t < first) | (phase < PERIOD), 1.8, 0.0)
     current = 2e-6 + 1e-6 * ((index % 2 == 1) & (phase > PERIOD / 2) & (phase < PERIOD / 2 + cycle / 2))
     gate = np.where((t >= first) & (phase > PERIOD) & (phase < PERIOD + (index % 3 + 1) * PERIOD), 1.8, 0.0)
     return {"time": t, "v(fb)": fb, "i(x)": current, "v(on)": gate, "v(off)": 1.8 - gate}
@@ -214,49 +171,13 @@ def test_ratio_totals_see_a_wrong_window_and_a_missing_one():
     fine.ratio_totals(units, pwm, trims, quarters, 12)
 
 
-# PIPE SESSION
+# SESSION OUTPUT
 
-DECK = """pipe session test
-v1 a 0 pwl(0 0 1n 1)
-r1 a b 1k
-c1 b 0 1n
-.control
-set num_threads=1
-.endc
-.end
-"""
-
-
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-def test_session_pauses_and_resumes_a_run(tmp_path):
-    with fine.Session(tmp_path, "rc", DECK) as session:
-        session.run(["stop when time > 1e-12", "tran 10n 5u 0 10n", "delete all", "stop when time > 1u",
-                     "resume", "write part.raw"])
-        part = session.read("part")
-        session.run(["delete all", "stop when time > 2u", "resume", "write whole.raw"])
-        whole = session.read("whole")
-    assert part["time"][-1] == pytest.approx(1e-6, rel=0.02)
-    assert whole["time"][-1] == pytest.approx(2e-6, rel=0.02)
-    at_one = np.interp(1e-6, whole["time"], whole["v(b)"])
-    assert at_one == pytest.approx(1 - math.exp(-1), rel=2e-3)
-    assert session.job.returncode == 0
-
-
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-@pytest.mark.parametrize("commands", [["tran 10n 1u", "no_such_command 1"], ["quit"],
-                                      ["tran 1n 1u", "write none.raw", "echo error: made up"]])
-def test_session_fails_on_errors_and_an_early_end(tmp_path, commands):
-    session = fine.Session(tmp_path, "rc", DECK)
+def test_checked_fails_on_an_unknown_command():
+    output = "tran 1n 1u\nfoo: no such command available in ngspice\n"
     with pytest.raises(simulation.SimulationError):
-        session.run(commands)
-    assert session.job.poll() is not None
-
-
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-def test_session_read_needs_the_waveform(tmp_path):
-    with fine.Session(tmp_path, "rc", DECK) as session:
-        with pytest.raises(simulation.SimulationError):
-            session.read("never_written")
+        fine.checked(output, "ring.sp")
+    assert fine.checked("tran 1n 1u\n", "ring.sp") == "tran 1n 1u\n"
 
 
 # BAND CHOICE
@@ -286,7 +207,7 @@ class FakeRing:
         self.probed = band
         return self.f(band, 0) / self.settled
 
-    def extend_end(self, band, guess):
+    def extend_end(self, band):
         assert self.probed == band
         self.runs.append(("extend", band))
         self.shifts[(band, 0)] = (0.15, 0.16)
@@ -331,6 +252,28 @@ def test_ring_ends_reuse_the_probe_as_the_end(monkeypatch):
     assert ring.runs == [("probe", 40), ("extend", 40), ("run", 40, 255)]
 
 
+class TiedRing(FakeRing):
+    """A ring whose step from band 40 to 41 is 0.5 % larger than the model's, so that the probe of band
+    40 names band 41 and the probe of band 41 names band 40."""
+
+    def f(self, band, fine):
+        return super().f(band, fine) * (1.005 if band >= 41 else 1.0)
+
+
+@pytest.mark.parametrize("f_mid, nearest, ends", [
+    (795e6, 41, [("extend", 41), ("run", 41, 255)]),
+    (797e6, 40, [("run", 40, 0), ("run", 40, 255)]),
+])
+def test_ring_ends_settle_a_near_tie_from_both_probes(monkeypatch, f_mid, nearest, ends):
+    model = LinearModel()
+    ring = TiedRing(model, f_mid / (model(40, 128) / 400e-6) ** 0.7)
+    monkeypatch.setattr(fine, "PRIOR", {"tt": (800e6, model(40, 128), 0.7)})
+    monkeypatch.setattr(fine, "RingSession", ring)
+    band = fine.ring_ends({"name": "tt"}, None, model, None)[0]
+    assert band == true_nearest(ring) == nearest
+    assert ring.runs == [("probe", 40), ("probe", 41)] + ends
+
+
 def test_dac_current_of_the_design_ratios():
     base = fine.STEP * fine.OFFSET
     assert fine.dac_current(0, 0) == pytest.approx(base * (1 + fine.UNIT * dco_deck.window_share(0, 16)))
@@ -344,77 +287,115 @@ def test_dac_current_of_the_design_ratios():
         fine.dac_current(128, 0)
 
 
-def test_ring_deck_starts_the_ring_and_its_supplies(tmp_path):
+SUPPLIES = [("xdco.xring.xstage0.vp", "xdco.xring.xstage0.vn"), ("xdco.xring.xstage1.vp", "xdco.xring.xstage1.vn")]
+
+
+def test_ring_deck_holds_its_start(tmp_path):
     env = {"vdd": 1.8, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice",
            "folder": tmp_path}
     cores = {"plain": Path(__file__).resolve().parents[1] / "cells" / "dco_core.sp"}
-    text = fine.ring_deck(env, cores, {"v(xdco.xring.x1.vp)": 1.7, "v(xdco.xring.x1.vn)": 0.1})
-    ic = [line for line in text.splitlines() if line.startswith(".ic")]
+    text = fine.ring_deck(env, cores, SUPPLIES)
+    lines = text.splitlines()
+    ic = [line for line in lines if line.startswith(".ic")]
     assert len(ic) == 1
-    for value in ("v(fb)=1.8", "v(r0)=0", "v(r4)=1.8", "v(xdco.xring.x1.vp)=1.7", "v(xdco.xring.x1.vn)=0.1"):
-        assert value in ic[0].split()
+    held = ic[0].split()
+    for value in ("v(fb)=1.8", "v(xdiv2.q)=0", "v(r0)=0", "v(r3)=0", "v(r4)=1.8", "v(r7)=1.8"):
+        assert value in held
+    assert sum(value.startswith("v(xdiv.xf") for value in held) == 6
+    assert any("noopiter" in line for line in lines if line.startswith(".options"))
+    assert f".include {fine.dco_deck.PHY_EQUIVALENT}" in lines
+    assert not any("clkbuf_16" in line for line in lines)
+    holds = [line for line in lines if line.startswith("bstart_") or line.startswith("bwin_")]
+    assert len(holds) == 2 * len(SUPPLIES) + 4 * 4
+    assert all("v(start_hold)" in line for line in holds)
+    assert "bstart_p1 xdco.xring.xstage1.vp 0 i = v(start_hold) * (v(xdco.xring.xstage1.vp) - v(start_p))" in lines
+    assert "bcomplement_pwm win_pwm_b 0 v = 1.8 - v(win_pwm)" in lines
+    # the code buffers come last, for the mismatch sample
+    last_device = max(index for index, line in enumerate(lines) if line[:1] in "xvb")
+    assert lines[last_device].endswith("sky130_fd_sc_hd__buf_1")
 
 
-# FIRST LOAD
+def test_window_levels_follow_the_counts_at_n16():
+    assert fine.window_levels(0, 1.8) == ["alter vwin_pwm dc = 0", "alter vwin_trima dc = 1.8",
+                                          "alter vwin_trimb dc = 1.8", "alter vwin_quarter dc = 1.8"]
+    assert fine.window_levels(255, 1.8)[0] == "alter vwin_pwm dc = 1.8"
 
-def ring_wave(load, stop, frequency=780e6, start=0.2e-9):
-    """p0 from start at frequency, and fb released at once, then high for one DCO cycle at every load:
-    the first at load and then every 16 DCO cycles."""
+
+def test_supply_levels_take_the_start_share():
+    lines = fine.supply_levels((0.2, 0.1), 1.8)
+    share = fine.ring_supplies.START_SHARE
+    assert lines == [f"alter vstart_p dc = {1.8 - share * 0.2:.6g}", f"alter vstart_n dc = {share * 0.1:.6g}"]
+
+
+# ONE LOAD A CYCLE
+
+def ring_wave(loads, stop, frequency=780e6, start=0.2e-9):
+    """p0 from start at frequency, and fb released at once, then high for one DCO cycle at each load."""
     t = np.linspace(0, stop, int(stop * 2e12) + 1)
     p0 = np.where(t < start, 0.0, 0.9 - 0.9 * np.cos(2 * np.pi * frequency * (t - start)))
     fb = np.where(t < 0.05e-9, 1.8, 0.0)
-    period = 1 / frequency
-    at = load
-    while at < stop:
-        fb = np.where((t >= at) & (t < at + period), 1.8, fb)
-        at += 16 * period
+    for at in loads:
+        fb = np.where((t >= at) & (t < at + 1 / frequency), 1.8, fb)
     return {"time": t, "v(p0)": p0, "v(fb)": fb}
 
 
-@pytest.mark.parametrize("load", [14e-9, 19e-9, 3.6e-9])
-def test_cycle_start_follows_the_first_load(load):
+def test_one_load_in_a_divider_cycle():
     period = 1 / 780e6
-    wave = ring_wave(load, 60e-9)
-    start = fine.cycle_start(wave, 1.8, 3, period)
-    edges = fine.measure.edges(wave["time"], wave["v(p0)"], 0.9)
-    state0 = load + period
-    assert start >= state0 and start >= edges[3]
-    assert start == pytest.approx(edges[edges >= max(state0, edges[3])][0])
-    assert start - max(state0, edges[3]) < period
+    wave = ring_wave([19e-9, 19e-9 + 16 * period], 60e-9)
+    settled = fine.settled_after(wave, 1.8, fine.SETTLE_CYCLES)
+    _, window = fine.dco_waves.whole_cycle_frequency(wave, 1.8, settled, 1)
+    fine.one_load(wave, 1.8, window)
 
 
-def test_cycle_start_waits_for_the_load():
-    period = 1 / 780e6
-    assert fine.cycle_start(ring_wave(19e-9, 18e-9), 1.8, 3, period) is None
-    assert fine.cycle_start(ring_wave(19e-9, 19.8e-9), 1.8, 3, period) is None
-
-
-class PausedRun:
-    """Stands in for a paused ring run that grows by whole rises of p0."""
-
-    def __init__(self, load):
-        self.load, self.vdd, self.rises, self.calls = load, 1.8, 20, []
-
-    def wave(self):
-        return ring_wave(self.load, 0.2e-9 + (self.rises + 0.3) / 780e6)
-
-    def extend(self, name, edges):
-        self.calls.append(edges)
-        self.rises = max(edges, self.rises)
-        return self.wave()
-
-
-@pytest.mark.parametrize("load", [3.6e-9, 14e-9, 19e-9])
-def test_finish_runs_on_to_a_whole_cycle_after_the_load(load):
-    run = PausedRun(load)
-    start, wave = fine.RingSession.finish(run, "r", run.wave(), 780e6)
-    frequency, window = fine.dco_waves.whole_cycle_frequency(wave, 1.8, start, 1)
-    assert frequency == pytest.approx(780e6, rel=1e-5)
-    assert window[0] >= load + 1 / 780e6
-    assert run.rises <= 2 + 3 + 16 + 16 * (load * 780e6 / 16 + 1)
-
-
-def test_finish_fails_without_a_load():
-    run = PausedRun(1.0)
+@pytest.mark.parametrize("loads", [[], [10e-9, 10e-9 + 8 / 780e6]])
+def test_one_load_fails_on_none_or_two(loads):
+    wave = ring_wave(loads, 60e-9)
+    settled = fine.settled_after(wave, 1.8, fine.SETTLE_CYCLES)
+    _, window = fine.dco_waves.whole_cycle_frequency(wave, 1.8, settled, 1)
     with pytest.raises(simulation.SimulationError):
-        fine.RingSession.finish(run, "r", run.wave(), 780e6)
+        fine.one_load(wave, 1.8, window)
+
+
+# CHARGE RUN START
+
+def test_load_flop_holds_fb_high():
+    text = fine.dco_cells.read_cell("div_mod68")
+    assert fine.load_flop(text) == {"xdiv.xrf.m": 1, "xdiv.xrf.mb": 0, "xdiv.xrf.sl": 0}
+    with pytest.raises(ValueError):
+        fine.load_flop(text.replace("xrf fbd fb ", "xrf fbd fbx "))
+
+
+def test_charge_start_is_a_load_with_every_window_off():
+    levels = fine.charge_start(1.8)
+    assert levels["v(fb)"] == 1.8 and levels["v(xdiv2.q)"] == 0 and levels["v(xdiv.xrf.m)"] == 1.8
+    windows = [node for node in levels if ".xfine." in node]
+    assert len(windows) == 16
+    assert all(levels[node] == (1.8 if node.endswith((".ab)", ".b)")) else 0) for node in windows)
+
+
+def held_start(first_edge, count, per_cycle=400):
+    """fb high from the start until first_edge, then for one clock period at each load, every 16 periods
+    after the start of state 0, and a current of 1 uA and 1 uA more in each odd cycle."""
+    cycle = 16 * PERIOD
+    t = np.linspace(0, first_edge + (count + 0.5) * cycle, int((count + 1) * per_cycle) + 1)
+    phase = (t - first_edge) % cycle
+    index = np.floor((t - first_edge + PERIOD / 2) / cycle)
+    fb = np.where((t < first_edge) | (phase >= cycle - PERIOD), 1.8, 0.0)
+    current = 1e-6 + 1e-6 * (index % 2 == 1)
+    return {"time": t, "v(fb)": fb, "i(x)": current}
+
+
+def test_cycle_bounds_start_in_the_held_load_state():
+    wave = held_start(1.41e-9, 4, per_cycle=4000)
+    charges, bounds = fine.cycle_charges(wave, 1.8, ["i(x)"], 4)
+    assert bounds[0] == pytest.approx(1.41e-9 - PERIOD / 2, abs=2e-12)
+    assert np.diff(bounds) == pytest.approx([16 * PERIOD] * 4, abs=2e-12)
+    assert charges["i(x)"] == pytest.approx([20e-15, 40e-15, 20e-15, 40e-15], rel=2e-3)
+    with pytest.raises(simulation.SimulationError):
+        fine.cycle_charges(wave, 1.8, ["i(x)"], 5)
+
+
+def test_cycle_bounds_fail_when_fb_falls_at_once():
+    wave = held_start(0.06e-9, 3)
+    with pytest.raises(simulation.SimulationError):
+        fine.cycle_bounds(wave, 1.8, 2)
