@@ -540,6 +540,8 @@ def test_cycle_charges_of_a_known_current():
     fb = np.zeros_like(t)
     for start in (2e-9, 22e-9, 42e-9, 62e-9):
         fb[(t > start) & (t < start + 1.25e-9)] = 1.8
+    # the run starts in a load state
+    fb[t <= 2e-9] = 1.8
     current = np.where(t < 22.625e-9, 1e-6, 2e-6)
     wave = {"time": t, "v(fb)": fb, "i(x)": current}
     charges, bounds = fine.cycle_charges(wave, 1.8, ["i(x)"], 2)

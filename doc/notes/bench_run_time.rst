@@ -227,3 +227,38 @@ fine_dac, on which the planted PWM fault is now judged, took 13.9 minutes at tt 
 against the state (``ld does not rise in the state before k4 edge 112``), and at 50 ps with those
 tolerances its quarter cell read 0.018 % of the band current against 0.0067 %, so it keeps 50 ps and the
 default tolerances. ``doc/notes/dco_fine_dac_pwm_fault.rst`` has its runs.
+
+The fine bench on shared sessions and held starts
+-------------------------------------------------
+
+The fine bench now uses ``benches/pipe_session.py`` for its ring runs, the smooth clock of
+``benches/stimulus.py``, the PHY's strobe drivers as gate equivalents, and the start of the dco and phases
+benches: every ring node with an edge entering stage 3, div_tspc2's output and the divider's counter in its
+last state are held under ``.ic``, gmin stepping comes first, and the window flops and stage supplies are
+held by B-sources that the session switches off after the first step. A run therefore starts as a load
+leaves the DCO and measures one divider cycle from the third rise of p0, instead of waiting up to a
+divider cycle for the first load. The charge deck starts in a load state too (the flop that drives ld
+held high, every window flop off), so its first divider cycle is measured and no cycle is dropped.
+
+Measured at tt with three samples on the machine loaded by other helpers (load average 4.5 to 9,
+``doc/dco_benches.rst``, "Runs in CI form"), CPU-minutes:
+
+==========================  ==============  ==============
+part                        first round     now
+==========================  ==============  ==============
+ring session                3.3 to 7.6      2.72 to 3.42
+charge deck, 9 or 8 cycles  3.3             3.63 to 3.67
+charge deck, 14 or 13       4.7             4.65
+a sample                    6.3 to 10.7     6.36 to 8.07
+==========================  ==============  ==============
+
+The ring session of sample 2 (one probe and two ends) took 1,851 points with none rejected, 197 s of
+analysis. Each change was not measured on its own. The charge deck took 2,204 points with 376 rejected
+for 8 cycles, about 27 s of CPU a cycle, so keeping its first cycle made up for little: it is now the
+larger part of a sample and sets the floor, with 13 divider cycles in the first sample of each corner
+for the counts of N = 12 and 14. The bench still misses its budget of 5 CPU-minutes a sample by 1.4 to
+3.1 minutes at tt. Fewer probes on near ties were not tried.
+
+The PWM window row moved from fine_dac (6 to 13 minutes a run) to the short pwm_window deck, 1.3 to 2.0
+CPU-minutes a run with or without the fault (``doc/notes/dco_fine_dac_pwm_fault.rst``). Starting it in a
+load state instead of waiting for the first load cut a run at tt from 2.31 to 1.35 CPU-minutes.

@@ -57,3 +57,19 @@ The row is met at every corner without the fault and missed by 5.8 to 6.0 states
 simulations on the 8-core machine, since the deck prints no CPU time of its own. The row and its fault
 entry add some 58 minutes of fine_dac to CI, against some 65 CPU-minutes that the fault alone would take
 on ``fine_dnl``.
+
+Short bench
+-----------
+
+fine_dac measures much more than the row needs (N = 12 and 14, every window, the cell currents), so the
+row and the fault entry moved to ``benches/pwm_window.sp``. It shares fine_dac's bias, starve node, clock,
+kit buffers, loads and divider through ``benches/fine_dac_setup.sp``, starts in a load state with the
+divider's counter, the flop that drives ld and every window flop set under ``.ic``, and runs two divider
+cycles at N = 16: the PWM unit alone at m = 4, then th0 alone as the unit's reference. The figure is
+counted as fine_dac counted it, over states 0 to 14 of the first cycle.
+
+With ``signoff sim -j 1 signoff/plevane.toml pwm_window --corner C`` on the schematic, and the same in a
+patched copy of the worktree outside it, the row read 3.974, 3.942 and 4.003 states at tt, ss and ff and
+10.922, 10.878 and 10.869 with the fault, in 1.3 to 2.0 CPU-minutes a run (``doc/dco_benches.rst``,
+"Runs in CI form"). The row and the fault together now cost some 9 CPU-minutes of CI. fine_dac keeps its
+bench entry without a row, so CI does not run it.
