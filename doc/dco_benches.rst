@@ -277,6 +277,9 @@ tt      3       32    2 + 2      168.354     0.937 LSB   0.117 LSB   6.71    3.0
 ss      1       48    2 + 2      125.147     0.886 LSB   0.216 LSB   6.11    2.04   4.07
 ss      2       46    2 + 2      124.845     0.883 LSB   0.163 LSB   4.85    2.16   2.69
 ss      3       43    2 + 2      121.435     0.900 LSB   0.100 LSB   4.60    1.91   2.70
+ff      1       25    1 + 2      191.159     0.922 LSB   0.159 LSB   12.59   2.44   10.15
+ff      2       23    2 + 2      191.912     0.918 LSB   0.164 LSB   9.91    2.95   6.96
+ff      3       19    2 + 2      184.295     0.947 LSB   0.186 LSB   9.33    2.62   6.71
 ======  ======  ====  =========  ==========  ==========  ==========  ======  =====  ======
 
 At tt signoff gave every row met: fine_step 172.67 kHz, fine_monotonic 0.937 LSB and fine_dnl 0.138 LSB.
@@ -287,7 +290,13 @@ they did in the first round.
 
 At ss signoff gave every row met: fine_step 125.15 kHz, fine_monotonic 0.883 LSB and fine_dnl 0.216 LSB.
 Sample 1 gave a largest absolute DNL of 0.236 LSB at N = 12 and 0.250 LSB at N = 14. Samples 2 and 3 at
-ss met the budget of 5 CPU-minutes. FF_PLACEHOLDER
+ss met the budget of 5 CPU-minutes.
+
+At ff signoff gave every row met: fine_step 191.91 kHz, fine_monotonic 0.918 LSB and fine_dnl 0.186 LSB.
+Sample 1 gave a largest absolute DNL of 0.244 LSB at N = 12 and 0.187 LSB at N = 14. No sample at ff met
+the budget of 5 CPU-minutes, because the charge deck alone took 6.7 to 10.2. A second run of the same
+code at ff with ``-j 2`` gave the same figures in 9.38 to 14.06 CPU-minutes a sample, beside more
+simulations on the machine.
 
 pwm_window
 ~~~~~~~~~~
