@@ -22,9 +22,11 @@ xpr op on VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 
 * PRECHARGE
 * xp and xn precharge to VDD - Vt through xnl and xnr, alike on both sides, so they need no devices
-* of their own.
-xpcl on ck VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpcr op ck VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* of their own. on and op must be back at VDD within the TDC sweep's 330 ps of low clock, or the last
+* decision biases the next. At 0.5 um with on and op's wire, the sweep's even and odd edges at tt read
+* 3 units of T/32 apart.
+xpcl on ck VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpcr op ck VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LATCH TAIL
 * xp and xn are grounded once ckb has fallen, one slow gate delay after ck rises, so the latch completes

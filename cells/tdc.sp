@@ -2,7 +2,7 @@
 + q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
 
 * CLOCK BUFFER
-* ck carries eight sense amplifier clocks (5.5 um of gate each), eight state flop clocks (2.7 um each)
+* ck carries eight sense amplifier clocks (7 um of gate each), eight state flop clocks (2.7 um each)
 * and 40 fF of wire. The buffer is scaled to this load so that ck keeps its delay from refb, which
 * tau_s depends on.
 xrefbp refb ref VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16

@@ -40,7 +40,7 @@ Resizing
 The wire on db slowed the complement inverter's rise, and the ``sa_flop`` bench's aperture at tt widened
 from 16 to 22 ps, all of it on falling data (window 9.6 to 31.6 ps after the clock against 13.8 to 29.8 ps).
 The other new capacitors of the flop moved it by 2 ps at most. We sized the inverter again at tt with all
-the flop's estimates in place:
+the flop's estimates in place and the first precharge devices of 0.5 um:
 
 ================  ===========  ==============
 PMOS / NMOS (um)  aperture     d pin
@@ -58,23 +58,35 @@ the falling data's window later by about 4 ps, so a phase that falls up to 4 ps 
 is still read low. That is the side on which the TDC misread falling phases at ss and -40 °C, a case that was not run
 again here. The dummy flop inputs of ``tdc`` follow the d pin with a 0.955 um PMOS gate.
 
+The ``tdc_sweep`` bench at tt then read 176 bad steps, where it had read none. Its even and odd reference
+edges, 664 ps apart, decoded about 3 units of T/32 apart at the same positions. The sweep leaves the flops
+some 330 ps of low clock, and with 1 fF on on and op the 0.5 um precharge devices no longer brought them
+back to VDD in that time, so each decision biased the next (75 edges of the sweep: 3.0 units between even
+and odd edges, 1.0 with the old flop, with 0.5 um precharge devices and no wire on on and op, or with 1 um
+devices and the wire). The precharge devices are now 1 um, and the sweep reads no bad step. Their drains
+load on and op, and the aperture grew by another 1.8 ps at tt. A reference at 50 MHz leaves the flops 10 ns
+of precharge, so the loop itself did not need them.
+
 The split delay's replica gained wire on refb, rep1 and rep2, and tau_s at tt rose from 78.3 to 84.8 ps
-with the trim gate on rep1 shortened to L = 0.6 um. Without the trim gate, rep1's wire alone gives
-76.5 ps.
+with the trim gate on rep1 shortened to L = 0.6 um. Without the trim gate, rep1's wire alone gave
+76.5 ps, and with the flops' wider precharge devices on ck it is 78.2 ps.
 
 Figures after the change (``signoff sim signoff/plevane.toml BENCH --corner C``, schematic):
 
 =======================  ===============  ===============  ===============
 figure                   tt               ss               ff
 =======================  ===============  ===============  ===============
-sa_flop aperture         16 to 17.8 ps    24 to 27.8 ps    14 to 12.2 ps
-sa_flop clock to q       147.8 to 159 ps  200 to 216.4 ps  116 to 124.8 ps
-sa_flop offset           -114 to -94 mV   -79 to -49 mV    -145 to -130 mV
-sa_flop d pin            3.25 to 3.53 fF  3.14 to 3.41 fF  3.32 to 3.60 fF
+sa_flop aperture         16 to 19.6 ps    24 to 28.6 ps    14 to 14 ps
+sa_flop clock to q       147.8 to 163 ps  200 to 225 ps    116 to 126 ps
+sa_flop offset           -114 to -89 mV   -79 to -49 mV    -145 to -125 mV
+sa_flop d pin            3.25 to 3.52 fF  3.14 to 3.40 fF  3.32 to 3.60 fF
 tdc errors               0                0                0
-tdc tau_s                78.3 to 76.5 ps  99.4 to 97.5 ps  64.8 to 63.2 ps
-dummy_charge             0.13 %           0.51 %           0.29 %
+tdc tau_s                78.3 to 78.2 ps  99.4 to 99.2 ps  64.8 to 64.8 ps
+dummy_charge             0.13 %           0.51 %           0.15 %
+tdc_sweep                0 bad steps
 =======================  ===============  ===============  ===============
+
+The sweep at tt took 17 CPU-minutes and gave no whole-cycle error and tau_s/T = 0.0631.
 
 Newton iterations
 -----------------
