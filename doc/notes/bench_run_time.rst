@@ -101,3 +101,129 @@ minutes (``loop_ff_run_time.rst``), would end near minute 45. With the TDC sweep
 and the tests, CI would end near its 60 minutes. So the dco bench stays outside CI until the loop bench at
 ff ends within its time.
 
+
+The phases bench in CI form
+---------------------------
+
+The plan now gives the phases bench 3.5 CPU-minutes a sample at every corner. On this revision it took
+7.4 at tt without mismatch (the DC deck 0.6, the anchors' session 1.8 and a run of 4,501 points 5.0) and,
+on the revision before, 11 to 13 a sample at ff. It now takes 2.0 to 2.7 CPU-minutes a sample with one
+anchor at tt, ss and ff, 2.4 to 3.2 at ss and -40 C, and 3.0 to 3.4 with two anchors
+(``doc/dco_benches.rst``, "Runs in CI form"), on the machine loaded by four to ten other simulations.
+
+Each change and what it saved, as measured:
+
+- One ngspice session in pipe mode for the anchor and the run, which saves the second reading of the
+  netlist, 0.3 to 0.7 CPU-minutes.
+- Codes by their nominal currents, with no DC points, which saves the DC deck, 0.6 at tt.
+- One anchor from the process corner's prior instead of two: 0.34 to 0.90 CPU-minutes against 1.8 for
+  the two anchors and their session.
+- 100 steps a DCO cycle, the window from the second cycle and a stop at the last edge that the figures
+  need: a run of 1,887 to 1,889 points against 4,501.
+- The PHY's strobe drivers as gate equivalents, 16 transistors in place of 320: the divider cycle took
+  1.32 to 2.00 CPU-minutes against 1.72 to 2.54 with the real drivers, and reading the deck 0.1 less
+  (the A/B runs in ``doc/dco_benches.rst``).
+- Every ring node and ``div_tspc2``'s output held through the operating point, which starts with gmin
+  stepping: at ff 18.6 s of analysis an operating point against 65 (``bench_phases_operating_point.rst``).
+
+The first session took the DAC currents as 24 operating points with the ring disabled. At tt they cost
+1.24 to 1.36 CPU-minutes, 3 s a point: an iteration of a transient's operating point took some 50 ms
+on this deck, against 11 ms in a plain ``op`` (we did not find why). At ff they went to true gmin
+stepping and four points took 6 minutes. The DC deck of the earlier bench draws another mismatch sample
+than the ring, so its currents were only ratios anyway. The nominal ratios of the DACs' unit sources
+now serve, and mismatch moves them by a small share of a band.
+
+What is left is the divider cycle itself, 1.2 to 1.7 CPU-minutes, and reading the netlist, 0.3 to 0.7.
+A second anchor, which a sample whose first anchor lies 5 to 15 % off needs, costs 0.4 to 0.6 more, so
+the worst run so far (ss -40 C sample 1, two anchors) took 3.40 of its 3.5.
+
+The dco bench in one session
+----------------------------
+
+The dco bench now keeps all its ring runs in one ngspice session in pipe mode (``bench_methods.rst``).
+Measured with ``signoff sim benches/long.toml dco`` on the schematic, beside two to six other
+simulations on the 8-core machine (load average 4 to 8), from the bench's own lines of CPU (minutes):
+
+=====================================  ============  ============  ============  ======================
+step                                   tt            ss            ff            note
+=====================================  ============  ============  ============  =============================
+DC deck, 24 points                     0.53 to 0.70  0.94 to 1.50  1.93 to 2.69  unchanged
+reading and expanding the ring deck    0.35 to 0.43  0.40          0.32 to 0.53  once, where it was read six
+                                                                                 times before
+one whole-cycle run                    0.85 to 1.47  0.86 to 3.59  2.14 to 4.08  19 to 20 DCO cycles with the
+                                                                                 operating point
+both anchors of six DCO cycles         0.9 to 1.0    about 1.4     about 4.6     no figure, they place the law
+whole bench                            13.60         17.91         25.11         runs and anchors in
+                                                                                 ``dco_benches.rst``
+=====================================  ============  ============  ============  =============================
+
+What each change did:
+
+- One session reads and expands the deck once instead of six times, which saves some 2 CPU-minutes a
+  corner at tt.
+- Runs timed from the third rise of p0, after a start as a load leaves the DCO
+  (``bench_dco_run_start.rst``), take 19 to 20 DCO cycles, where a run of the previous bench took 22 to
+  23 and its first round 26 to 27.
+- Taking the DC points in the ring session cost 298 CPU-seconds at tt against 32 to 42 for the DC deck
+  and gave two wrong points, so the DC deck stays.
+- The rule of the plan adds runs. The overlap at tt changes by only 0.01 to 0.02 points a band (4.50 to
+  4.54 % over bands 12 to 39), so pairs near 600 MHz within the table's error of the least run as well,
+  and the highest pair that meets 800 MHz runs, because the exponent falls toward it. The tt run took 12
+  whole-cycle runs and two anchors, against 8 runs before.
+- At ff each operating point went through source stepping after both kinds of gmin stepping failed, and
+  a run cost two to four times its cost at tt. At ss the first run of the session took 3.6 CPU-minutes
+  and the others about 0.9. The TDC's stiff bare nets (design review, case F21) are in these cells, and their
+  estimated wires are not.
+
+So the bench costs 13.6, 17.9 and 25.1 CPU-minutes at tt, ss and ff, two to four times its budget of 7
+(the previous bench 17.8, 18.0 and 24.2, at a load of 10 to 14), and it stays in ``benches/long.toml``. The PHY loads as gate equivalents (320 of the deck's 1,700 transistors) and the
+estimated wires at ff are not in these runs.
+=======
+The fine bench in CI form
+-------------------------
+
+The fine bench moved into ``signoff/plevane.toml``. The changes below, in the order in which they were
+made, took one sample from 22 CPU-minutes at tt (the bench before them, this revision, no mismatch) to
+6.3 to 10.7 at tt, 6.7 to 9.2 at ss and 13.1 to 17.6 at ff, against a budget of 5
+(``doc/dco_benches.rst``, "Runs in CI form"). Before them the run at tt spent 0.7 minutes in
+the DC deck, 2.2 in the anchors (1,212 points), 10.1 in the ends over four divider cycles each (7,062
+points) and 10.4 in the charge deck (10,355 points over 18 divider cycles).
+
+- The ends run over one whole divider cycle each instead of four, since the windows repeat every cycle
+  once the divider has loaded its first codes. A run now waits for that load, which mostly came a
+  divider cycle after the operating point, and the ends together took 2,640 to 3,250 points instead of
+  7,062.
+- The ring runs share one ngspice session in pipe mode (``Session`` in ``benches/fine.py``), so the ring
+  deck is read and expanded once (some 40 s) and each run can be chosen from the last. The anchors gave
+  way to probes of two DCO cycles at F = 0, and the probe of the band that stands runs on as its end at
+  F = 0. A probe that does not stand costs its operating point and some 300 points.
+- Runs stop on rises of p0 instead of d2, which stopped each run up to two DCO cycles late.
+- The bench takes its currents from the DAC's ratios instead of the DC deck, which saves 41 to 51 s.
+- The charge deck's clock is a smooth source, so the steps are no longer set by PULSE corners, and the
+  deck steps at up to 100 ps instead of 50. Runs of the deck alone at tt (band 36, no mismatch, the
+  eight sets of N = 16) gave, a divider cycle:
+
+  ==================  ==========  ===========  ==================================
+  clock, step         points      analysis     largest PWM error against 10 ps
+  ==================  ==========  ===========  ==================================
+  PULSE, 50 ps        608         35.4 s       (the bench before, 16 sets)
+  PULSE, 100 ps       528         30.9 s
+  smooth, 50 ps       428         31.8 s       0.003 LSB
+  smooth, 100 ps      272         23.6 s       0.021 LSB
+  smooth, 200 ps      293         28.0 s       0.031 LSB
+  smooth, 10 ps       2,362       117.8 s      reference (reltol 1e-4)
+  ==================  ==========  ===========  ==================================
+
+  The smooth clock alone saves little at 50 ps, but it lets the step grow, which the PULSE corners do
+  not: with PULSE at 100 ps the deck still took 528 points a cycle. At 200 ps almost a third of the steps
+  were rejected. At 100 ps the DNL read 0.007 LSB and the smallest step 0.010 LSB off the 10 ps run.
+- The counts that only N = 12 and 14 use take five cycles instead of seven, in the first sample only.
+
+The first cycle of the charge deck is still dropped (``bench_methods.rst``). We also tried to hold every
+window flop off under ``.ic`` instead, which read m = 0 at 0.37 LSB at ss.
+
+fine_dac, on which the planted PWM fault is now judged, took 13.9 minutes at tt with its PULSE clock and
+9.9 with the smooth one. At 100 ps and the ring decks' tolerances it failed its own check of the load
+against the state (``ld does not rise in the state before k4 edge 112``), and at 50 ps with those
+tolerances its quarter cell read 0.018 % of the band current against 0.0067 %, so it keeps 50 ps and the
+default tolerances. ``doc/notes/dco_fine_dac_pwm_fault.rst`` has its runs.
