@@ -88,50 +88,46 @@ quarter cycle of phase at the third edge.
 Figures
 -------
 
-All three corners were run with the bench of ``signoff/plevane.toml`` in a scratch configuration that
-differs only in its time-out of 100 minutes (``signoff sim CONFIG loop --corner tt``, and ss and ff), on the
-schematic with every net's wire estimate (``doc/notes/cells_wire_estimates.rst``), beside three to eight
-other simulations on the 8-core machine.
+All three corners were run with ``signoff sim signoff/plevane.toml loop --corner tt`` (and ss and ff) on
+the schematic with every net's wire estimate and the sense amplifier's precharge devices at 1 µm
+(``doc/notes/cells_wire_estimates.rst``), one corner at a time beside two to four other simulations on the
+8-core machine. CPU is the rusage of the whole command.
 
 =============================  ==========  ===============  ==========  ========================
 figure                         tt          ss               ff          row
 =============================  ==========  ===============  ==========  ========================
-lock_ratio_ppm (settling)      15.74       no lock by 3.6   34.14       lock, lock_tt ≤ 100
-lock_wander_ps (settling)      21.27       no lock by 3.6   32.75       lock_wander ≤ 100
-power_mw (transistor)          11.84       not printed      12.76       power ≤ 22, tt
-count_errors (transistor)      0           not printed      0           loop_count ≤ 0
-correction_sign (transistor)   1           not printed      1           loop_correction ≥ 1
-model_err_pct (transistor)     9.60        not printed      9.65        model_agreement ≤ 20
-step taken back, transistor    71.4 %                       73.4 %
+lock_ratio_ppm (settling)      9.51        16.30            0.27        lock, lock_tt ≤ 100
+lock_wander_ps (settling)      26.16       43.24            33.20       lock_wander ≤ 100
+power_mw (transistor)          11.84       11.19            12.76       power ≤ 22, tt
+count_errors (transistor)      0           0                0           loop_count ≤ 0
+correction_sign (transistor)   1           1                1           loop_correction ≥ 1
+model_err_pct (transistor)     2.42        1.40             9.65        model_agreement ≤ 20
+step taken back, transistor    72.4 %      71.1 %           73.9 %
 preset band, fine word         35, 150     45, 168          22, 135
 fine LSB at 25 ps              167.5 kHz   122.5 kHz        186.5 kHz
-DCO at the presets             799.876                      799.757     MHz, last divider cycle
-tracking, lock (settling)      0.81, 1.45  none             0.63, 1.27  µs from time zero
-CPU minutes, whole bench       28.1        32.9             52.8
-wall minutes, whole bench      16.9        17.2             29.7
+DCO at the presets             799.856     800.042          799.757     MHz, last divider cycle
+tracking, lock (settling)      0.93, 1.57  1.71, 2.35       0.63, 1.27  µs from time zero
+CPU minutes, whole bench       30.2        32.3             49.5
+wall minutes, whole bench      17.3        18.0             25.7
 =============================  ==========  ===============  ==========  ========================
 
-The two preset runs now run side by side as two sessions, and took 2.6 minutes at tt and ss and 4.1 at ff,
-the settling run 10.5, 14.5 and 25.6, and the transistor run 14.3, 13.7 and 25.0 (wall time of each
-session). At ff the transistor run took 9,353 time points with none rejected and 6.65 Newton iterations a
-point, and the settling run 67,332 points with 2,645 rejected and 7.5 iterations a point
+The two preset runs run side by side as two sessions and took 2.7, 3.1 and 2.9 minutes, the settling run
+11.2, 13.8 and 22.7, and the transistor run 14.4, 14.8 and 21.5 (wall time of each session, tt, ss and ff).
+At ff the transistor run took 9,354 time points with none rejected and 6.65 Newton iterations a point, and
+the settling run 67,142 points with 2,658 rejected and 7.5 iterations a point
 (``doc/notes/loop_ff_run_time.rst``). The DCO's last divider cycle before the first acquisition code ran
-0.41 LSB (tt) and 0.98 LSB (ff) under the preset runs' interpolation.
+0.53 LSB (tt) and 0.98 LSB (ff) under the preset runs' interpolation and 0.26 LSB over it at ss.
 
-At ss the settling run never left the acquisition gear. After the pull-in its θ alternated between -1 and
-+1 in runs of about four, and 14 of its reads were -4, which restart the gear shift's window of 16 reads
-within the two bins beside the lock point. A -4 is a true read: at ss the bin below the lock point spans
-only some 40 ps of DCO phase (τs is 97.5 ps there, 1.25 T/16, and the split flop's clock is slower than the
-phase flops'), and the acquisition gear's swings reach 50 to 60 ps. The margin was as thin before: the same
-settling deck with the previous revision's TDC and flop locked at 1.49 µs, and three variants of this
-revision's TDC (τs from 97.5 to about 102 ps at ss) locked at 2.67 and 3.57 µs and not at all, each past
-the bench's limit. The cause lies in the gear shift and the split delay's bins at ss, both open cases of
-the design review, and it is not mended here.
+At ss the settling run locks with little margin, 0.25 µs before the latest lock that its stop allows. The
+bin below the lock point spans only some 42 ps of DCO phase there, and the acquisition gear's swings
+overflow it into θ = -4 every few swings, which restarts the gear shift's window
+(``doc/notes/loop_ss_gear_shift.rst``). With the precharge devices at 0.5 µm, CI's run at ss did not lock
+by 3.6 µs.
 
-The tt and ff runs closed on θ = +1 and -1, and every reference cycle held 16 rises of p0. On the previous
-revision, before the wire estimates, the bench gave 6.19 ppm, 6.55 ps, 11.54 mW and 4.30 % at tt (32.9
-CPU-minutes, 23.5 minutes of wall time), 2.92 ppm, 7.39 ps, 10.92 mW and 7.40 % at ss, and 7.91 ppm,
-23.3 ps, 12.42 mW and 6.76 % at ff (83.4 CPU-minutes, 61.8 minutes).
+Every reference cycle of the transistor runs held 16 rises of p0. Before the wire estimates the bench gave
+6.19 ppm, 6.55 ps, 11.54 mW and 4.30 % at tt (32.9 CPU-minutes, 23.5 minutes of wall time), 2.92 ppm,
+7.39 ps, 10.92 mW and 7.40 % at ss, and 7.91 ppm, 23.3 ps, 12.42 mW and 6.76 % at ff (83.4 CPU-minutes,
+61.8 minutes).
 
 At tt the transistor run's lateness of the lock point and the model's, in ps, at the closing edge (0), the
 stepped edge (2) and the last edge (10):
@@ -139,17 +135,17 @@ stepped edge (2) and the last edge (10):
 ======  ===========  =======
 edge    transistor   model
 ======  ===========  =======
-0       -6.5         -6.5
-1       -1.1         -3.4
-2       -314.0       -311.9
-4       -306.2       -291.0
-6       -242.8       -216.9
-8       -164.5       -134.5
-10      -90.9        -74.8
+0       -3.6         -3.6
+1       -1.9         0.0
+2       -313.2       -308.0
+4       -298.8       -293.4
+6       -228.5       -223.0
+8       -147.6       -143.8
+10      -86.8        -84.6
 ======  ===========  =======
 
-The model now leads the transistor run by up to 30 ps after the step, where it trailed it by up to 13 ps
-before. At edge 7 the transistor TDC still read θ = 8 where the model read 4.
+The transistor run trails the model by up to 7.6 ps after the step at tt. At ff it trails by up to 30 ps,
+and at edge 7 its TDC still read θ = 8 where the model read 4.
 
 N = 12 at tt
 ------------
@@ -171,9 +167,9 @@ What is not covered
 - The model's TDC has the ideal thresholds of ``model/corners``. The transistor TDC's own thresholds are
   measured by the TDC sweep, which the model does not take yet.
 - The settling run's DCO has no noise, so its wander is that of the loop's own limit cycle.
-- At ff the bench ended in 29.7 minutes on a loaded machine, with little margin on its 30
-  (``doc/notes/loop_ff_run_time.rst``).
-- At ss the settling run did not lock on this revision (above).
+- At ff the bench ended in 25.7 minutes on a loaded machine, within its 30 but over the 20 that were
+  aimed at (``doc/notes/loop_ff_run_time.rst``).
+- At ss the settling run locks with a margin of 0.25 µs (above).
 - N = 14 was not run. The whole loop ran once at tt with the gains and stop time of this bench
   (``doc/loop_tt.rst``).
 - The reference spur row (``ref_spur``) has no bench. A transistor run locked with k = 4 was not built.

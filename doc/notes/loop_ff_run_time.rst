@@ -2,7 +2,7 @@ Loop bench over its time at ff
 ==============================
 
 At ff (-40 °C, 1.89 V) the ``loop`` bench did not finish within its 30 minutes, so CI's run of it at ff
-failed by time-out. It now ends in 29.7 minutes on a loaded machine, with little margin (last section).
+failed by time-out. It now ends in 23 to 26 minutes on a loaded machine (last section).
 Run with a time-out of 100 minutes outside CI, its two preset runs took 20.3 minutes,
 against 5.4 at tt and 4.1 at ss, and its settling run 32.6 against 9.4 and 11.7. Its transistor run
 printed "Too many iterations without convergence" at its first stop, at 9 ns, wrote nothing for 20 more
@@ -82,3 +82,34 @@ loaded machine, and takes about twice the CPU of its tt run.
 The presets' settling of 20 ns stays. At ff the divider cycles that start 10 to 15 ns into the preset
 runs read 0.3 to 0.5 LSB under the one that starts at 21 ns, as much as the scatter between neighbouring
 divider cycles at 25 ps steps, so the waveform does not show the runs settled earlier.
+
+Integration damping
+-------------------
+
+We tried to damp db's ringing in the settling deck with the trapezoidal rule's ``xmu`` (0.5 by default,
+lower values lean towards backward Euler) and with the second-order Gear method. 150 ns of the settling
+deck at ff (band 22, F = 135, the precharge devices at 1 µm), each run alone with ``ngspice -b`` and
+signoff's init file beside the bench at ss:
+
+=========================  ===========  ========  ==========  ==================
+method                     time points  rejected  iterations  iterations a point
+=========================  ===========  ========  ==========  ==================
+trap, xmu = 0.5            5,016        277       46,648      9.3
+trap, xmu = 0.3            5,190        337       53,121      10.2
+trap, xmu = 0.1            5,288        372       56,649      10.7
+gear, maxord = 2           5,188        348       50,653      9.8
+=========================  ===========  ========  ==========  ==================
+
+Every variant took more points and more iterations than plain trap, so the decks keep it. The transistor
+deck, with no rejected points and 6.65 iterations a point, was not tried.
+
+This revision
+-------------
+
+With the sense amplifier's precharge devices at 1 µm (``cells_wire_estimates.rst``), ``signoff sim
+signoff/plevane.toml loop --corner ff`` took 25.7 minutes of wall time and 49.5 CPU-minutes (rusage of the
+whole command), with two to four other simulations on the 8-core machine: presets 2.9 minutes, the settling
+run 22.7 (67,142 points, 2,658 rejected, 7.5 iterations a point) and the transistor run 21.5 (9,354 points,
+none rejected, 6.65 iterations a point), the two side by side. The same deck took 23.4 minutes on a lighter
+load. It ends within its 30 minutes with a margin of some 4 to 7 minutes, not the 10 that were aimed at,
+and its figures are in ``doc/loop.rst``.
