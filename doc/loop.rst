@@ -108,11 +108,11 @@ fine LSB at 25 ps              167.5 kHz   122.5 kHz        186.5 kHz
 DCO at the presets             799.856     800.042          799.757     MHz, last divider cycle
 tracking, lock (settling)      0.93, 1.57  1.71, 2.35       0.63, 1.27  µs from time zero
 CPU minutes, whole bench       30.2        32.3             49.5
-wall minutes, whole bench      17.3        18.0             25.7
+wall minutes, whole bench      17.6        18.0             25.7
 =============================  ==========  ===============  ==========  ========================
 
-The two preset runs run side by side as two sessions and took 2.7, 3.1 and 2.9 minutes, the settling run
-11.2, 13.8 and 22.7, and the transistor run 14.4, 14.8 and 21.5 (wall time of each session, tt, ss and ff).
+The two preset runs run side by side as two sessions and took 2.6, 3.1 and 2.9 minutes, the settling run
+10.6, 13.8 and 22.7, and the transistor run 14.9, 14.8 and 21.5 (wall time of each session, tt, ss and ff).
 At ff the transistor run took 9,354 time points with none rejected and 6.65 Newton iterations a point, and
 the settling run 67,142 points with 2,658 rejected and 7.5 iterations a point
 (``doc/notes/loop_ff_run_time.rst``). The DCO's last divider cycle before the first acquisition code ran
