@@ -280,6 +280,9 @@ ss      3       43    2 + 2      121.435     0.900 LSB   0.100 LSB   4.60    1.9
 ff      1       25    1 + 2      191.159     0.922 LSB   0.159 LSB   12.59   2.44   10.15
 ff      2       23    2 + 2      191.912     0.918 LSB   0.164 LSB   9.91    2.95   6.96
 ff      3       19    2 + 2      184.295     0.947 LSB   0.186 LSB   9.33    2.62   6.71
+ff      1       25    1 + 2      191.159     0.922 LSB   0.159 LSB   12.59   2.44   10.15
+ff      2       23    2 + 2      191.912     0.918 LSB   0.164 LSB   9.91    2.95   6.96
+ff      3       19    2 + 2      184.295     0.947 LSB   0.186 LSB   9.33    2.62   6.71
 ======  ======  ====  =========  ==========  ==========  ==========  ======  =====  ======
 
 At tt signoff gave every row met: fine_step 172.67 kHz, fine_monotonic 0.937 LSB and fine_dnl 0.138 LSB.

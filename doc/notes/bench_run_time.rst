@@ -240,7 +240,7 @@ leaves the DCO and measures one divider cycle from the third rise of p0, instead
 divider cycle for the first load. The charge deck starts in a load state too (the flop that drives ld
 held high, every window flop off), so its first divider cycle is measured and no cycle is dropped.
 
-Measured at tt with three samples on the machine loaded by other helpers (load average 4.5 to 9,
+Measured at tt, ss and ff with three samples on the machine loaded by other helpers (load average 4.5 to 9,
 ``doc/dco_benches.rst``, "Runs in CI form"), CPU-minutes:
 
 ==========================  ==============  ==============
@@ -250,6 +250,8 @@ ring session                3.3 to 7.6      2.72 to 3.42
 charge deck, 9 or 8 cycles  3.3             3.63 to 3.67
 charge deck, 14 or 13       4.7             4.65
 a sample                    6.3 to 10.7     6.36 to 8.07
+a sample at ss              6.7 to 9.2      4.60 to 6.11
+a sample at ff              13.1 to 17.6    9.33 to 12.59
 ==========================  ==============  ==============
 
 The ring session of sample 2 (one probe and two ends) took 1,851 points with none rejected, 197 s of
@@ -257,7 +259,7 @@ analysis. Each change was not measured on its own. The charge deck took 2,204 po
 for 8 cycles, about 27 s of CPU a cycle, so keeping its first cycle made up for little: it is now the
 larger part of a sample and sets the floor, with 13 divider cycles in the first sample of each corner
 for the counts of N = 12 and 14. The bench still misses its budget of 5 CPU-minutes a sample by 1.4 to
-3.1 minutes at tt. Fewer probes on near ties were not tried.
+3.1 minutes at tt and 4.3 to 7.6 at ff, where the charge deck took 6.7 to 10.2; two samples at ss met it. Fewer probes on near ties were not tried.
 
 The PWM window row moved from fine_dac (6 to 13 minutes a run) to the short pwm_window deck, 1.3 to 2.0
 CPU-minutes a run with or without the fault (``doc/notes/dco_fine_dac_pwm_fault.rst``). Starting it in a
