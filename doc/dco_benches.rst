@@ -280,9 +280,6 @@ ss      3       43    2 + 2      121.435     0.900 LSB   0.100 LSB   4.60    1.9
 ff      1       25    1 + 2      191.159     0.922 LSB   0.159 LSB   12.59   2.44   10.15
 ff      2       23    2 + 2      191.912     0.918 LSB   0.164 LSB   9.91    2.95   6.96
 ff      3       19    2 + 2      184.295     0.947 LSB   0.186 LSB   9.33    2.62   6.71
-ff      1       25    1 + 2      191.159     0.922 LSB   0.159 LSB   12.59   2.44   10.15
-ff      2       23    2 + 2      191.912     0.918 LSB   0.164 LSB   9.91    2.95   6.96
-ff      3       19    2 + 2      184.295     0.947 LSB   0.186 LSB   9.33    2.62   6.71
 ======  ======  ====  =========  ==========  ==========  ==========  ======  =====  ======
 
 At tt signoff gave every row met: fine_step 172.67 kHz, fine_monotonic 0.937 LSB and fine_dnl 0.138 LSB.
@@ -297,9 +294,7 @@ ss met the budget of 5 CPU-minutes.
 
 At ff signoff gave every row met: fine_step 191.91 kHz, fine_monotonic 0.918 LSB and fine_dnl 0.186 LSB.
 Sample 1 gave a largest absolute DNL of 0.244 LSB at N = 12 and 0.187 LSB at N = 14. No sample at ff met
-the budget of 5 CPU-minutes, because the charge deck alone took 6.7 to 10.2. A second run of the same
-code at ff with ``-j 2`` gave the same figures in 9.38 to 14.06 CPU-minutes a sample, beside more
-simulations on the machine.
+the budget of 5 CPU-minutes, because the charge deck alone took 6.7 to 10.2.
 
 pwm_window
 ~~~~~~~~~~
