@@ -375,9 +375,7 @@ ss met the budget of 5 CPU-minutes.
 
 At ff signoff gave every row met: fine_step 191.91 kHz, fine_monotonic 0.918 LSB and fine_dnl 0.186 LSB.
 Sample 1 gave a largest absolute DNL of 0.244 LSB at N = 12 and 0.187 LSB at N = 14. No sample at ff met
-the budget of 5 CPU-minutes, because the charge deck alone took 6.7 to 10.2. A second run of the same
-code at ff with ``-j 2`` gave the same figures in 9.38 to 14.06 CPU-minutes a sample, beside more
-simulations on the machine.
+the budget of 5 CPU-minutes, because the charge deck alone took 6.7 to 10.2.
 
 pwm_window
 ~~~~~~~~~~
