@@ -17,9 +17,9 @@ DCO's phase, the flops' sampling offset of 30 ps) against the θ that the logic 
 =======  ===============  ===============  ===============
 θ        tt               ss               ff
 =======  ===============  ===============  ===============
-+1       -38 to 19 ps     -16 to 62 ps     -52 to 3 ps
--1       -1 to 71 ps      47 to 99 ps      -19 to 62 ps
--4       from 88 ps       from 96 ps       from 102 ps
++1       -38 to 19 ps     -20 to 58 ps     -52 to 3 ps
+-1       -1 to 71 ps      43 to 96 ps      -19 to 62 ps
+-4       from 88 ps       from 92 ps       from 102 ps
 =======  ===============  ===============  ===============
 
 At tt the split lies at the lock point and the -1 bin spans some 75 ps, close to T/16. At ss the split
