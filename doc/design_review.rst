@@ -286,6 +286,150 @@ Cases from the review of the first loop
        from the bias's start-up.
      - Row ``lock_time``: 7.5 to 8.8 µs in the model at every corner and ratio.
 
+Cases from the review of calibration, model and corners
+-------------------------------------------------------
+
+Figures below come from CI's run of b999e16 (``.ci/run`` on a clean clone, schematic) unless named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F20
+     - The dco, fine and phases rows were judged by no CI run.
+     - serious
+     - dco with DC-ranked overlap pairs run directly, fine ends over one divider cycle, phases at 100 steps
+       a cycle, all in ``signoff/plevane.toml``.
+     - CI's run judged dco_bottom, dco_top, band_overlap, fine_step, fine_monotonic, fine_dnl,
+       phase_spacing, duty_low and duty_high at tt, ss and ff with the locked samples, all met. dco and
+       fine still run over their CPU budgets (``doc/notes/bench_run_time.rst``).
+   * - F21
+     - The ff loop was stiff at bare nodes of the TDC.
+     - serious
+     - An estimated wire on every net (``tests/test_cells.py``), the flop's complement inverter resized and
+       its precharge devices at 1 µm.
+     - ``doc/notes/cells_wire_estimates.rst``. The loop at ff took 25.7 minutes alone with ``signoff sim``
+       and met every row, but ran into its 30 minutes in CI beside the other benches, so its rows stand
+       in ``signoff/pending``. Partly closed.
+   * - F29
+     - dco printed band_overlap from the table when its deciding codes were not run.
+     - serious
+     - A deciding code that was not run fails the bench, and the agreement check starts from no value.
+     - ``tests/test_dco_bench.py``; CI's dco runs at tt, ss and ff. The bias-filter fault's aim is not
+       changed yet.
+   * - E4
+     - The CI budget did not add up and faults ran on long benches.
+     - serious
+     - PHY loads as gate equivalents (row ``phy_charge``), the PWM fault on a short bench.
+     - CI took 55 minutes and 354 CPU-minutes, over the 330 budget. Not closed.
+   * - E6
+     - f_bottom and f_top came from the table.
+     - serious
+     - Both ends run directly.
+     - The dco bench runs band 0 at F = 0 and the top band at F = 255 (``doc/dco_benches.rst``).
+   * - F22
+     - The TDC read 6 of 14 edges wrong at ss -40 °C with p0 at 50.36 % duty, and the bench's stand-in
+       phases do not have the ring's duty, which decides the result.
+     - serious
+     - Stand-in phases with the ring's duty and edges at each corner, the TDC and its sweep at ss -40 °C as
+       own rows, and the flop's sampling of a falling phase widened before the duty moves.
+     - Open. Not built yet.
+   * - F23
+     - The duty cycle at ss -40 °C sat 1.1 to 1.7 points low, 0.3 points from the row.
+     - serious
+     - phases at ss -40 °C with five samples as an own row, and phase_buf's first stage set for that case.
+     - The own row ``duty_low_cold`` (``phases`` at ss -40 °C, five samples) is built and met with 48.20 %
+       (``doc/dco_benches.rst``). phase_buf is not changed yet, so the margin is still 0.2 points.
+   * - F24
+     - The tracking gear's bandwidth follows the phase noise, because the TDC's centre bins are a sign
+       detector, and the RTL floors p.
+     - serious
+     - A detector whose gain does not depend on the noise, chosen on the model over four seeds.
+     - Open. The rows ``bandwidth`` and ``peaking`` stand in ``signoff/pending``.
+   * - F25
+     - Peaking is judged on one seed with tones too small to resolve it.
+     - serious
+     - Larger tones, the worst of four seeds, and the integral ratio chosen for the planned peaking.
+     - Open, with F24.
+   * - F26
+     - The settling run is not the product's loop: an ideal replica current, ideal phases into the TDC, no
+       divider delay, and the bench's own tracking gains.
+     - serious
+     - Phase buffers, bias and replica on transistors, and the logic's own gains and dither.
+     - Open. Not built yet.
+   * - F27
+     - The loop and logic benches run on committed corner files that predate the TDC's dummies.
+     - serious
+     - The corner files from a make target with their generator, and a drift row of at most 10 %.
+     - Open. Not built yet.
+   * - F28
+     - The model's start is taken from the transistor run it is judged against.
+     - serious
+     - The start offset as an own row of at most 1 LSB, and the model started from the presets'
+       prediction.
+     - Open. Not built yet.
+   * - F30
+     - Records said "this revision" for figures of older revisions.
+     - serious
+     - Rerun the crossings and the ss and ff sweeps, or mark every older figure.
+     - Partly. The README and ``doc/dco_benches.rst`` mark older figures. The crossings are not rerun yet.
+   * - F31
+     - The ring's ISF kicks bunch when the ring runs slow.
+     - serious
+     - Kicks spaced from the measured period, runs with a gap rejected, kicks paired, and the DC term from
+       Δf under a DC current.
+     - Open. Not built yet.
+   * - E1
+     - A 3-bit LFSR dither repeats every seven cycles, with a dead band and tones.
+     - serious
+     - Eight equally likely levels from three taps of a long LFSR, offset by half a step.
+     - Open, with F24.
+   * - E2
+     - Tones of 0.5 to 1 ps scatter by several dB.
+     - serious
+     - Tones of 5 to 10 ps, a fit over all tones, the worst of four seeds.
+     - Open, with F25.
+   * - E3
+     - θ' needs the d of the sampled edge, and a cycle's misalignment adds error that no row catches.
+     - serious
+     - The logic bench checks θ' - 4b against each applied d, and the budget carries the dither.
+     - Open, with F24.
+   * - E5
+     - The 1 LSB start-offset row fails at ss, ff and N = 12.
+     - serious
+     - Preset runs on the transistor run's own deck with the same start and window.
+     - Open, with F28.
+   * - G1
+     - The loop's presets come from committed corner files that put the DCO 1.2 to 1.5 % fast.
+     - serious
+     - Loop runs start where the product's band search ends, with the model's table from this revision's
+       benches.
+     - Open. Not built yet.
+   * - G2
+     - The whole loop at ss with N = 12 wandered 132 ps over its last microsecond.
+     - serious
+     - As G3, with the detector of F24.
+     - Open. Not built yet.
+   * - G3
+     - The whole loop at tt with N = 12 and 14 missed both lock measures in the tracking gear.
+     - serious
+     - The whole loop with the logic's own gains, boost and dither at every ratio.
+     - Open. Not built yet.
+
+Minor cases of the review of calibration, model and corners:
+
+- PULSE corners set the time step. Smooth edges behind the same 50 Ω and kit buffers in the TDC sweep, the
+  fine charge deck, fine_carry and the divider bench (``doc/notes/bench_smooth_edges.rst``), all met in
+  CI's run.
+- The pwm_compare_inverted fault aimed at fine_dnl. It now fails ``pwm_window_charge`` on the short
+  ``pwm_window`` bench, 10.87 to 10.92 states against at most 5 at tt, ss and ff, and CI's fault check
+  passed.
+
 Minor cases of the first loop
 -----------------------------
 
