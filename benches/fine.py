@@ -463,21 +463,7 @@ def load_flop(div_text, instance="xdiv"):
         if nets.get("q") != "fb" or not {"cp", "cn"} <= set(ports):
             continue
         slave = ring_start.inverter_input(inner, "q")
-        passed = set()
-        for device in inner:
-            parts = device.split()
-            if parts[0].lower().startswith("x") and "fet" in instance_model(parts) and parts[2] in ("cp", "cn"):
-                if parts[1] == slave or parts[3] == slave:
-                    passed.add(parts[3] if parts[1] == slave else parts[1])
-        drivers = []
-        for node in passed:
-            try:
-                drivers.append((node, ring_start.inverter_input(inner, node)))
-            except ValueError:
-                continue
-        if len(drivers) != 1:
-            raise ValueError(f"the slave node of {tokens[0]} has no single pass gate from its master")
-        inverted, master = drivers[0]
+        inverted, master = ring_start.master_before(inner, slave, ("cp", "cn"), f"the flop {tokens[0]} of fb")
         prefix = f"{instance}.{tokens[0].lower()}"
         return {f"{prefix}.{master}": 1, f"{prefix}.{inverted}": 0, f"{prefix}.{slave}": 0}
     raise ValueError("no flop of div_mod68 drives fb")

@@ -15,6 +15,22 @@ def _fets(body, kind="fet"):
     return fets
 
 
+def master_before(body, slave, clocks, name):
+    """(output, input) of the master's inverter that the slave node's clocked pass gate takes it from.
+    Other nodes on the pass gate (a keeper's stack) are driven by no inverter."""
+    passed = {other for drain, gate, source in _fets(body) if gate in clocks
+              for end, other in ((drain, source), (source, drain)) if end == slave}
+    drivers = []
+    for node in passed:
+        try:
+            drivers.append((node, inverter_input(body, node)))
+        except ValueError:
+            continue
+    if len(drivers) != 1:
+        raise ValueError(f"{name} has no single master inverter before its slave")
+    return drivers[0]
+
+
 def inverter_input(body, net):
     """The input of the static inverter that drives net: a PMOS from its supply (VDD or a lower rail) and
     an NMOS from VSS with one gate."""
@@ -103,17 +119,7 @@ def window_flop_nodes(fine_text, core_instance="xdco", fine_instance="xfine"):
         _, inner = subckt_body(fine_text, model)
         b = inverter_input(inner, "on")
         bb = inverter_input(inner, "off")
-        passed = {other for drain, gate, source in _fets(inner) if gate in ("ck", "ckn")
-                  for end, other in ((drain, source), (source, drain)) if end == b}
-        drivers = []
-        for node in passed:
-            try:
-                drivers.append((node, inverter_input(inner, node)))
-            except ValueError:
-                continue
-        if len(drivers) != 1:
-            raise ValueError(f"window flop {flop} has no single master inverter before its slave")
-        ab, a = drivers[0]
+        ab, a = master_before(inner, b, ("ck", "ckn"), f"window flop {flop}")
         prefix = f"{core_instance}.{fine_instance}.{flop}"
         found[role] = tuple(f"{prefix}.{node}" for node in (a, ab, b, bb))
     if sorted(found) != sorted(cells):

@@ -29,34 +29,34 @@ names its bench, which `signoff sim signoff/plevane.toml BENCH --corner C` runs,
 revision ran the same benches for the rows it judges.
 
 Rows of the specification and of the project's own configuration. Three figures for the model are N = 12, 14
-and 16. The `dco`, `fine`, `phases` and `loop` figures come from `signoff sim signoff/plevane.toml BENCH
---corner C` on this revision's cells (`doc/dco_benches.rst`, `doc/loop.rst`), with the mismatch samples named;
-CI runs the same benches with the locked samples (fine three, phases five). The `tdc_sweep` at ss and ff was
+and 16. The `dco`, `fine`, `phases` and `loop` figures come from CI's run of b999e16 with the locked
+mismatch samples, and the loop's ff column from `signoff sim signoff/plevane.toml loop --corner ff` on the same
+cells (`doc/loop.rst`), because that bench ran into its 30 minutes in CI. The `tdc_sweep` at ss and ff was
 run on an earlier revision (`doc/tdc_sweep.rst`). The row `pwm_window_charge` reads 3.974, 3.942 and 4.003
 states at tt, ss and ff on the short `pwm_window` bench, and 10.87 to 10.92 with its planted fault.
 
 | row | limit | tt | ss | ff | source and run |
 |---|---|---|---|---|---|
-| dco_bottom | ≤ 600 MHz | 454 MHz | 439 MHz | 528 MHz | schematic, `dco`, signoff sim on this revision's cells |
-| dco_top | ≥ 800 MHz | 1270 MHz | 1039 MHz | 1631 MHz | schematic, `dco`, as above |
-| band_overlap | ≥ 3 % | 4.494 % | 3.291 % | 4.335 % | schematic, `dco`, least pair run directly |
-| fine_step | ≤ 250 kHz | 172.7 kHz, three samples | 125.2 kHz, three samples | 191.9 kHz, three samples | schematic, `fine` |
-| fine_monotonic | ≥ 0 LSB | 0.937 LSB | 0.883 LSB | 0.918 LSB | schematic, `fine`, three samples |
-| fine_dnl | ≤ 1 LSB | 0.138 LSB | 0.216 LSB | 0.186 LSB | schematic, `fine`, three samples |
-| phase_spacing | ≤ 10 ps | 3.59 ps, two samples | 4.22 ps, two samples | 3.24 ps, two samples | schematic, `phases` |
-| duty_low | ≥ 48 % | 49.33 %, two samples | 48.21 % at -40 °C, two samples | 49.59 %, two samples | schematic, `phases` |
-| duty_high | ≤ 52 % | 49.97 %, two samples | 50.65 %, two samples | 50.18 %, two samples | schematic, `phases` |
-| jitter | ≤ 15 ps at ss | | 7.82, 6.85, 6.21 ps | | model, `model` |
-| jitter_stretch | ≤ 11 ps at ss | | 7.82, 6.85, 6.21 ps | | model, `model` |
-| lock_time | ≤ 10 µs | 7.38, 7.50, 7.38 µs | 8.58, 7.98, 8.20 µs | 7.08, 7.18, 7.30 µs | model, `model` |
-| bandwidth | 0.7 to 1.4 MHz | 5.22, 5.30, 5.27 MHz, missed | 5.11, 5.14, 5.05 MHz, missed | 4.83, 5.08, 4.99 MHz, missed | model, `model` |
-| peaking | ≤ 1.5 dB | 1.24, 1.23, 1.32 dB | 1.06, 1.21, 1.20 dB | 1.62, 1.49, 1.35 dB, missed | model, `model` |
-| lock_tt, lock | ≤ 100 ppm | 9.51 ppm | 16.30 ppm | 0.27 ppm, time-out in CI | schematic, `loop`, settling run |
-| lock_tt_wander, lock_wander | ≤ 100 ps | 26.16 ps | 43.24 ps | 33.20 ps | schematic, `loop`, settling run |
-| power | ≤ 22 mW at tt | 11.84 mW | 11.19 mW | 12.76 mW | schematic, `loop`, transistor run |
-| model_agreement | ≤ 20 % | 2.42 % | 1.40 % | 9.65 % | schematic and model, `loop`, transistor run |
-| loop_count | 0 cycles | 0 | 0 | 0 | schematic, `loop`, transistor run |
-| loop_correction | towards lock | 1 | 1 | 1 | schematic, `loop`, transistor run |
+| dco_bottom | ≤ 600 MHz | 454.2 MHz | 438.9 MHz | 527.7 MHz | schematic, `dco`, CI run of b999e16 |
+| dco_top | ≥ 800 MHz | 1269.7 MHz | 1039.2 MHz | 1630.8 MHz | schematic, `dco`, CI run of b999e16 |
+| band_overlap | ≥ 3 % | 4.494 % | 3.291 % | 4.335 % | schematic, `dco`, least pair run directly, CI run of b999e16 |
+| fine_step | ≤ 250 kHz | 172.7 kHz | 125.1 kHz | 191.9 kHz | schematic, `fine`, three samples, CI run of b999e16 |
+| fine_monotonic | ≥ 0 LSB | 0.937 LSB | 0.883 LSB | 0.918 LSB | schematic, `fine`, three samples, CI run of b999e16 |
+| fine_dnl | ≤ 1 LSB | 0.138 LSB | 0.216 LSB | 0.186 LSB | schematic, `fine`, three samples, CI run of b999e16 |
+| phase_spacing | ≤ 10 ps | 3.59 ps | 4.22 ps | 3.96 ps | schematic, `phases`, five samples, CI run of b999e16 |
+| duty_low | ≥ 48 % | 49.33 % | 49.90 % (48.21 % at -40 °C, own row duty_low_cold) | 49.53 % | schematic, `phases`, five samples, CI run of b999e16 |
+| duty_high | ≤ 52 % | 49.97 % | 50.65 % | 50.30 % | schematic, `phases`, five samples, CI run of b999e16 |
+| jitter | ≤ 15 ps at ss | | 7.63, 6.75, 6.10 ps | | model, `model`, CI run of b999e16 |
+| jitter_stretch | ≤ 11 ps at ss | | 7.63, 6.75, 6.10 ps | | model, `model`, CI run of b999e16 |
+| lock_time | ≤ 10 µs | 7.96, 7.66, 7.74 µs | 7.62, 8.12, 8.22 µs | 7.16, 6.80, 7.56 µs | model, `model`, CI run of b999e16 |
+| bandwidth | 0.7 to 1.4 MHz | 4.94, 5.10, 5.13 MHz, missed | 4.93, 5.10, 5.03 MHz, missed | 4.78, 4.76, 4.99 MHz, missed | model, `model`, CI run of b999e16 |
+| peaking | ≤ 1.5 dB | 1.39, 1.18, 0.95 dB | 1.10, 1.31, 1.08 dB | 2.01, 1.24, 1.45 dB, missed | model, `model`, CI run of b999e16 |
+| lock_tt, lock | ≤ 100 ppm | 9.51 ppm | 16.30 ppm | time-out in CI; 0.27 ppm with `signoff sim` | schematic, `loop`, settling run, CI run of b999e16 |
+| lock_tt_wander, lock_wander | ≤ 100 ps | 26.16 ps | 43.24 ps | time-out in CI; 33.20 ps with `signoff sim` | schematic, `loop`, settling run, CI run of b999e16 |
+| power | ≤ 22 mW at tt | 11.84 mW | 11.19 mW | 12.76 mW with `signoff sim` | schematic, `loop`, transistor run, CI run of b999e16 |
+| model_agreement | ≤ 20 % | 2.42 % | 1.40 % | time-out in CI; 9.65 % with `signoff sim` | schematic and model, `loop`, transistor run, CI run of b999e16 |
+| loop_count | 0 cycles | 0 | 0 | time-out in CI; 0 with `signoff sim` | schematic, `loop`, transistor run, CI run of b999e16 |
+| loop_correction | towards lock | 1 | 1 | time-out in CI; 1 with `signoff sim` | schematic, `loop`, transistor run, CI run of b999e16 |
 | logic_bench | 0 failures | 0 | | | RTL around the model, `logic` |
 | logic_calfail | ≥ 1 case | 4 cases | | | RTL around the model, `logic` |
 | logic_reset | 0 bits | 0 bits | | | Icarus, `logic` |
@@ -67,9 +67,9 @@ states at tt, ss and ff on the short `pwm_window` bench, and 10.87 to 10.92 with
 | band_latch | holds and loads | holds and loads | holds and loads | holds and loads | schematic, `band_dac` |
 | carry_overshoot | ≤ 0.25 LSB | 0 LSB | 0 LSB | 0 LSB | schematic, `fine_carry` |
 | divider_sequence | 0 states | 0 | 0 | 0 | schematic, `divider` |
-| tdc_monotonic | 0 steps | 0 | 0, outside CI | 0, outside CI | schematic, `tdc_sweep` |
-| tdc_whole_cycle | 0 edges | 0 | 0, outside CI | 0, outside CI | schematic, `tdc_sweep` |
-| dummy_charge | ≤ 1 % | 0.17 % | 0.18 % | 0.45 % | schematic, `tdc_dummies` |
+| tdc_monotonic | 0 steps | 0 | 0, earlier revision, outside CI | 0, earlier revision, outside CI | schematic, `tdc_sweep`, tt in CI run of b999e16 |
+| tdc_whole_cycle | 0 edges | 0 | 0, earlier revision, outside CI | 0, earlier revision, outside CI | schematic, `tdc_sweep`, tt in CI run of b999e16 |
+| dummy_charge | ≤ 1 % | 0.13 % | 0.51 % | 0.15 % | schematic, `tdc_dummies`, CI run of b999e16 |
 | band_hop_excursion | ≤ 62 ps | 44.9 ps | | | RTL around the model, `logic` |
 
 Rows not met stand in `signoff/pending` with their reasons. Every transistor row of the specification now
