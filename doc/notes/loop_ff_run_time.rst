@@ -113,3 +113,11 @@ run 22.7 (67,142 points, 2,658 rejected, 7.5 iterations a point) and the transis
 none rejected, 6.65 iterations a point), the two side by side. The same deck took 23.4 minutes on a lighter
 load. It ends within its 30 minutes with a margin of some 4 to 7 minutes, not the 10 that were aimed at,
 and its figures are in ``doc/loop.rst``.
+
+In CI
+-----
+
+CI's run of b999e16 (``.ci/run`` on a clean clone, 8 cores, every bench of the configuration beside it)
+stopped the bench at ff at its 30 minutes, after presets of 5.2 minutes, where ``signoff sim`` alone had
+taken 25.7. Its five rows stand in ``signoff/pending`` again. At tt and ss that run took 3.8 and 3.5
+minutes of presets, 14.7 and 19.1 of settling run and 20.8 of transistor run each, side by side.
