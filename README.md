@@ -109,11 +109,11 @@ divider on transistors.
 The project is judged by `signoff`, a sign-off tool that this project needs and does not contain. CI runs
 `make test` and then `signoff run signoff/plevane.toml`, and prints `signoff/pending`, the list of rows,
 cells and faults not met or not built yet. Only a run whose last line reads SIGNOFF PASS is signed off.
-On a clean clone of b999e16, with an empty HOME on an 8-core machine, `.ci/run` took 55 min 1 s of wall time
-and 354 CPU-minutes (21027 s user, 239 s system). `make test` passed, 30 of the 40 items of the spec check
-passed, and all three fault entries failed their rows. The run ended in SIGNOFF FAIL only because the `loop`
-bench at ff ran into its 30 minutes beside every other bench. Its five rows stand in `signoff/pending` again
-since that run, so the next CI run is expected to end in SIGNOFF OPEN; it has not been run on this revision.
+On a clean clone of 5bd127e, with an empty HOME on an 8-core machine, `.ci/run` took 51 min 19 s of wall time
+and 328 CPU-minutes (19472 s user, 229 s system), and ended in SIGNOFF OPEN with every failing row on the
+pending list. `make test` passed (489 pytest tests and both Icarus benches), 30 of the 40 items of the spec
+check passed, and all three fault entries failed their rows. The `loop` bench at ff ran into its 30 minutes
+there as in the run of b999e16, whose figures the table gives (the cells and benches are the same).
 
 ## Layout of the repository
 
